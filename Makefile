@@ -1,0 +1,54 @@
+#==============================================================================
+# Makefile   Builds, simulates and tests phasetia
+#==============================================================================
+
+CELLS      := rgc vga ssf agc bias clkbuf
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists model sim test tcltest signoff resonator clean
+
+all: netlists model
+
+#------------------------------------------------------------------------------
+# Generated views
+#------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch > ../build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+model: $(if $(wildcard model/lame_resonator.va),build/lame_resonator.osdi)
+
+build/lame_resonator.osdi: model/lame_resonator.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+#------------------------------------------------------------------------------
+# Simulation and tests
+#------------------------------------------------------------------------------
+
+sim: all
+	signoff sim signoff/phasetia.toml osc --corner tt --at rm=8800,35000
+
+test: tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

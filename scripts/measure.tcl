@@ -1,0 +1,341 @@
+#!/usr/bin/env tclsh
+#==============================================================================
+# measure.tcl   Amplitude, frequency, settling and loop margin
+#==============================================================================
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+#------------------------------------------------------------------------------
+# Windows and crossings
+#------------------------------------------------------------------------------
+
+# Samples of t and v with tstart <= t <= tstop. The data must cover the
+# whole window, so a run that stopped early is an error, not a short window.
+proc measure::window {t v tstart tstop} {
+    if {[llength $t] != [llength $v]} {
+        error "scale has [llength $t] points and signal [llength $v]"
+    }
+    if {[llength $t] < 2} {
+        error "fewer than two points"
+    }
+    if {$tstop <= $tstart} {
+        error "window $tstart to $tstop is empty"
+    }
+    set first [lindex $t 0]
+    set last [lindex $t end]
+    set slack [expr {1e-9 * ($tstop - $tstart)}]
+    if {$first > $tstart + $slack || $last < $tstop - $slack} {
+        error "data from $first to $last does not cover the window $tstart to $tstop"
+    }
+    set times {}
+    set values {}
+    foreach time $t value $v {
+        if {$time >= $tstart && $time <= $tstop} {
+            lappend times $time
+            lappend values $value
+        }
+    }
+    return [list $times $values]
+}
+
+proc measure::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Rising crossings of level, linearly interpolated
+proc measure::rising {t v level} {
+    set crossings {}
+    set previous_time [lindex $t 0]
+    set previous_value [lindex $v 0]
+    foreach time [lrange $t 1 end] value [lrange $v 1 end] {
+        if {$previous_value < $level && $value >= $level} {
+            set fraction [expr {($level - $previous_value) / ($value - $previous_value)}]
+            lappend crossings [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $crossings
+}
+
+# Whole cycles in the window: rising crossings of the window's mean
+proc measure::cycles {t v tstart tstop {minimum 3}} {
+    lassign [window $t $v $tstart $tstop] times values
+    set level [mean $values]
+    set crossings [rising $times $values $level]
+    if {[llength $crossings] < $minimum + 1} {
+        error "[llength $crossings] rising crossings between $tstart and $tstop, fewer than [expr {$minimum + 1}]"
+    }
+    return [list $times $values $level $crossings]
+}
+
+#------------------------------------------------------------------------------
+# Frequency, amplitude and duty cycle
+#------------------------------------------------------------------------------
+
+proc measure::frequency {t v tstart tstop} {
+    lassign [cycles $t $v $tstart $tstop] times values level crossings
+    set count [expr {[llength $crossings] - 1}]
+    return [expr {$count / ([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
+# Extremum of three samples around index, by a parabola through them
+proc measure::vertex {values index} {
+    set left [lindex $values [expr {$index - 1}]]
+    set centre [lindex $values $index]
+    set right [lindex $values [expr {$index + 1}]]
+    set curvature [expr {$left - 2.0 * $centre + $right}]
+    if {$curvature == 0.0} {
+        return $centre
+    }
+    set shift [expr {0.5 * ($left - $right) / $curvature}]
+    return [expr {$centre - 0.25 * ($left - $right) * $shift}]
+}
+
+# Peak amplitude of each whole cycle: half of its peak-to-peak swing.
+# Returns a list of {time amplitude}, the time being the cycle's end.
+proc measure::envelope {t v tstart tstop} {
+    lassign [cycles $t $v $tstart $tstop 1] times values level crossings
+    set result {}
+    set index 0
+    set count [llength $times]
+    foreach start [lrange $crossings 0 end-1] stop [lrange $crossings 1 end] {
+        while {$index < $count && [lindex $times $index] < $start} {
+            incr index
+        }
+        set high -Inf
+        set low Inf
+        set high_index -1
+        set low_index -1
+        for {set cursor $index} {$cursor < $count && [lindex $times $cursor] < $stop} {incr cursor} {
+            set value [lindex $values $cursor]
+            if {$value > $high} {
+                set high $value
+                set high_index $cursor
+            }
+            if {$value < $low} {
+                set low $value
+                set low_index $cursor
+            }
+        }
+        if {$high_index < 1 || $low_index < 1 || $high_index >= $count - 1 || $low_index >= $count - 1} {
+            error "cycle from $start to $stop has too few samples"
+        }
+        set high [vertex $values $high_index]
+        set low [vertex $values $low_index]
+        lappend result [list $stop [expr {0.5 * ($high - $low)}]]
+    }
+    return $result
+}
+
+proc measure::amplitude {t v tstart tstop} {
+    set amplitudes {}
+    foreach point [envelope $t $v $tstart $tstop] {
+        lappend amplitudes [lindex $point 1]
+    }
+    return [mean $amplitudes]
+}
+
+# Share of whole cycles spent above level, in percent
+proc measure::duty {t v level tstart tstop} {
+    lassign [window $t $v $tstart $tstop] times values
+    set rises [rising $times $values $level]
+    set inverted {}
+    foreach value $values {
+        lappend inverted [expr {-$value}]
+    }
+    set falls [rising $times $inverted [expr {-$level}]]
+    if {[llength $rises] < 2 || [llength $falls] < 1} {
+        error "signal does not toggle through $level between $tstart and $tstop"
+    }
+    set high 0.0
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+        set fall ""
+        foreach candidate $falls {
+            if {$candidate > $start && $candidate < $stop} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq ""} {
+            error "no falling edge between rising edges at $start and $stop"
+        }
+        set high [expr {$high + $fall - $start}]
+    }
+    return [expr {100.0 * $high / ([lindex $rises end] - [lindex $rises 0])}]
+}
+
+#------------------------------------------------------------------------------
+# Settling
+#------------------------------------------------------------------------------
+
+# Time after which the envelope stays above fraction of its final value,
+# the final value being its mean over the last `final` seconds.
+proc measure::settling {t v fraction tstart tstop final} {
+    set points [envelope $t $v $tstart $tstop]
+    set tail {}
+    foreach point $points {
+        if {[lindex $point 0] >= $tstop - $final} {
+            lappend tail [lindex $point 1]
+        }
+    }
+    if {[llength $tail] < 3} {
+        error "fewer than three cycles in the last $final s"
+    }
+    set target [expr {$fraction * [mean $tail]}]
+    set settled ""
+    foreach point $points {
+        lassign $point time amplitude
+        if {$amplitude < $target} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    if {$settled eq "" || $settled > $tstop - $final} {
+        error "envelope does not settle above $target before the final window"
+    }
+    return $settled
+}
+
+#------------------------------------------------------------------------------
+# Loop gain by injection
+#------------------------------------------------------------------------------
+
+# Complex amplitudes of tones in v over the window, which must hold a whole
+# number of periods of every tone. A slow drift of the operating point is
+# fitted as a straight line together with the tones, by a few rounds of
+# fitting the line to what the tones leave and the tones to what the line
+# leaves, because over a finite window a ramp and a tone are not orthogonal.
+proc measure::tones {t v frequencies tstart tstop} {
+    variable pi
+    lassign [window $t $v $tstart $tstop] times values
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set count [llength $times]
+    foreach frequency $frequencies {
+        set periods [expr {$span * $frequency}]
+        if {$periods < 0.999 || abs($periods - round($periods)) > 1e-3 * $periods} {
+            error "window of $span s is no whole number of periods of $frequency Hz"
+        }
+        if {$count < 8 * $periods} {
+            error "$count samples for $periods periods of $frequency Hz"
+        }
+    }
+
+    set line {0.0 0.0}
+    set amplitudes {}
+    for {set round 0} {$round < 4} {incr round} {
+        # tones from the signal less the line
+        lassign $line offset slope
+        set residual {}
+        foreach time $times value $values {
+            lappend residual [expr {$value - $offset - $slope * $time}]
+        }
+        set amplitudes {}
+        foreach frequency $frequencies {
+            lappend amplitudes [project $times $residual $frequency $span]
+        }
+
+        # line from the signal less the tones
+        set sum_t 0.0; set sum_v 0.0; set sum_tt 0.0; set sum_tv 0.0
+        foreach time $times value $values {
+            foreach frequency $frequencies amplitude $amplitudes {
+                lassign $amplitude re im
+                set angle [expr {2.0 * $pi * $frequency * $time}]
+                set value [expr {$value - $re * cos($angle) + $im * sin($angle)}]
+            }
+            set sum_t [expr {$sum_t + $time}]
+            set sum_v [expr {$sum_v + $value}]
+            set sum_tt [expr {$sum_tt + $time * $time}]
+            set sum_tv [expr {$sum_tv + $time * $value}]
+        }
+        set slope [expr {($count * $sum_tv - $sum_t * $sum_v) / ($count * $sum_tt - $sum_t * $sum_t)}]
+        set line [list [expr {($sum_v - $slope * $sum_t) / $count}] $slope]
+    }
+    return $amplitudes
+}
+
+# Trapezoidal projection on exp(-j w t), valid for uneven time steps
+proc measure::project {times values frequency span} {
+    variable pi
+    set real 0.0
+    set imaginary 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        set angle [expr {2.0 * $pi * $frequency * $time}]
+        set re [expr {$value * cos($angle)}]
+        set im [expr {-$value * sin($angle)}]
+        if {$previous_time ne ""} {
+            set step [expr {$time - $previous_time}]
+            set real [expr {$real + 0.5 * $step * ($re + $previous_re)}]
+            set imaginary [expr {$imaginary + 0.5 * $step * ($im + $previous_im)}]
+        }
+        set previous_time $time
+        set previous_re $re
+        set previous_im $im
+    }
+    return [list [expr {2.0 * $real / $span}] [expr {2.0 * $imaginary / $span}]]
+}
+
+# Loop gain T = -returned/injected at each frequency, as {f magnitude phase_deg}.
+# With a series source between nodes returned and injected, the loop is
+# unstable where T = -1, so the margin is 180 degrees plus the phase of T.
+proc measure::loop_gain {t returned injected frequencies tstart tstop} {
+    variable pi
+    set result {}
+    set returned [tones $t $returned $frequencies $tstart $tstop]
+    set injected [tones $t $injected $frequencies $tstart $tstop]
+    foreach frequency $frequencies a $returned b $injected {
+        lassign $a a_re a_im
+        lassign $b b_re b_im
+        set denominator [expr {$b_re * $b_re + $b_im * $b_im}]
+        if {$denominator == 0.0} {
+            error "no injected tone at $frequency Hz"
+        }
+        set re [expr {-($a_re * $b_re + $a_im * $b_im) / $denominator}]
+        set im [expr {-($a_im * $b_re - $a_re * $b_im) / $denominator}]
+        lappend result [list $frequency [expr {hypot($re, $im)}] [expr {atan2($im, $re) * 180.0 / $pi}]]
+    }
+    return $result
+}
+
+# Unity crossing of |T| by interpolation in log frequency, and the margin
+# there. Phases are unwrapped from the lowest tone upward.
+proc measure::margin {points} {
+    if {[llength $points] < 2} {
+        error "fewer than two loop-gain points"
+    }
+    set points [lsort -real -index 0 $points]
+    set unwrapped {}
+    set previous ""
+    foreach point $points {
+        lassign $point frequency magnitude phase
+        if {$previous ne ""} {
+            while {$phase - $previous > 180.0} { set phase [expr {$phase - 360.0}] }
+            while {$phase - $previous < -180.0} { set phase [expr {$phase + 360.0}] }
+        }
+        lappend unwrapped [list $frequency $magnitude $phase]
+        set previous $phase
+    }
+    foreach low [lrange $unwrapped 0 end-1] high [lrange $unwrapped 1 end] {
+        lassign $low f1 m1 p1
+        lassign $high f2 m2 p2
+        if {$m1 >= 1.0 && $m2 < 1.0} {
+            set fraction [expr {log($m1) / (log($m1) - log($m2))}]
+            set crossover [expr {exp(log($f1) + $fraction * (log($f2) - log($f1)))}]
+            set phase [expr {$p1 + $fraction * ($p2 - $p1)}]
+            set margin [expr {180.0 + $phase}]
+            while {$margin > 180.0} { set margin [expr {$margin - 360.0}] }
+            while {$margin <= -180.0} { set margin [expr {$margin + 360.0}] }
+            return [list $crossover $margin]
+        }
+    }
+    set range "[lindex $unwrapped 0 0] to [lindex $unwrapped end 0] Hz"
+    error "loop gain does not cross unity between $range"
+}

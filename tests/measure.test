@@ -1,0 +1,285 @@
+#==============================================================================
+# measure.test   Tests of the waveform reader and measurements
+#==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts waveform.tcl]
+source [file join $root scripts measure.tcl]
+
+set pi [expr {acos(-1.0)}]
+set cases [file join $root tests cases]
+
+#------------------------------------------------------------------------------
+# Synthetic signals
+#------------------------------------------------------------------------------
+
+# Pieces of {duration amplitude frequency}, one after another, about offset
+proc synthetic {pieces offset step} {
+    global pi
+    set t {}
+    set v {}
+    set time 0.0
+    set phase 0.0
+    set last [lindex $pieces end]
+    foreach piece $pieces {
+        lassign $piece duration amplitude frequency
+        set stop [expr {$time + $duration}]
+        # the last piece ends on its stop time, as a transient run does
+        set end [expr {$piece eq $last ? $stop + 0.5 * $step : $stop - 0.5 * $step}]
+        while {$time < $end} {
+            lappend t $time
+            lappend v [expr {$offset + $amplitude * sin($phase)}]
+            set time [expr {$time + $step}]
+            set phase [expr {$phase + 2.0 * $pi * $frequency * $step}]
+        }
+    }
+    return [list $t $v]
+}
+
+proc write_wrdata {path names columns} {
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    set count [llength [lindex $columns 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        set row {}
+        foreach column $columns {
+            lappend row [format %.12e [lindex $column $index]]
+        }
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+#------------------------------------------------------------------------------
+# Reader
+#------------------------------------------------------------------------------
+
+test read-sinusoid {a written sinusoid reads back with its names} -body {
+    lassign [synthetic {{1e-6 0.15 17.93e6}} 0.9 1e-9] t v
+    set path [makeFile {} sine.dat]
+    write_wrdata $path {time v(drive)} [list $t $v]
+    set data [waveform::read $path {time v(drive)}]
+    list [llength [dict get $data time]] [near [lindex [dict get $data v(drive)] 10] [lindex $v 10] 1e-9]
+} -result {1001 1}
+
+test read-truncated {a file cut off inside its last row fails} -body {
+    waveform::read [file join $cases truncated.dat]
+} -returnCodes error -match glob -result {*line 7 has 2 fields, not 3*}
+
+test read-garbled {a word among the numbers fails} -body {
+    waveform::read [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test read-missing {a missing file fails} -body {
+    waveform::read [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*no such waveform file*}
+
+test read-vector {a vector that the file lacks fails} -body {
+    waveform::read [file join $cases short_run.dat] {time v(clk)}
+} -returnCodes error -match glob -result {*vector 'v(clk)' missing*}
+
+test window-short-run {a run that stopped before the window fails} -body {
+    set data [waveform::read [file join $cases short_run.dat]]
+    measure::frequency [dict get $data time] [dict get $data v(drive)] 0 40e-6
+} -returnCodes error -match glob -result {*does not cover the window*}
+
+#------------------------------------------------------------------------------
+# Frequency and amplitude
+#------------------------------------------------------------------------------
+
+test sinusoid-frequency {known frequency within 10 ppm} -body {
+    lassign [synthetic {{2e-6 0.15 17.93e6}} 0.9 0.5e-9] t v
+    set frequency [measure::frequency $t $v 0.2e-6 2e-6]
+    near $frequency 17.93e6 179.3
+} -result 1
+
+test sinusoid-amplitude {known amplitude within 0.5 percent} -body {
+    lassign [synthetic {{2e-6 0.15 17.93e6}} 0.9 0.5e-9] t v
+    set amplitude [measure::amplitude $t $v 0.2e-6 2e-6]
+    near $amplitude 0.15 0.00075
+} -result 1
+
+test sinusoid-coarse {25 points a cycle still reads within 0.5 percent} -body {
+    lassign [synthetic {{2e-6 0.3 17.93e6}} 0.0 2.2e-9] t v
+    set amplitude [measure::amplitude $t $v 0.2e-6 [lindex $t end]]
+    near $amplitude 0.3 0.0015
+} -result 1
+
+test two-tones-small-last {the window reads the later, smaller tone} -body {
+    lassign [synthetic {{1e-6 0.2 17.95e6} {1e-6 0.1 17.90e6}} 0.9 0.5e-9] t v
+    list [near [measure::amplitude $t $v 1.1e-6 2e-6] 0.1 0.0005] \
+         [near [measure::frequency $t $v 1.1e-6 2e-6] 17.90e6 179]
+} -result {1 1}
+
+test two-tones-large-last {the window reads the later, larger tone} -body {
+    lassign [synthetic {{1e-6 0.1 17.90e6} {1e-6 0.2 17.95e6}} 0.9 0.5e-9] t v
+    list [near [measure::amplitude $t $v 1.1e-6 2e-6] 0.2 0.001] \
+         [near [measure::frequency $t $v 1.1e-6 2e-6] 17.95e6 179]
+} -result {1 1}
+
+test too-few-cycles {a window without three whole cycles fails} -body {
+    lassign [synthetic {{2e-6 0.15 1e6}} 0.9 1e-9] t v
+    measure::frequency $t $v 0.5e-6 2e-6
+} -returnCodes error -match glob -result {*rising crossings*}
+
+test flat-signal {a signal that never toggles fails} -body {
+    set t {}; set v {}
+    for {set index 0} {$index < 100} {incr index} {
+        lappend t [expr {$index * 1e-9}]
+        lappend v 0.9
+    }
+    measure::amplitude $t $v 0 99e-9
+} -returnCodes error -match glob -result {*rising crossings*}
+
+#------------------------------------------------------------------------------
+# Duty cycle
+#------------------------------------------------------------------------------
+
+proc pulse_train {period high_fraction count step} {
+    set t {}; set v {}
+    set total [expr {$period * $count}]
+    for {set time 0.0} {$time < $total + 0.5 * $step} {set time [expr {$time + $step}]} {
+        set position [expr {fmod($time, $period) / $period}]
+        lappend t $time
+        lappend v [expr {$position < $high_fraction ? 1.8 : 0.0}]
+    }
+    return [list $t $v]
+}
+
+test duty-low {a 40 percent clock reads 40} -body {
+    lassign [pulse_train 55.77e-9 0.40 40 0.2e-9] t v
+    near [measure::duty $t $v 0.9 0 [expr {40 * 55.77e-9}]] 40.0 0.8
+} -result 1
+
+test duty-high {the inverted clock reads 60} -body {
+    lassign [pulse_train 55.77e-9 0.60 40 0.2e-9] t v
+    near [measure::duty $t $v 0.9 0 [expr {40 * 55.77e-9}]] 60.0 0.8
+} -result 1
+
+test duty-stuck {a stuck clock fails} -body {
+    lassign [pulse_train 55.77e-9 1.1 40 0.2e-9] t v
+    measure::duty $t $v 0.9 0 [expr {40 * 55.77e-9}]
+} -returnCodes error -match glob -result {*does not toggle*}
+
+#------------------------------------------------------------------------------
+# Settling
+#------------------------------------------------------------------------------
+
+# Envelope 0.3 * (1 - exp(-t/tau)) on a 10 MHz carrier: 90 percent at tau*ln(10)
+proc growing {tau stop step} {
+    global pi
+    set t {}; set v {}
+    for {set time 0.0} {$time < $stop + 0.5 * $step} {set time [expr {$time + $step}]} {
+        lappend t $time
+        lappend v [expr {0.3 * (1.0 - exp(-$time / $tau)) * sin(2.0 * $pi * 10e6 * $time)}]
+    }
+    return [list $t $v]
+}
+
+test settling-known {t90 of an exponential envelope within 0.15 us} -body {
+    lassign [growing 2e-6 30e-6 1e-9] t v
+    set t90 [measure::settling $t $v 0.9 0 30e-6 2e-6]
+    near $t90 [expr {2e-6 * log(10.0)}] 0.15e-6
+} -result 1
+
+test settling-slower {twice the time constant gives twice the t90} -body {
+    lassign [growing 4e-6 60e-6 1e-9] t v
+    set t90 [measure::settling $t $v 0.9 0 60e-6 2e-6]
+    near $t90 [expr {4e-6 * log(10.0)}] 0.3e-6
+} -result 1
+
+test settling-dip {a late dip below 90 percent moves t90 past it} -body {
+    lassign [synthetic {{2e-6 0.3 10e6} {1e-6 0.2 10e6} {4e-6 0.3 10e6}} 0.0 1e-9] t v
+    set t90 [measure::settling $t $v 0.9 0 7e-6 2e-6]
+    expr {$t90 > 3.0e-6 && $t90 < 3.3e-6}
+} -result 1
+
+#------------------------------------------------------------------------------
+# Loop margin by injection
+#------------------------------------------------------------------------------
+
+# A loop of the gain-control type: type 2 with a zero at fz and a detector
+# pole at fp, T(s) = K (1 + s/wz) / (s^2 (1 + s/wp)). K puts the unity
+# crossing at fc, and fz is solved so that the margin there is 60 degrees.
+proc agc_loop {fc fp target} {
+    global pi
+    set lag [expr {atan($fc / $fp) * 180.0 / $pi}]
+    set fz [expr {$fc / tan(($target + $lag) * $pi / 180.0)}]
+    set wc [expr {2.0 * $pi * $fc}]
+    set gain [expr {$wc * $wc * sqrt(1.0 + ($fc / $fp) ** 2) / sqrt(1.0 + ($fc / $fz) ** 2)}]
+    return [list $gain $fz $fp]
+}
+
+proc loop_response {loop frequency} {
+    global pi
+    lassign $loop gain fz fp
+    set w [expr {2.0 * $pi * $frequency}]
+    # numerator K (1 + j f/fz), denominator -w^2 (1 + j f/fp)
+    set n_re $gain
+    set n_im [expr {$gain * $frequency / $fz}]
+    set d_re [expr {-$w * $w}]
+    set d_im [expr {-$w * $w * $frequency / $fp}]
+    set denominator [expr {$d_re * $d_re + $d_im * $d_im}]
+    list [expr {($n_re * $d_re + $n_im * $d_im) / $denominator}] \
+         [expr {($n_im * $d_re - $n_re * $d_im) / $denominator}]
+}
+
+# Injection waveforms: injected side b carries each tone, returned side a
+# = -T b, plus a DC level, a slow drift and carrier ripple on both.
+proc injection {loop frequencies sign stop step} {
+    global pi
+    set t {}; set a {}; set b {}
+    for {set time 0.0} {$time < $stop + 0.5 * $step} {set time [expr {$time + $step}]} {
+        set va [expr {1.1 + 2e-3 * $time / $stop + 1e-4 * sin(2.0 * $pi * 17.93e6 * $time)}]
+        set vb $va
+        foreach frequency $frequencies {
+            lassign [loop_response $loop $frequency] re im
+            set angle [expr {2.0 * $pi * $frequency * $time}]
+            set vb [expr {$vb + 1e-3 * cos($angle)}]
+            set va [expr {$va - $sign * 1e-3 * ($re * cos($angle) - $im * sin($angle))}]
+        }
+        lappend t $time
+        lappend a $va
+        lappend b $vb
+    }
+    return [list $t $a $b]
+}
+
+set tones {100e3 200e3 300e3 400e3 500e3 700e3 900e3 1.2e6 1.6e6}
+
+test margin-sixty {a synthetic loop with a 60 degree margin reads 60 +/- 2} -body {
+    set loop [agc_loop 450e3 3e6 60.0]
+    lassign [injection $loop $tones 1 20e-6 2e-9] t a b
+    set points [measure::loop_gain $t $a $b $tones 0 20e-6]
+    lassign [measure::margin $points] crossover margin
+    list [near $margin 60.0 2.0] [near $crossover 450e3 25e3]
+} -result {1 1}
+
+test margin-forty-five {a 45 degree loop reads 45 +/- 2} -body {
+    set loop [agc_loop 300e3 3e6 45.0]
+    lassign [injection $loop $tones 1 20e-6 2e-9] t a b
+    lassign [measure::margin [measure::loop_gain $t $a $b $tones 0 20e-6]] crossover margin
+    near $margin 45.0 2.0
+} -result 1
+
+test margin-sign {the same loop with its sign swapped reads 60 - 180 degrees} -body {
+    set loop [agc_loop 450e3 3e6 60.0]
+    lassign [injection $loop $tones -1 20e-6 2e-9] t a b
+    lassign [measure::margin [measure::loop_gain $t $a $b $tones 0 20e-6]] crossover margin
+    near $margin -120.0 2.0
+} -result 1
+
+test margin-no-crossing {a loop that stays above unity over the tones fails} -body {
+    set loop [agc_loop 5e6 30e6 60.0]
+    lassign [injection $loop $tones 1 20e-6 2e-9] t a b
+    measure::margin [measure::loop_gain $t $a $b $tones 0 20e-6]
+} -returnCodes error -match glob -result {*does not cross unity*}
+
+cleanupTests
