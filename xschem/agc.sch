@@ -77,7 +77,7 @@ C {lab_pin.sym} 1060 400 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1060 370 0 1 {name=l39 lab=hold}
 C {lab_pin.sym} 1060 430 0 1 {name=l40 lab=vss}
 T {1 uA release, sets the detector pole with the hold cap} 1100 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 1 {name=l41 lab=hold}
 C {lab_pin.sym} 1040 630 0 1 {name=l42 lab=vss}
 T {hold cap, pole above 3 MHz at 105 C including ripple} 1100 590 0 0 0.2 0.2 {}

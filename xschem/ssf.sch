@@ -40,17 +40,17 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} 1300 -60 0 0 {name=l22 lab=vss}
 T {R1: W=0.35 L=150
 gate level, output near 0.9 V} 1410 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 -90 0 1 {name=l23 lab=vb}
 C {lab_pin.sym} 1740 -30 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1720 -60 0 0 {name=l25 lab=vss}
-T {R2: W=0.35 L=40
+T {R2: W=0.35 L=36
 gate level divider} 1830 -100 0 0 0.2 0.2 {}
 T {Super source follower, p side} 0 80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 200 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 170 0 1 {name=l26 lab=gp}
 C {lab_pin.sym} 60 230 0 1 {name=l27 lab=inp}
-T {C1: W=22 L=22
+T {C1: W=26 L=26
 coupling, its high pass lead centres the chain phase} 150 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 170 0 1 {name=l28 lab=vb}
@@ -87,10 +87,10 @@ C {lab_pin.sym} 2180 200 0 1 {name=l46 lab=vdd}
 T {M6: L=0.5 W=44 nf=4
 output source} 2250 160 0 0 0.2 0.2 {}
 T {Super source follower, n side} 0 340 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 460 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 460 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 430 0 1 {name=l47 lab=gn}
 C {lab_pin.sym} 60 490 0 1 {name=l48 lab=inn}
-T {C2: W=22 L=22
+T {C2: W=26 L=26
 coupling, its high pass lead centres the chain phase} 150 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 460 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 430 0 1 {name=l49 lab=vb}
