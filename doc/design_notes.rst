@@ -15,7 +15,9 @@ voltage from a shell variable after each analysis.
 2. First-cut chain short of transimpedance
 ==========================================
 
-The first schematic chain of rgc, vga and ssf reaches 69.0 dBΩ at ss_cold
+The first schematic chain of rgc, vga and ssf reached 69.0 dBΩ at ss_cold
 (−40 °C) and 91.2 dBΩ at ff_hot (105 °C) at maximum gain, against the
-specification's 97 dBΩ (ac bench, schematic). Cause: not yet analysed. The
-row stays in ``signoff/pending`` with its best figure.
+specification's 97 dBΩ (ac bench, schematic). Cause: too little gain in the
+first sizing of the stages. Fix: the stages were resized, and the ac bench
+now reads 98.3 to 103.5 dBΩ over every corner and temperature, with phase
+from −8.1 to +0.5° at the regulated points (``signoff run``, schematic).

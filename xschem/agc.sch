@@ -16,12 +16,12 @@ C {opin.sym} -300 180 0 0 {name=p7 lab=vctrl}
 C {opin.sym} -300 210 0 0 {name=p8 lab=amp_ok}
 C {ipin.sym} -300 240 0 0 {name=p9 lab=ibias}
 T {Bias and enable} 0 -120 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=vss}
-T {10 uA diode, mirror reference for every sink} 60 -10 0 0 0.2 0.2 {}
+T {10 uA diode, 1 um fingers like every sink} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=en_b}
 C {lab_pin.sym} 20 200 0 1 {name=l6 lab=vss}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 600 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 20 570 0 1 {name=l15 lab=en_b}
 C {lab_pin.sym} 20 630 0 1 {name=l16 lab=vss}
 T {enable inverter} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M5 L=2 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 20 800 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 20 770 0 1 {name=l19 lab=pb}
@@ -59,29 +59,29 @@ C {lab_pin.sym} 20 1170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l28 lab=pb}
 T {turns PMOS sources off while en_int is low} 60 1190 0 0 0.2 0.2 {}
 T {Rectifier and replicas} 1040 -120 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M10 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M10 L=1 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 1060 0 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1060 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1060 30 0 1 {name=l32 lab=hold}
-T {weak-inversion follower, crest current stays below moderate inversion} 1100 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 200 0 0 {name=M11 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {weak-inversion follower, fingers as wide as the replica's} 1100 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 200 0 0 {name=M11 L=1 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 200 0 0 {name=l33 lab=inn}
 C {lab_pin.sym} 1060 200 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1060 170 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1060 230 0 1 {name=l36 lab=hold}
 T {matched to M10} 1100 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M12 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M12 L=2 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 400 0 0 {name=l37 lab=ibias}
 C {lab_pin.sym} 1060 400 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1060 370 0 1 {name=l39 lab=hold}
 C {lab_pin.sym} 1060 430 0 1 {name=l40 lab=vss}
 T {1 uA release, sets the detector pole with the hold cap} 1100 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 1 {name=l41 lab=hold}
 C {lab_pin.sym} 1040 630 0 1 {name=l42 lab=vss}
 T {hold cap, pole above 3 MHz at 105 C including ripple} 1100 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=M13 L=1 W=7.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=M13 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 800 0 0 {name=l43 lab=ref_t}
 C {lab_pin.sym} 1060 800 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1060 770 0 1 {name=l45 lab=vdd}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1060 1000 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1060 970 0 1 {name=l49 lab=rep_t}
 C {lab_pin.sym} 1060 1030 0 1 {name=l50 lab=vss}
 T {replica sink} 1100 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=M15 L=1 W=7.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=M15 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1200 0 0 {name=l51 lab=ref_k}
 C {lab_pin.sym} 1060 1200 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 1060 1170 0 1 {name=l53 lab=vdd}

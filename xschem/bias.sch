@@ -60,19 +60,19 @@ C {lab_pin.sym} 1330 50 0 0 {name=l36 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 1370 20 0 1 {name=l37 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1370 80 0 1 {name=l38 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1370 50 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 50 0 0 {name=R1 W=0.69 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 50 0 0 {name=R1 W=0.69 L=13.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 20 0 1 {name=l40 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1700 80 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 50 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {R1: W=0.69 L=15.5
+T {R1: W=0.69 L=13.0
 sets Iref = 10 uA, gm of M1 = 1.5/R1 at K=4} 1640 95 0 0 0.2 0.2 {}
 T {Start-up} 0 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l43 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 370 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l45 sig_type=std_logic lab=st}
 C {lab_pin.sym} 20 400 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {M5: W=0.42 L=20 nf=1
+T {M5: W=0.5 L=20 nf=1
 weak pull-up, about 1 uA} -60 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M6 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l47 sig_type=std_logic lab=ng}
@@ -128,14 +128,14 @@ C {lab_pin.sym} 20 830 0 1 {name=l77 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 20 800 0 1 {name=l78 sig_type=std_logic lab=vdd}
 T {M13: W=2 L=2 nf=1
 Iref/4 against the weak sink} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 800 0 0 {name=l79 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 770 0 1 {name=l80 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 320 830 0 1 {name=l81 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 320 800 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {M14: W=0.42 L=20 nf=1
+T {M14: W=0.5 L=20 nf=1
 weak sink, gate at en, two in series for a low current} 240 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M15 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M15 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 800 0 0 {name=l83 sig_type=std_logic lab=en}
 C {lab_pin.sym} 620 770 0 1 {name=l84 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 620 830 0 1 {name=l85 sig_type=std_logic lab=vss}

@@ -20,19 +20,19 @@ C {lab_pin.sym} 80 -30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 80 -60 0 1 {name=l11 lab=vss}
 T {M0: L=2 W=2 nf=1
 10 uA reference diode} 150 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -60 0 0 {name=M5 L=2 W=22 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -60 0 0 {name=M5 L=2 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 -90 0 1 {name=l12 lab=inp}
 C {lab_pin.sym} 460 -60 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 500 -30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 500 -60 0 1 {name=l15 lab=vss}
-T {M5: L=2 W=22 nf=2
+T {M5: L=2 W=24 nf=2
 long input sink 13x, low gm for low noise} 570 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=M6 L=2 W=22 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=M6 L=2 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=l16 lab=inn}
 C {lab_pin.sym} 880 -60 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} 920 -30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 920 -60 0 1 {name=l19 lab=vss}
-T {M6: L=2 W=22 nf=2
+T {M6: L=2 W=24 nf=2
 matches M5} 990 -100 0 0 0.2 0.2 {}
 T {Regulated cascode, p side} 0 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 60 200 0 0 {name=M1 L=0.9 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
@@ -50,19 +50,19 @@ C {lab_pin.sym} 500 230 0 1 {name=l26 lab=inp}
 C {lab_pin.sym} 500 200 0 1 {name=l27 lab=vss}
 T {M2: L=0.9 W=30 nf=3
 second half of the common gate} 570 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M7 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M7 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l28 lab=gbp}
 C {lab_pin.sym} 880 200 0 0 {name=l29 lab=inp}
 C {lab_pin.sym} 920 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l31 lab=vss}
-T {M7: L=0.5 W=16 nf=4
+T {M7: L=0.5 W=32 nf=4
 booster half, weak inversion} 990 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 200 0 0 {name=M8 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 200 0 0 {name=M8 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 170 0 1 {name=l32 lab=gbp}
 C {lab_pin.sym} 1300 200 0 0 {name=l33 lab=inp}
 C {lab_pin.sym} 1340 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1340 200 0 1 {name=l35 lab=vss}
-T {M8: L=0.5 W=16 nf=4
+T {M8: L=0.5 W=32 nf=4
 booster half} 1410 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1740 200 0 0 {name=R1 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 170 0 1 {name=l36 lab=vdd}
@@ -92,19 +92,19 @@ C {lab_pin.sym} 500 490 0 1 {name=l48 lab=inn}
 C {lab_pin.sym} 500 460 0 1 {name=l49 lab=vss}
 T {M4: L=0.9 W=30 nf=3
 second half of the common gate} 570 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 460 0 0 {name=M9 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 460 0 0 {name=M9 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 430 0 1 {name=l50 lab=gbn}
 C {lab_pin.sym} 880 460 0 0 {name=l51 lab=inn}
 C {lab_pin.sym} 920 490 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 920 460 0 1 {name=l53 lab=vss}
-T {M9: L=0.5 W=16 nf=4
+T {M9: L=0.5 W=32 nf=4
 booster half, weak inversion} 990 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 460 0 0 {name=M10 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 460 0 0 {name=M10 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 430 0 1 {name=l54 lab=gbn}
 C {lab_pin.sym} 1300 460 0 0 {name=l55 lab=inn}
 C {lab_pin.sym} 1340 490 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1340 460 0 1 {name=l57 lab=vss}
-T {M10: L=0.5 W=16 nf=4
+T {M10: L=0.5 W=32 nf=4
 booster half} 1410 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1740 460 0 0 {name=R2 W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 430 0 1 {name=l58 lab=vdd}

@@ -65,33 +65,33 @@ C {lab_pin.sym} 480 230 0 1 {name=l33 lab=inn}
 T {C2: W=30 L=30
 matches C1} 570 160 0 0 0.2 0.2 {}
 T {Degenerated pair} 0 340 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 460 0 0 {name=M1 L=0.3 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 460 0 0 {name=M1 L=0.2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 430 0 1 {name=l34 lab=outp}
 C {lab_pin.sym} 40 460 0 0 {name=l35 lab=gp}
 C {lab_pin.sym} 80 490 0 1 {name=l36 lab=sp}
 C {lab_pin.sym} 80 460 0 1 {name=l37 lab=vss}
-T {M1: L=0.3 W=15 nf=3
+T {M1: L=0.2 W=12 nf=2
 pair, p half A} 150 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 460 0 0 {name=M2 L=0.3 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 460 0 0 {name=M2 L=0.2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 430 0 1 {name=l38 lab=outn}
 C {lab_pin.sym} 460 460 0 0 {name=l39 lab=gn}
 C {lab_pin.sym} 500 490 0 1 {name=l40 lab=sn}
 C {lab_pin.sym} 500 460 0 1 {name=l41 lab=vss}
-T {M2: L=0.3 W=15 nf=3
+T {M2: L=0.2 W=12 nf=2
 pair, n half A} 570 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 460 0 0 {name=M3 L=0.3 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 460 0 0 {name=M3 L=0.2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 430 0 1 {name=l42 lab=outn}
 C {lab_pin.sym} 880 460 0 0 {name=l43 lab=gn}
 C {lab_pin.sym} 920 490 0 1 {name=l44 lab=sn}
 C {lab_pin.sym} 920 460 0 1 {name=l45 lab=vss}
-T {M3: L=0.3 W=15 nf=3
+T {M3: L=0.2 W=12 nf=2
 pair, n half B} 990 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 460 0 0 {name=M4 L=0.3 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 460 0 0 {name=M4 L=0.2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 430 0 1 {name=l46 lab=outp}
 C {lab_pin.sym} 1300 460 0 0 {name=l47 lab=gp}
 C {lab_pin.sym} 1340 490 0 1 {name=l48 lab=sp}
 C {lab_pin.sym} 1340 460 0 1 {name=l49 lab=vss}
-T {M4: L=0.3 W=15 nf=3
+T {M4: L=0.2 W=12 nf=2
 pair, p half B} 1410 420 0 0 0.2 0.2 {}
 T {Source sinks and degeneration} 0 600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 720 0 0 {name=M5 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -108,18 +108,18 @@ C {lab_pin.sym} 500 750 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 500 720 0 1 {name=l57 lab=vss}
 T {M6: L=1 W=60 nf=4
 sink 15x} 570 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 720 0 0 {name=M7 L=0.3 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 720 0 0 {name=M7 L=0.3 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 690 0 1 {name=l58 lab=sp}
 C {lab_pin.sym} 880 720 0 0 {name=l59 lab=vctrl}
 C {lab_pin.sym} 920 750 0 1 {name=l60 lab=sn}
 C {lab_pin.sym} 920 720 0 1 {name=l61 lab=vss}
-T {M7: L=0.3 W=12 nf=1
+T {M7: L=0.3 W=16 nf=1
 triode degeneration, Ron sets the maximum gain} 990 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 720 0 0 {name=R5 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 720 0 0 {name=R5 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 690 0 1 {name=l62 lab=sp}
 C {lab_pin.sym} 1320 750 0 1 {name=l63 lab=sn}
 C {lab_pin.sym} 1300 720 0 0 {name=l64 lab=vss}
-T {R5: W=0.35 L=30
+T {R5: W=0.35 L=35
 floor, sets the minimum gain} 1410 680 0 0 0.2 0.2 {}
 T {Loads and common-mode sense} 0 860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 980 0 0 {name=M8 L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -136,17 +136,17 @@ C {lab_pin.sym} 500 1010 0 1 {name=l71 lab=outn}
 C {lab_pin.sym} 500 980 0 1 {name=l72 lab=vdd}
 T {M9: L=1 W=30 nf=4
 load source} 570 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 980 0 0 {name=R6 W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 980 0 0 {name=R6 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 950 0 1 {name=l73 lab=outp}
 C {lab_pin.sym} 900 1010 0 1 {name=l74 lab=cm}
 C {lab_pin.sym} 880 980 0 0 {name=l75 lab=vss}
-T {R6: W=1.41 L=48
+T {R6: W=1.41 L=55
 sense resistor, also the differential load} 990 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 980 0 0 {name=R7 W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 980 0 0 {name=R7 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 950 0 1 {name=l76 lab=outn}
 C {lab_pin.sym} 1320 1010 0 1 {name=l77 lab=cm}
 C {lab_pin.sym} 1300 980 0 0 {name=l78 lab=vss}
-T {R7: W=1.41 L=48
+T {R7: W=1.41 L=55
 sense resistor} 1410 940 0 0 0.2 0.2 {}
 T {Common-mode amplifier} 0 1120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1240 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

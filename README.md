@@ -34,13 +34,13 @@ The signal path and the gain-control loop are shown below.
 ## 2. Results
 
 The table below gives the figures measured so far. Each comes from the
-schematic, in the run named beside it. Rows not yet measured stand in
+schematic of the rgc, vga and ssf chain with ideal bias feeds, in the run named beside it. Rows not yet measured stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| transimpedance at maximum gain | at least 97 dBΩ | 69.0 to 91.2 dBΩ, missed | `signoff run signoff/phasetia.toml`, bench ac, schematic, every corner at −40, 27 and 105 °C |
-| phase at the regulated points | within ±15° | −0.65° where 79.3 dBΩ is reached (ff_hot and tt at 105 °C), not measured elsewhere | same run, bench ac, schematic |
+| transimpedance at maximum gain | at least 97 dBΩ | 98.3 to 103.5 dBΩ, met | `signoff run signoff/phasetia.toml`, bench ac, schematic, every corner at −40, 27 and 105 °C |
+| phase at the 79.3 and 91.0 dBΩ points | within ±15° | −8.1 to +0.5°, met | same run, bench ac, schematic |
 | every other row | | not measured | see `signoff/pending` |
 
 ## 3. Use
