@@ -39,10 +39,16 @@ build/lame_resonator.osdi: model/lame_resonator.va
 sim: all
 	signoff sim signoff/phasetia.toml osc --corner tt --at rm=8800,35000
 
-test: tcltest signoff
+test: tcltest resonator signoff
 
 tcltest:
 	tclsh tests/all.tcl
+
+# The deck counts its own misses, so a run without that line is a failure
+resonator: model
+	ngspice -b benches/resonator.sp > build/resonator.log 2>&1 || { tail -20 build/resonator.log; exit 1; }
+	@grep ' = ' build/resonator.log | grep -v '^[a-z_]* *= .*\(targ\|from\|at\)=' || true
+	@grep -Eq '^failed_checks = 0(\.0+e\+00)?$$' build/resonator.log || { echo "resonator bench: misses or no failed_checks line"; exit 1; }
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -35,20 +35,20 @@ C {lab_pin.sym} 920 -60 0 1 {name=l19 lab=vss}
 T {M6: L=2 W=24 nf=2
 matches M5} 990 -100 0 0 0.2 0.2 {}
 T {Regulated cascode, p side} 0 80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 60 200 0 0 {name=M1 L=0.9 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 60 200 0 0 {name=M1 L=0.9 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 80 170 0 1 {name=l20 lab=outp}
 C {lab_pin.sym} 40 200 0 0 {name=l21 lab=gbp}
 C {lab_pin.sym} 80 230 0 1 {name=l22 lab=inp}
 C {lab_pin.sym} 80 200 0 1 {name=l23 lab=vss}
-T {M1: L=0.9 W=30 nf=3
+T {M1: L=0.9 W=40 nf=4
 native common gate, Vgs near 0.2 V
 leaves the booster its headroom at 1.62 V} 150 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 480 200 0 0 {name=M2 L=0.9 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 480 200 0 0 {name=M2 L=0.9 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 500 170 0 1 {name=l24 lab=outp}
 C {lab_pin.sym} 460 200 0 0 {name=l25 lab=gbp}
 C {lab_pin.sym} 500 230 0 1 {name=l26 lab=inp}
 C {lab_pin.sym} 500 200 0 1 {name=l27 lab=vss}
-T {M2: L=0.9 W=30 nf=3
+T {M2: L=0.9 W=40 nf=4
 second half of the common gate} 570 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=M7 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l28 lab=gbp}
@@ -77,20 +77,20 @@ C {lab_pin.sym} 2140 200 0 0 {name=l41 lab=vss}
 T {R3: W=0.35 L=14
 booster load, loop gain near 20} 2250 160 0 0 0.2 0.2 {}
 T {Regulated cascode, n side} 0 340 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 60 460 0 0 {name=M3 L=0.9 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 60 460 0 0 {name=M3 L=0.9 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 80 430 0 1 {name=l42 lab=outn}
 C {lab_pin.sym} 40 460 0 0 {name=l43 lab=gbn}
 C {lab_pin.sym} 80 490 0 1 {name=l44 lab=inn}
 C {lab_pin.sym} 80 460 0 1 {name=l45 lab=vss}
-T {M3: L=0.9 W=30 nf=3
+T {M3: L=0.9 W=40 nf=4
 native common gate, Vgs near 0.2 V
 leaves the booster its headroom at 1.62 V} 150 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 480 460 0 0 {name=M4 L=0.9 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 480 460 0 0 {name=M4 L=0.9 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 500 430 0 1 {name=l46 lab=outn}
 C {lab_pin.sym} 460 460 0 0 {name=l47 lab=gbn}
 C {lab_pin.sym} 500 490 0 1 {name=l48 lab=inn}
 C {lab_pin.sym} 500 460 0 1 {name=l49 lab=vss}
-T {M4: L=0.9 W=30 nf=3
+T {M4: L=0.9 W=40 nf=4
 second half of the common gate} 570 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 460 0 0 {name=M9 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 430 0 1 {name=l50 lab=gbn}

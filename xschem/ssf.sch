@@ -58,19 +58,19 @@ C {lab_pin.sym} 480 230 0 1 {name=l29 lab=gp}
 C {lab_pin.sym} 460 200 0 0 {name=l30 lab=vss}
 T {R3: W=0.35 L=100
 gate feed} 570 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M3 L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M3 L=1 W=90 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l31 lab=outp}
 C {lab_pin.sym} 880 200 0 0 {name=l32 lab=gp}
 C {lab_pin.sym} 920 230 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 920 200 0 1 {name=l34 lab=outp}
-T {M3: L=1 W=60 nf=6
+T {M3: L=1 W=90 nf=6
 follower in its own n-well, body on source} 990 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 200 0 0 {name=M4 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 200 0 0 {name=M4 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 170 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 1300 200 0 0 {name=l36 lab=ibias}
 C {lab_pin.sym} 1340 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1340 200 0 1 {name=l38 lab=vss}
-T {M4: L=1 W=16 nf=1
+T {M4: L=1 W=20 nf=1
 follower current} 1410 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 200 0 0 {name=M5 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 1 {name=l39 lab=outp}
@@ -98,19 +98,19 @@ C {lab_pin.sym} 480 490 0 1 {name=l50 lab=gn}
 C {lab_pin.sym} 460 460 0 0 {name=l51 lab=vss}
 T {R4: W=0.35 L=100
 gate feed} 570 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 460 0 0 {name=M7 L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 460 0 0 {name=M7 L=1 W=90 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 430 0 1 {name=l52 lab=outn}
 C {lab_pin.sym} 880 460 0 0 {name=l53 lab=gn}
 C {lab_pin.sym} 920 490 0 1 {name=l54 lab=xn}
 C {lab_pin.sym} 920 460 0 1 {name=l55 lab=outn}
-T {M7: L=1 W=60 nf=6
+T {M7: L=1 W=90 nf=6
 follower in its own n-well, body on source} 990 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 460 0 0 {name=M8 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 460 0 0 {name=M8 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 430 0 1 {name=l56 lab=xn}
 C {lab_pin.sym} 1300 460 0 0 {name=l57 lab=ibias}
 C {lab_pin.sym} 1340 490 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1340 460 0 1 {name=l59 lab=vss}
-T {M8: L=1 W=16 nf=1
+T {M8: L=1 W=20 nf=1
 follower current} 1410 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 460 0 0 {name=M9 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 430 0 1 {name=l60 lab=outn}

@@ -115,11 +115,11 @@ C {lab_pin.sym} 920 750 0 1 {name=l60 lab=sn}
 C {lab_pin.sym} 920 720 0 1 {name=l61 lab=vss}
 T {M7: L=0.3 W=16 nf=1
 triode degeneration, Ron sets the maximum gain} 990 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 720 0 0 {name=R5 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 720 0 0 {name=R5 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 690 0 1 {name=l62 lab=sp}
 C {lab_pin.sym} 1320 750 0 1 {name=l63 lab=sn}
 C {lab_pin.sym} 1300 720 0 0 {name=l64 lab=vss}
-T {R5: W=0.35 L=35
+T {R5: W=0.35 L=38
 floor, sets the minimum gain} 1410 680 0 0 0.2 0.2 {}
 T {Loads and common-mode sense} 0 860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 980 0 0 {name=M8 L=1 W=30 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
