@@ -81,7 +81,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C1 model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 1040 570 0 1 {name=l41 lab=hold}
 C {lab_pin.sym} 1040 630 0 1 {name=l42 lab=vss}
 T {hold cap, pole above 3 MHz at 105 C including ripple} 1100 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=M13 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=M13 L=1 W=8.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 800 0 0 {name=l43 lab=ref_t}
 C {lab_pin.sym} 1060 800 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1060 770 0 1 {name=l45 lab=vdd}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1060 1000 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1060 970 0 1 {name=l49 lab=rep_t}
 C {lab_pin.sym} 1060 1030 0 1 {name=l50 lab=vss}
 T {replica sink} 1100 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=M15 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=M15 L=1 W=8.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1200 0 0 {name=l51 lab=ref_k}
 C {lab_pin.sym} 1060 1200 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 1060 1170 0 1 {name=l53 lab=vdd}

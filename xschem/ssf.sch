@@ -40,11 +40,11 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} 1300 -60 0 0 {name=l22 lab=vss}
 T {R1: W=0.35 L=150
 gate level, output near 0.9 V} 1410 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 -90 0 1 {name=l23 lab=vb}
 C {lab_pin.sym} 1740 -30 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 1720 -60 0 0 {name=l25 lab=vss}
-T {R2: W=0.35 L=36
+T {R2: W=0.35 L=40
 gate level divider} 1830 -100 0 0 0.2 0.2 {}
 T {Super source follower, p side} 0 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 200 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
@@ -65,19 +65,19 @@ C {lab_pin.sym} 920 230 0 1 {name=l33 lab=xp}
 C {lab_pin.sym} 920 200 0 1 {name=l34 lab=outp}
 T {M3: L=1 W=90 nf=6
 follower in its own n-well, body on source} 990 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 200 0 0 {name=M4 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 200 0 0 {name=M4 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 170 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 1300 200 0 0 {name=l36 lab=ibias}
 C {lab_pin.sym} 1340 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1340 200 0 1 {name=l38 lab=vss}
-T {M4: L=1 W=20 nf=1
+T {M4: L=1 W=12 nf=1
 follower current} 1410 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 200 0 0 {name=M5 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 200 0 0 {name=M5 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 1720 200 0 0 {name=l40 lab=xp}
 C {lab_pin.sym} 1760 230 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1760 200 0 1 {name=l42 lab=vss}
-T {M5: L=0.5 W=40 nf=4
+T {M5: L=0.5 W=80 nf=8
 shunt device closes the local loop} 1830 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 200 0 0 {name=M6 L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 170 0 1 {name=l43 lab=vdd}
@@ -105,19 +105,19 @@ C {lab_pin.sym} 920 490 0 1 {name=l54 lab=xn}
 C {lab_pin.sym} 920 460 0 1 {name=l55 lab=outn}
 T {M7: L=1 W=90 nf=6
 follower in its own n-well, body on source} 990 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 460 0 0 {name=M8 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 460 0 0 {name=M8 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 430 0 1 {name=l56 lab=xn}
 C {lab_pin.sym} 1300 460 0 0 {name=l57 lab=ibias}
 C {lab_pin.sym} 1340 490 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1340 460 0 1 {name=l59 lab=vss}
-T {M8: L=1 W=20 nf=1
+T {M8: L=1 W=12 nf=1
 follower current} 1410 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 460 0 0 {name=M9 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 460 0 0 {name=M9 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 430 0 1 {name=l60 lab=outn}
 C {lab_pin.sym} 1720 460 0 0 {name=l61 lab=xn}
 C {lab_pin.sym} 1760 490 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1760 460 0 1 {name=l63 lab=vss}
-T {M9: L=0.5 W=40 nf=4
+T {M9: L=0.5 W=80 nf=8
 shunt device closes the local loop} 1830 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 460 0 0 {name=M10 L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 430 0 1 {name=l64 lab=vdd}
