@@ -122,24 +122,40 @@ C {lab_pin.sym} 2120 430 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 400 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {Current comparator for bias_ok} 0 650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M13 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l75 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 770 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 830 0 1 {name=l77 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 20 800 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l301 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 770 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 830 0 1 {name=l303 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 20 800 0 1 {name=l304 sig_type=std_logic lab=vdd}
 T {M13: W=2 L=2 nf=1
-Iref/4 against the weak sink} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 800 0 0 {name=l79 sig_type=std_logic lab=en}
-C {lab_pin.sym} 320 770 0 1 {name=l80 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 320 830 0 1 {name=l81 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 320 800 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {M14: W=0.5 L=20 nf=1
-weak sink, gate at en, two in series for a low current} 240 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M15 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 800 0 0 {name=l83 sig_type=std_logic lab=en}
-C {lab_pin.sym} 620 770 0 1 {name=l84 sig_type=std_logic lab=sink}
-C {lab_pin.sym} 620 830 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 800 0 1 {name=l86 sig_type=std_logic lab=vss}
+a quarter of the core current} -60 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 800 0 0 {name=l305 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 320 770 0 1 {name=l306 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 320 830 0 1 {name=l307 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 800 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {M14: W=5 L=1 nf=1
+one M1 unit over R4, outsinks M13
+below about 70% of the core current} 240 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M44 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=l309 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 970 0 1 {name=l310 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1030 0 1 {name=l311 sig_type=std_logic lab=hy}
+C {lab_pin.sym} 20 1000 0 1 {name=l312 sig_type=std_logic lab=vdd}
+T {M44, M45: W=1 L=2, W=0.42 L=0.15
+an eighth more current into cmp
+once bias_ok is high, for hysteresis} -60 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1000 0 0 {name=l313 sig_type=std_logic lab=cmpb}
+C {lab_pin.sym} 320 970 0 1 {name=l314 sig_type=std_logic lab=hy}
+C {lab_pin.sym} 320 1030 0 1 {name=l315 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 320 1000 0 1 {name=l316 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R4 W=0.69 L=60.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 770 0 1 {name=l317 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 600 830 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 800 0 0 {name=l319 sig_type=std_logic lab=vss}
+T {R4: W=0.69 L=56.0
+4.3 times R1 sets the trip point,
+which tracks the reference} 540 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l87 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 770 0 1 {name=l88 sig_type=std_logic lab=cmp}
@@ -167,6 +183,74 @@ C {lab_pin.sym} 2080 800 0 0 {name=l103 sig_type=std_logic lab=cmpb}
 C {lab_pin.sym} 2120 770 0 1 {name=l104 sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 2120 830 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 800 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 800 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 800 0 0 {name=l320 sig_type=std_logic lab=lowv}
+C {lab_pin.sym} 2420 770 0 1 {name=l321 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 2420 830 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 800 0 1 {name=l323 sig_type=std_logic lab=vss}
+T {M15: W=1 L=0.15 nf=1
+holds cmp low until the supply
+detector releases it} 2340 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 800 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 770 0 1 {name=l324 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 2700 830 0 1 {name=l325 sig_type=std_logic lab=vss}
+T {C1: 5 x 5 um
+keeps cmp from following vdd} 2640 845 0 0 0.2 0.2 {}
+
+T {Supply detector} 2400 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M38 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 400 0 0 {name=l326 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 370 0 1 {name=l327 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 430 0 1 {name=l328 sig_type=std_logic lab=sup}
+C {lab_pin.sym} 2420 400 0 1 {name=l329 sig_type=std_logic lab=vdd}
+T {M38: W=0.42 L=3 nf=1
+outpulls the long sink once vdd passes
+about 1.3 V (1.5 V at ss and -40 C)} 2340 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=M39 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2680 400 0 0 {name=l330 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2720 370 0 1 {name=l331 sig_type=std_logic lab=sup}
+C {lab_pin.sym} 2720 430 0 1 {name=l332 sig_type=std_logic lab=sdm}
+C {lab_pin.sym} 2720 400 0 1 {name=l333 sig_type=std_logic lab=vss}
+T {M39, M42: W=0.5 L=20 nf=1
+weak sink in two pieces, off while en is low} 2640 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=M42 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2680 600 0 0 {name=l334 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2720 570 0 1 {name=l335 sig_type=std_logic lab=sdm}
+C {lab_pin.sym} 2720 630 0 1 {name=l336 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 600 0 1 {name=l337 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 370 0 1 {name=l338 sig_type=std_logic lab=sup}
+C {lab_pin.sym} 3000 430 0 1 {name=l339 sig_type=std_logic lab=vss}
+T {C3: 5 x 5 um
+holds sup low on a fast ramp} 2940 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 400 0 0 {name=M41 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 400 0 0 {name=l340 sig_type=std_logic lab=sup}
+C {lab_pin.sym} 3320 370 0 1 {name=l341 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 430 0 1 {name=l342 sig_type=std_logic lab=lowv}
+C {lab_pin.sym} 3320 400 0 1 {name=l343 sig_type=std_logic lab=vdd}
+T {M40, M41: W=0.42 L=0.5 nf=1
+lowv is high while the supply is low} 3240 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=M40 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3280 600 0 0 {name=l344 sig_type=std_logic lab=sup}
+C {lab_pin.sym} 3320 570 0 1 {name=l345 sig_type=std_logic lab=lowv}
+C {lab_pin.sym} 3320 630 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 600 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 400 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 370 0 1 {name=l348 sig_type=std_logic lab=lowv}
+C {lab_pin.sym} 3600 430 0 1 {name=l349 sig_type=std_logic lab=vdd}
+T {C2: 5 x 5 um
+lowv follows a fast supply ramp} 3540 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 770 0 1 {name=l350 sig_type=std_logic lab=cmpb}
+C {lab_pin.sym} 3000 830 0 1 {name=l351 sig_type=std_logic lab=vdd}
+T {C5: 5 x 5 um
+holds cmpb at vdd on a fast ramp} 2940 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 800 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 770 0 1 {name=l352 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 3300 830 0 1 {name=l353 sig_type=std_logic lab=vss}
+T {C6: 5 x 5 um
+holds bias_ok low on a fast ramp} 3240 845 0 0 0.2 0.2 {}
+
 T {en_int = en and bias_ok} 0 1050 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l107 sig_type=std_logic lab=en}
@@ -198,6 +282,18 @@ C {lab_pin.sym} 1480 1200 0 0 {name=l127 sig_type=std_logic lab=enib}
 C {lab_pin.sym} 1520 1170 0 1 {name=l128 sig_type=std_logic lab=en_int}
 C {lab_pin.sym} 1520 1230 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1200 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 1 {name=l354 sig_type=std_logic lab=enib}
+C {lab_pin.sym} 1800 1230 0 1 {name=l355 sig_type=std_logic lab=vdd}
+T {C7: 5 x 5 um
+enib follows vdd while the
+subthreshold logic cannot} 1740 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 1 {name=l356 sig_type=std_logic lab=en_int}
+C {lab_pin.sym} 2100 1230 0 1 {name=l357 sig_type=std_logic lab=vss}
+T {C8: 5 x 5 um
+outweighs the drain coupling
+of M25 to vdd} 2040 1245 0 0 0.2 0.2 {}
 T {Outputs, 10 uA each, off while en_int is low} 0 1450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M27 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l131 sig_type=std_logic lab=pg}
