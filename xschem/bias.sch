@@ -245,9 +245,17 @@ C {lab_pin.sym} 3000 770 0 1 {name=l350 sig_type=std_logic lab=cmpb}
 C {lab_pin.sym} 3000 830 0 1 {name=l351 sig_type=std_logic lab=vdd}
 T {C5: 5 x 5 um
 holds cmpb at vdd on a fast ramp} 2940 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 800 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 800 0 0 {name=l352 sig_type=std_logic lab=lowv}
+C {lab_pin.sym} 3620 770 0 1 {name=l353 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 3620 830 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 800 0 1 {name=l355 sig_type=std_logic lab=vss}
+T {M46, M47: W=0.42 L=0.15 nf=1
+hold bias_ok and en_int low below the detector trip,
+where the high PMOS threshold upsets the logic} 3540 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 800 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 770 0 1 {name=l352 sig_type=std_logic lab=bias_ok}
-C {lab_pin.sym} 3300 830 0 1 {name=l353 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3300 770 0 1 {name=l356 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 3300 830 0 1 {name=l357 sig_type=std_logic lab=vss}
 T {C6: 5 x 5 um
 holds bias_ok low on a fast ramp} 3240 845 0 0 0.2 0.2 {}
 
@@ -283,17 +291,22 @@ C {lab_pin.sym} 1520 1170 0 1 {name=l128 sig_type=std_logic lab=en_int}
 C {lab_pin.sym} 1520 1230 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 1200 0 1 {name=l130 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 1 {name=l354 sig_type=std_logic lab=enib}
-C {lab_pin.sym} 1800 1230 0 1 {name=l355 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1800 1170 0 1 {name=l358 sig_type=std_logic lab=enib}
+C {lab_pin.sym} 1800 1230 0 1 {name=l359 sig_type=std_logic lab=vdd}
 T {C7: 5 x 5 um
 enib follows vdd while the
 subthreshold logic cannot} 1740 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 1 {name=l356 sig_type=std_logic lab=en_int}
-C {lab_pin.sym} 2100 1230 0 1 {name=l357 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1170 0 1 {name=l360 sig_type=std_logic lab=en_int}
+C {lab_pin.sym} 2100 1230 0 1 {name=l361 sig_type=std_logic lab=vss}
 T {C8: 5 x 5 um
 outweighs the drain coupling
 of M25 to vdd} 2040 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 1200 0 0 {name=l362 sig_type=std_logic lab=lowv}
+C {lab_pin.sym} 2420 1170 0 1 {name=l363 sig_type=std_logic lab=en_int}
+C {lab_pin.sym} 2420 1230 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 1200 0 1 {name=l365 sig_type=std_logic lab=vss}
 T {Outputs, 10 uA each, off while en_int is low} 0 1450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M27 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 0 {name=l131 sig_type=std_logic lab=pg}
