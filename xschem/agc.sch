@@ -15,6 +15,8 @@ C {ipin.sym} -300 150 0 0 {name=p6 lab=en_int}
 C {opin.sym} -300 180 0 0 {name=p7 lab=vctrl}
 C {opin.sym} -300 210 0 0 {name=p8 lab=amp_ok}
 C {ipin.sym} -300 240 0 0 {name=p9 lab=ibias}
+C {iopin.sym} -300 270 0 0 {name=p10 lab=vfb}
+C {iopin.sym} -300 300 0 0 {name=p11 lab=vfb_i}
 T {Bias and enable} 0 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
@@ -116,21 +118,28 @@ C {lab_pin.sym} 2080 170 0 1 {name=l62 lab=inn}
 C {lab_pin.sym} 2080 230 0 1 {name=l63 lab=cm}
 C {lab_pin.sym} 2060 200 0 0 {name=l64 lab=vss}
 T {averaging pair} 2140 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 400 0 0 {name=R3 W=0.35 L=13.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2080 370 0 1 {name=l65 lab=ref_85}
+C {sky130_fd_pr/res_high_po.sym} 2080 400 0 0 {name=R3 W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 370 0 1 {name=l65 lab=ref_lo}
 C {lab_pin.sym} 2080 430 0 1 {name=l66 lab=cm}
 C {lab_pin.sym} 2060 400 0 0 {name=l67 lab=vss}
-T {cm sits at 75% of the shift} 2140 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 600 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {R3: W=0.35 L=4.8, ref_lo at 78.6% of the shift, falling threshold} 2140 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 600 0 0 {name=R4 W=0.35 L=22.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 570 0 1 {name=l68 lab=ref_t}
-C {lab_pin.sym} 2080 630 0 1 {name=l69 lab=ref_85}
+C {lab_pin.sym} 2080 630 0 1 {name=l69 lab=ref_hi}
 C {lab_pin.sym} 2060 600 0 0 {name=l70 lab=vss}
-T {ref_85 at 85%, ref_t at vamp/2} 2140 590 0 0 0.2 0.2 {}
+T {R4: W=0.35 L=22.1, ref_t at vamp/2} 2140 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 800 0 0 {name=R5 W=0.35 L=266.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 770 0 1 {name=l71 lab=vfb}
 C {lab_pin.sym} 2080 830 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 2060 800 0 0 {name=l73 lab=vss}
 T {vamp/R5 into the chain, ratio to R1-R4 sets vamp/2} 2140 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1000 0 0 {name=R6 W=0.35 L=6.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2080 970 0 1 {name=l301 lab=ref_hi}
+C {lab_pin.sym} 2080 1030 0 1 {name=l302 lab=ref_lo}
+C {lab_pin.sym} 2060 1000 0 0 {name=l303 lab=vss}
+T {R6: W=0.35 L=6.4, ref_hi at 83.4% of the shift, rising threshold.
+Taps are placed for the detector gain of 0.7 per side and the comparator lag
+on a 10 mV/us ramp, so amp_ok switches near 85% and 75% of the regulated amplitude} 2140 990 0 0 0.2 0.2 {}
 T {vamp to current} 3120 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=M20 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 0 0 0 {name=l74 lab=pb}
@@ -145,11 +154,11 @@ C {lab_pin.sym} 3140 170 0 1 {name=l80 lab=vi_tail}
 C {lab_pin.sym} 3140 230 0 1 {name=l81 lab=vi_a}
 T {body on vdd lifts the tail above the follower gate} 3180 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 400 0 0 {name=M22 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3100 400 0 0 {name=l82 lab=vfb}
+C {lab_pin.sym} 3100 400 0 0 {name=l82 lab=vfb_i}
 C {lab_pin.sym} 3140 400 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 3140 370 0 1 {name=l84 lab=vi_tail}
 C {lab_pin.sym} 3140 430 0 1 {name=l85 lab=vi_b}
-T {feedback side} 3180 390 0 0 0.2 0.2 {}
+T {feedback side, loop broken at vfb/vfb_i for the margin bench} 3180 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3120 600 0 0 {name=M23 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 600 0 0 {name=l86 lab=vi_a}
 C {lab_pin.sym} 3140 600 0 1 {name=l87 lab=vss}
@@ -195,18 +204,18 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=M30 L=2 W=8 nf=1 mult=1 ad="
 C {lab_pin.sym} 4140 0 0 0 {name=l112 lab=pb}
 C {lab_pin.sym} 4180 0 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 4180 -30 0 1 {name=l114 lab=vdd}
-C {lab_pin.sym} 4180 30 0 1 {name=l115 lab=int_tail}
-T {2 uA tail} 4220 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4180 30 0 1 {name=l115 lab=int_sa}
+T {M30, M63: L=2 W=8, 2 uA into each side} 4220 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 200 0 0 {name=M31 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4140 200 0 0 {name=l116 lab=hold}
-C {lab_pin.sym} 4180 200 0 1 {name=l117 lab=int_tail}
-C {lab_pin.sym} 4180 170 0 1 {name=l118 lab=int_tail}
+C {lab_pin.sym} 4180 200 0 1 {name=l117 lab=int_sa}
+C {lab_pin.sym} 4180 170 0 1 {name=l118 lab=int_sa}
 C {lab_pin.sym} 4180 230 0 1 {name=l119 lab=int_a}
-T {weak inversion, gm about 28 uS at 1 uA, body on the tail} 4220 190 0 0 0.2 0.2 {}
+T {weak inversion, gm about 50 uS at 2 uA, body on its source} 4220 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 400 0 0 {name=M32 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4140 400 0 0 {name=l120 lab=rep_t}
-C {lab_pin.sym} 4180 400 0 1 {name=l121 lab=int_tail}
-C {lab_pin.sym} 4180 370 0 1 {name=l122 lab=int_tail}
+C {lab_pin.sym} 4180 400 0 1 {name=l121 lab=int_sb}
+C {lab_pin.sym} 4180 370 0 1 {name=l122 lab=int_sb}
 C {lab_pin.sym} 4180 430 0 1 {name=l123 lab=int_b}
 T {matched to the other input} 4220 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=M33 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -248,13 +257,44 @@ T {output source, long L for gain} 4220 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 1800 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4160 1770 0 1 {name=l148 lab=vctrl}
 C {lab_pin.sym} 4160 1830 0 1 {name=l149 lab=vdd}
-T {5 pF to vdd, gm/C sets the loop crossover} 4220 1790 0 0 0.2 0.2 {}
+T {C3: W=50 L=50, 5 pF to vdd, gm/C about 1.5e6 /s with R9} 4220 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4160 2000 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 2000 0 0 {name=l150 lab=en_int}
 C {lab_pin.sym} 4180 2000 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 4180 1970 0 1 {name=l152 lab=vdd}
-C {lab_pin.sym} 4180 2030 0 1 {name=l153 lab=vctrl}
-T {holds maximum gain while en_int is low} 4220 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4180 2030 0 1 {name=l153 lab=park_top}
+T {M39: L=0.15 W=2, feeds the park divider while en_int is low} 4220 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 2200 0 0 {name=M63 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4140 2200 0 0 {name=l304 lab=pb}
+C {lab_pin.sym} 4180 2170 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 4180 2230 0 1 {name=l306 lab=int_sb}
+C {lab_pin.sym} 4180 2200 0 1 {name=l307 lab=vdd}
+T {second tail} 4220 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4160 2400 0 0 {name=R9 W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4160 2370 0 1 {name=l308 lab=int_sa}
+C {lab_pin.sym} 4160 2430 0 1 {name=l309 lab=int_sb}
+C {lab_pin.sym} 4140 2400 0 0 {name=l310 lab=vss}
+T {R9: W=0.35 L=205, about 230 kOhm between the sources.
+Sets the integrator gm near 7.5 uS, so gm/C near 1.5e6 /s.
+Tune the agc crossover here (gm about 2/R9) or with C3} 4220 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4160 2700 0 0 {name=R7 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4160 2670 0 1 {name=l311 lab=park_top}
+C {lab_pin.sym} 4160 2730 0 1 {name=l312 lab=vctrl}
+C {lab_pin.sym} 4140 2700 0 0 {name=l313 lab=vss}
+T {R7, R8: W=0.35 L=70 and L=180, about 280 kOhm.
+Park vctrl at 0.72 vdd (1.29 V at 1.8 V) while en_int is low,
+near the top of the vga range rather than at vdd, so the loop
+starts at high gain without a long wind-down} 4220 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4160 2900 0 0 {name=R8 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4160 2870 0 1 {name=l314 lab=vctrl}
+C {lab_pin.sym} 4160 2930 0 1 {name=l315 lab=park_bot}
+C {lab_pin.sym} 4140 2900 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 3100 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4140 3100 0 0 {name=l317 lab=en_b}
+C {lab_pin.sym} 4180 3070 0 1 {name=l318 lab=park_bot}
+C {lab_pin.sym} 4180 3130 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 4180 3100 0 1 {name=l320 lab=vss}
+T {M29: L=0.15 W=1, opens the divider when en_int rises} 4220 3090 0 0 0.2 0.2 {}
 T {amp_ok comparator} 5200 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 0 0 0 {name=M40 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5180 0 0 0 {name=l154 lab=pb}
@@ -310,10 +350,10 @@ C {lab_pin.sym} 5220 1600 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 5220 1570 0 1 {name=l188 lab=vdd}
 C {lab_pin.sym} 5220 1630 0 1 {name=l189 lab=cmp}
 T {output source, long L for gain} 5260 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1800 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 1800 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 5200 1770 0 1 {name=l190 lab=cmp}
 C {lab_pin.sym} 5200 1830 0 1 {name=l191 lab=vss}
-T {filters the 36 MHz ripple at the decision node} 5260 1790 0 0 0.2 0.2 {}
+T {C4: W=5 L=5, filters the 36 MHz ripple; larger slows amp_ok on a ramp} 5260 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 2000 0 0 {name=M49 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5180 2000 0 0 {name=l192 lab=cmp}
 C {lab_pin.sym} 5220 2000 0 1 {name=l193 lab=vdd}
@@ -377,24 +417,24 @@ T {threshold select} 5780 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5720 1600 0 0 {name=M59 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5700 1600 0 0 {name=l232 lab=amp_okb}
 C {lab_pin.sym} 5740 1600 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 5740 1570 0 1 {name=l234 lab=ref_85}
+C {lab_pin.sym} 5740 1570 0 1 {name=l234 lab=ref_hi}
 C {lab_pin.sym} 5740 1630 0 1 {name=l235 lab=ref_k}
-T {85% tap while amp_ok is low} 5780 1590 0 0 0.2 0.2 {}
+T {rising tap while amp_ok is low} 5780 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5720 1800 0 0 {name=M60 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5700 1800 0 0 {name=l236 lab=amp_ok}
 C {lab_pin.sym} 5740 1800 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 5740 1770 0 1 {name=l238 lab=ref_k}
-C {lab_pin.sym} 5740 1830 0 1 {name=l239 lab=ref_85}
+C {lab_pin.sym} 5740 1830 0 1 {name=l239 lab=ref_hi}
 T {transmission gate} 5780 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5720 2000 0 0 {name=M61 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5700 2000 0 0 {name=l240 lab=amp_ok}
 C {lab_pin.sym} 5740 2000 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 5740 1970 0 1 {name=l242 lab=cm}
+C {lab_pin.sym} 5740 1970 0 1 {name=l242 lab=ref_lo}
 C {lab_pin.sym} 5740 2030 0 1 {name=l243 lab=ref_k}
-T {75% tap while amp_ok is high} 5780 1990 0 0 0.2 0.2 {}
+T {falling tap while amp_ok is high} 5780 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5720 2200 0 0 {name=M62 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5700 2200 0 0 {name=l244 lab=amp_okb}
 C {lab_pin.sym} 5740 2200 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} 5740 2170 0 1 {name=l246 lab=ref_k}
-C {lab_pin.sym} 5740 2230 0 1 {name=l247 lab=cm}
+C {lab_pin.sym} 5740 2230 0 1 {name=l247 lab=ref_lo}
 T {transmission gate} 5780 2190 0 0 0.2 0.2 {}
