@@ -118,26 +118,26 @@ C {lab_pin.sym} 2080 170 0 1 {name=l62 lab=inn}
 C {lab_pin.sym} 2080 230 0 1 {name=l63 lab=cm}
 C {lab_pin.sym} 2060 200 0 0 {name=l64 lab=vss}
 T {averaging pair} 2140 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 400 0 0 {name=R3 W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2080 400 0 0 {name=R3 W=0.35 L=6.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 370 0 1 {name=l65 lab=ref_lo}
 C {lab_pin.sym} 2080 430 0 1 {name=l66 lab=cm}
 C {lab_pin.sym} 2060 400 0 0 {name=l67 lab=vss}
-T {R3: W=0.35 L=4.8, ref_lo at 78.6% of the shift, falling threshold} 2140 390 0 0 0.2 0.2 {}
+T {R3: W=0.35 L=6.4, ref_lo at 79.8% of the shift, falling threshold} 2140 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 600 0 0 {name=R4 W=0.35 L=22.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 570 0 1 {name=l68 lab=ref_t}
 C {lab_pin.sym} 2080 630 0 1 {name=l69 lab=ref_hi}
 C {lab_pin.sym} 2060 600 0 0 {name=l70 lab=vss}
 T {R4: W=0.35 L=22.1, ref_t at vamp/2} 2140 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 800 0 0 {name=R5 W=0.35 L=266.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2080 800 0 0 {name=R5 W=0.35 L=264.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 770 0 1 {name=l71 lab=vfb}
 C {lab_pin.sym} 2080 830 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 2060 800 0 0 {name=l73 lab=vss}
-T {vamp/R5 into the chain, ratio to R1-R4 sets vamp/2} 2140 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 1000 0 0 {name=R6 W=0.35 L=6.4 model=res_high_po spiceprefix=X mult=1}
+T {R5: W=0.35 L=264.3, vamp/R5 into the chain, about vamp/2 of shift; trimmed 0.9%% to centre the reading over -40 to 105 C} 2140 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 1000 0 0 {name=R6 W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 970 0 1 {name=l301 lab=ref_hi}
 C {lab_pin.sym} 2080 1030 0 1 {name=l302 lab=ref_lo}
 C {lab_pin.sym} 2060 1000 0 0 {name=l303 lab=vss}
-T {R6: W=0.35 L=6.4, ref_hi at 83.4% of the shift, rising threshold.
+T {R6: W=0.35 L=4.8, ref_hi at 83.4% of the shift, rising threshold.
 Taps are placed for the detector gain of 0.7 per side and the comparator lag
 on a 10 mV/us ramp, so amp_ok switches near 85% and 75% of the regulated amplitude} 2140 990 0 0 0.2 0.2 {}
 T {vamp to current} 3120 -120 0 0 0.5 0.5 {}
