@@ -134,16 +134,16 @@ C {lab_pin.sym} 320 770 0 1 {name=l306 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 320 830 0 1 {name=l307 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 320 800 0 1 {name=l308 sig_type=std_logic lab=vss}
 T {M14: W=5 L=1 nf=1
-one M1 unit over R4, outsinks M13
-below about 70% of the core current} 240 845 0 0 0.2 0.2 {}
+one M1 unit over R4, outsinks M13 until
+the core current is near its final value} 240 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M44 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l309 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 970 0 1 {name=l310 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1030 0 1 {name=l311 sig_type=std_logic lab=hy}
 C {lab_pin.sym} 20 1000 0 1 {name=l312 sig_type=std_logic lab=vdd}
 T {M44, M45: W=1 L=2, W=0.42 L=0.15
-an eighth more current into cmp
-once bias_ok is high, for hysteresis} -60 1045 0 0 0.2 0.2 {}
+add Iref/8 into cmp once bias_ok is high,
+for hysteresis} -60 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1000 0 0 {name=l313 sig_type=std_logic lab=cmpb}
 C {lab_pin.sym} 320 970 0 1 {name=l314 sig_type=std_logic lab=hy}
@@ -153,9 +153,9 @@ C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R4 W=0.69 L=60.0 model=res_hi
 C {lab_pin.sym} 600 770 0 1 {name=l317 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 600 830 0 1 {name=l318 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 800 0 0 {name=l319 sig_type=std_logic lab=vss}
-T {R4: W=0.69 L=56.0
-4.3 times R1 sets the trip point,
-which tracks the reference} 540 845 0 0 0.2 0.2 {}
+T {R4: W=0.69 L=60.0
+4.6 times R1, so M14 sinks 4 to 8% less than M13
+at the operating point} 540 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l87 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 770 0 1 {name=l88 sig_type=std_logic lab=cmp}
