@@ -128,14 +128,15 @@ C {lab_pin.sym} 20 830 0 1 {name=l303 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 20 800 0 1 {name=l304 sig_type=std_logic lab=vdd}
 T {M13: W=2 L=2 nf=1
 a quarter of the core current} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 800 0 0 {name=l305 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 320 770 0 1 {name=l306 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 320 830 0 1 {name=l307 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 320 800 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {M14: W=5 L=1 nf=1
-one M1 unit over R4, outsinks M13 until
-the core current is near its final value} 240 845 0 0 0.2 0.2 {}
+T {M14: W=20 L=1 nf=4
+four M1 units over R4 sink more than M13 until
+the core current nears its final value; four units
+rather than one make the crossing steep} 240 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M44 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1000 0 0 {name=l309 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 970 0 1 {name=l310 sig_type=std_logic lab=vdd}
@@ -149,13 +150,13 @@ C {lab_pin.sym} 280 1000 0 0 {name=l313 sig_type=std_logic lab=cmpb}
 C {lab_pin.sym} 320 970 0 1 {name=l314 sig_type=std_logic lab=hy}
 C {lab_pin.sym} 320 1030 0 1 {name=l315 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 320 1000 0 1 {name=l316 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R4 W=0.69 L=60.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R4 W=0.69 L=105.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 1 {name=l317 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 600 830 0 1 {name=l318 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 800 0 0 {name=l319 sig_type=std_logic lab=vss}
-T {R4: W=0.69 L=60.0
-4.6 times R1, so M14 sinks 4 to 8% less than M13
-at the operating point} 540 845 0 0 0.2 0.2 {}
+T {R4: W=0.69 L=105.0
+8.1 times R1 sets the trip near 70% of the
+final current and leaves M13 18% ahead there} 540 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 800 0 0 {name=l87 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 770 0 1 {name=l88 sig_type=std_logic lab=cmp}
