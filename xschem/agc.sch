@@ -132,7 +132,7 @@ C {sky130_fd_pr/res_high_po.sym} 2080 800 0 0 {name=R5 W=0.35 L=264.3 model=res_
 C {lab_pin.sym} 2080 770 0 1 {name=l71 lab=vfb}
 C {lab_pin.sym} 2080 830 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 2060 800 0 0 {name=l73 lab=vss}
-T {R5: W=0.35 L=264.3, vamp/R5 into the chain, about vamp/2 of shift; trimmed 0.9%% to centre the reading over -40 to 105 C} 2140 790 0 0 0.2 0.2 {}
+T {R5: W=0.35 L=264.3, vamp/R5 into the chain, about vamp/2 of shift; trimmed 0.9% to centre the reading over -40 to 105 C} 2140 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 1000 0 0 {name=R6 W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 970 0 1 {name=l301 lab=ref_hi}
 C {lab_pin.sym} 2080 1030 0 1 {name=l302 lab=ref_lo}
