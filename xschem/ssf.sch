@@ -69,12 +69,12 @@ C {lab_pin.sym} 880 200 0 0 {name=l26 lab=vss}
 T {R5: W=0.35 L=40
 gate stopper, keeps the input resistance
 positive up to 300 MHz with 4 pF on the pin} 990 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 200 0 0 {name=M3 L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 200 0 0 {name=M3 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 170 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1300 200 0 0 {name=l28 lab=gpg}
 C {lab_pin.sym} 1340 230 0 1 {name=l29 lab=xp}
 C {lab_pin.sym} 1340 200 0 1 {name=l30 lab=outp}
-T {M3: L=0.35 W=80 nf=8
+T {M3: L=0.35 W=40 nf=4
 follower in its own n-well, body on source} 1410 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 200 0 0 {name=M4 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 1 {name=l31 lab=xp}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 900 750 0 1 {name=l53 lab=gng}
 C {lab_pin.sym} 880 720 0 0 {name=l54 lab=vss}
 T {R6: W=0.35 L=40
 gate stopper} 990 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 720 0 0 {name=M7 L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 720 0 0 {name=M7 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 690 0 1 {name=l55 lab=outn}
 C {lab_pin.sym} 1300 720 0 0 {name=l56 lab=gng}
 C {lab_pin.sym} 1340 750 0 1 {name=l57 lab=xn}
 C {lab_pin.sym} 1340 720 0 1 {name=l58 lab=outn}
-T {M7: L=0.35 W=80 nf=8
+T {M7: L=0.35 W=40 nf=4
 follower in its own n-well, body on source} 1410 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 720 0 0 {name=M8 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 690 0 1 {name=l59 lab=xn}
