@@ -98,13 +98,13 @@ C {lab_pin.sym} 80 490 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 80 460 0 1 {name=l42 lab=vss}
 T {M5: L=0.15 W=40 nf=4
 shunt device closes the local loop} 150 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 460 0 0 {name=M6 L=0.5 W=46 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 460 0 0 {name=M6 L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 460 460 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 500 490 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 500 460 0 1 {name=l46 lab=vdd}
-T {M6: L=0.5 W=46 nf=4
-output source, 230 uA} 570 420 0 0 0.2 0.2 {}
+T {M6: L=0.5 W=44 nf=4
+output source, 220 uA} 570 420 0 0 0.2 0.2 {}
 T {Super source follower, n side} 0 600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 720 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 690 0 1 {name=l47 lab=gn}
@@ -152,10 +152,10 @@ C {lab_pin.sym} 80 1010 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 80 980 0 1 {name=l70 lab=vss}
 T {M9: L=0.15 W=40 nf=4
 shunt device closes the local loop} 150 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 980 0 0 {name=M10 L=0.5 W=46 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 980 0 0 {name=M10 L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 950 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 460 980 0 0 {name=l72 lab=pb}
 C {lab_pin.sym} 500 1010 0 1 {name=l73 lab=outn}
 C {lab_pin.sym} 500 980 0 1 {name=l74 lab=vdd}
-T {M10: L=0.5 W=46 nf=4
-output source, 230 uA} 570 940 0 0 0.2 0.2 {}
+T {M10: L=0.5 W=44 nf=4
+output source, 220 uA} 570 940 0 0 0.2 0.2 {}
