@@ -101,8 +101,10 @@ foreach target 79 91
     alter vset dc = $control
     set rise = -100
     set base = 0
+    set gain_last = $zt_target
     foreach drive_mv 10 60 120 200 280 360
-      let amplitude = 1e-3 * $drive_mv / 10^($zt_target / 20)
+      * each step is scaled by the gain just measured, because the gain moves with amplitude
+      let amplitude = 1e-3 * $drive_mv / 10^($gain_last / 20)
       alter @iin[sin] = [ 0 $&amplitude 17.93e6 ]
       tran 0.5n 3u 2.5u
       let vd = v(drive_p) - v(drive_n)
@@ -115,6 +117,7 @@ foreach target 79 91
       if change > $rise
         set rise = "$&change"
       end
+      set gain_last = "$&gain"
       let drive = 1000 * vpk
       echo "amplitude $target $&drive mV gain $&gain dBOhm"
       destroy
