@@ -110,144 +110,216 @@ C {lab_pin.sym} 500 1010 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 500 980 0 1 {name=l48 lab=vss}
 T {M6: L=1 W=60 nf=4
 sink 15x} 570 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 980 0 0 {name=M7 L=0.3 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 980 0 0 {name=M29 L=0.9 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 920 950 0 1 {name=l49 lab=sp}
-C {lab_pin.sym} 880 980 0 0 {name=l50 lab=vctrl}
+C {lab_pin.sym} 880 980 0 0 {name=l50 lab=ga}
 C {lab_pin.sym} 920 1010 0 1 {name=l51 lab=sn}
 C {lab_pin.sym} 920 980 0 1 {name=l52 lab=vss}
-T {M7: L=0.3 W=16 nf=1
-triode degeneration, Ron sets the maximum gain} 990 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 980 0 0 {name=R5 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1320 950 0 1 {name=l53 lab=sp}
-C {lab_pin.sym} 1320 1010 0 1 {name=l54 lab=sn}
-C {lab_pin.sym} 1300 980 0 0 {name=l55 lab=vss}
+T {M29: L=0.9 W=0.5 nf=1
+low-gain segment, native
+about 0.2 V above threshold at the 79.3 dBOhm point} 990 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 980 0 0 {name=M30 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1340 950 0 1 {name=l53 lab=sp}
+C {lab_pin.sym} 1300 980 0 0 {name=l54 lab=ga}
+C {lab_pin.sym} 1340 1010 0 1 {name=l55 lab=sn}
+C {lab_pin.sym} 1340 980 0 1 {name=l56 lab=vss}
+T {M30: L=0.3 W=1.5 nf=1
+mid segment, in strong inversion at the 91.0 dBOhm point
+off at the 79.3 dBOhm peaks, 0.5 V of threshold above M29} 1410 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 980 0 0 {name=M7 L=0.3 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1760 950 0 1 {name=l57 lab=sp}
+C {lab_pin.sym} 1720 980 0 0 {name=l58 lab=gb}
+C {lab_pin.sym} 1760 1010 0 1 {name=l59 lab=sn}
+C {lab_pin.sym} 1760 980 0 1 {name=l60 lab=vss}
+T {M7: L=0.3 W=18 nf=1
+high-gain segment, Ron sets the maximum gain
+gate 0.3 V below ga until the control law clips} 1830 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 980 0 0 {name=R5 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2160 950 0 1 {name=l61 lab=sp}
+C {lab_pin.sym} 2160 1010 0 1 {name=l62 lab=sn}
+C {lab_pin.sym} 2140 980 0 0 {name=l63 lab=vss}
 T {R5: W=0.35 L=38
-floor, sets the minimum gain} 1410 940 0 0 0.2 0.2 {}
-T {Loads} 0 1120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1240 0 0 {name=M16 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 1210 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 40 1240 0 0 {name=l57 lab=pf}
-C {lab_pin.sym} 80 1270 0 1 {name=l58 lab=outp}
-C {lab_pin.sym} 80 1240 0 1 {name=l59 lab=vdd}
+floor, sets the minimum gain} 2250 940 0 0 0.2 0.2 {}
+T {Control law} 0 1380 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1500 0 0 {name=M23 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 1470 0 1 {name=l64 lab=pm}
+C {lab_pin.sym} 40 1500 0 0 {name=l65 lab=vctrl}
+C {lab_pin.sym} 80 1530 0 1 {name=l66 lab=sc}
+C {lab_pin.sym} 80 1500 0 1 {name=l67 lab=vss}
+T {M23: L=1 W=8 nf=1
+converts vctrl to a current} 150 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 1500 0 0 {name=R9 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1470 0 1 {name=l68 lab=sc}
+C {lab_pin.sym} 480 1530 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 460 1500 0 0 {name=l70 lab=vss}
+T {R9: W=0.35 L=65
+sets the control current} 570 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M24 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 880 1500 0 0 {name=l72 lab=pm}
+C {lab_pin.sym} 920 1530 0 1 {name=l73 lab=pm}
+C {lab_pin.sym} 920 1500 0 1 {name=l74 lab=vdd}
+T {M24: L=1 W=4 nf=1
+control current diode} 990 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1500 0 0 {name=M25 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1340 1470 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1300 1500 0 0 {name=l76 lab=pm}
+C {lab_pin.sym} 1340 1530 0 1 {name=l77 lab=ga}
+C {lab_pin.sym} 1340 1500 0 1 {name=l78 lab=vdd}
+T {M25: L=1 W=4 nf=1
+mirror into R10} 1410 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1740 1500 0 0 {name=R10 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1740 1470 0 1 {name=l79 lab=ga}
+C {lab_pin.sym} 1740 1530 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1720 1500 0 0 {name=l81 lab=vss}
+T {R10: W=0.35 L=250
+ga rises about 2.4 times as fast as vctrl
+and clips near vdd by vctrl = 1.1 V} 1830 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1500 0 0 {name=M26 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2180 1470 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 2140 1500 0 0 {name=l83 lab=pm}
+C {lab_pin.sym} 2180 1530 0 1 {name=l84 lab=gb}
+C {lab_pin.sym} 2180 1500 0 1 {name=l85 lab=vdd}
+T {M26: L=1 W=4 nf=1
+mirror into R11} 2250 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 60 1760 0 0 {name=R11 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 1730 0 1 {name=l86 lab=gb}
+C {lab_pin.sym} 60 1790 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 40 1760 0 0 {name=l88 lab=vss}
+T {R11: W=0.35 L=250
+matches R10} 150 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1730 0 1 {name=l89 lab=gb}
+C {lab_pin.sym} 460 1760 0 0 {name=l90 lab=ibias}
+C {lab_pin.sym} 500 1790 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 500 1760 0 1 {name=l92 lab=vss}
+T {M27: L=1 W=0.5 nf=1
+1.25 uA through R11 holds gb 0.3 V below ga} 570 1720 0 0 0.2 0.2 {}
+T {Loads} 0 1900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2020 0 0 {name=M16 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 1990 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 40 2020 0 0 {name=l94 lab=pf}
+C {lab_pin.sym} 80 2050 0 1 {name=l95 lab=outp}
+C {lab_pin.sym} 80 2020 0 1 {name=l96 lab=vdd}
 T {M16: L=1 W=28 nf=4
-fixed load, 14x, about 80% of the sink} 150 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1240 0 0 {name=M17 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 1210 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 460 1240 0 0 {name=l61 lab=pf}
-C {lab_pin.sym} 500 1270 0 1 {name=l62 lab=outn}
-C {lab_pin.sym} 500 1240 0 1 {name=l63 lab=vdd}
+fixed load, 14x, about 80% of the sink} 150 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2020 0 0 {name=M17 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 1990 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 460 2020 0 0 {name=l98 lab=pf}
+C {lab_pin.sym} 500 2050 0 1 {name=l99 lab=outn}
+C {lab_pin.sym} 500 2020 0 1 {name=l100 lab=vdd}
 T {M17: L=1 W=28 nf=4
-fixed load, 14x} 570 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1240 0 0 {name=M18 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 1210 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} 880 1240 0 0 {name=l65 lab=pf}
-C {lab_pin.sym} 920 1270 0 1 {name=l66 lab=pf}
-C {lab_pin.sym} 920 1240 0 1 {name=l67 lab=vdd}
+fixed load, 14x} 570 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2020 0 0 {name=M18 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1990 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 880 2020 0 0 {name=l102 lab=pf}
+C {lab_pin.sym} 920 2050 0 1 {name=l103 lab=pf}
+C {lab_pin.sym} 920 2020 0 1 {name=l104 lab=vdd}
 T {M18: L=1 W=2 nf=1
-fixed load reference diode} 990 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1240 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 1210 0 1 {name=l68 lab=pf}
-C {lab_pin.sym} 1300 1240 0 0 {name=l69 lab=ibias}
-C {lab_pin.sym} 1340 1270 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 1340 1240 0 1 {name=l71 lab=vss}
+fixed load reference diode} 990 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2020 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 1990 0 1 {name=l105 lab=pf}
+C {lab_pin.sym} 1300 2020 0 0 {name=l106 lab=ibias}
+C {lab_pin.sym} 1340 2050 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1340 2020 0 1 {name=l108 lab=vss}
 T {M19: L=1 W=4 nf=1
-10 uA into M18} 1410 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 1240 0 0 {name=M8 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1760 1210 0 1 {name=l72 lab=vdd}
-C {lab_pin.sym} 1720 1240 0 0 {name=l73 lab=pg}
-C {lab_pin.sym} 1760 1270 0 1 {name=l74 lab=outp}
-C {lab_pin.sym} 1760 1240 0 1 {name=l75 lab=vdd}
+10 uA into M18} 1410 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 2020 0 0 {name=M8 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1760 1990 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1720 2020 0 0 {name=l110 lab=pg}
+C {lab_pin.sym} 1760 2050 0 1 {name=l111 lab=outp}
+C {lab_pin.sym} 1760 2020 0 1 {name=l112 lab=vdd}
 T {M8: L=1 W=6 nf=1
 controlled load, 3x M13
-only this share is steered, so the loop gain stays near 19 dB} 1830 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1240 0 0 {name=M9 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2180 1210 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 2140 1240 0 0 {name=l77 lab=pg}
-C {lab_pin.sym} 2180 1270 0 1 {name=l78 lab=outn}
-C {lab_pin.sym} 2180 1240 0 1 {name=l79 lab=vdd}
+only this share is steered, so the loop gain stays near 19 dB} 1830 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 2020 0 0 {name=M9 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2180 1990 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 2140 2020 0 0 {name=l114 lab=pg}
+C {lab_pin.sym} 2180 2050 0 1 {name=l115 lab=outn}
+C {lab_pin.sym} 2180 2020 0 1 {name=l116 lab=vdd}
 T {M9: L=1 W=6 nf=1
-controlled load, 3x M13} 2250 1200 0 0 0.2 0.2 {}
-T {Common-mode sense} 0 1640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 60 1760 0 0 {name=R6 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 1730 0 1 {name=l80 lab=outp}
-C {lab_pin.sym} 60 1790 0 1 {name=l81 lab=cm}
-C {lab_pin.sym} 40 1760 0 0 {name=l82 lab=vss}
+controlled load, 3x M13} 2250 1980 0 0 0.2 0.2 {}
+T {Common-mode sense} 0 2420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 60 2540 0 0 {name=R6 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2510 0 1 {name=l117 lab=outp}
+C {lab_pin.sym} 60 2570 0 1 {name=l118 lab=cm}
+C {lab_pin.sym} 40 2540 0 0 {name=l119 lab=vss}
 T {R6: W=1.41 L=55
-sense resistor, also the differential load} 150 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 1760 0 0 {name=R7 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 1730 0 1 {name=l83 lab=outn}
-C {lab_pin.sym} 480 1790 0 1 {name=l84 lab=cm}
-C {lab_pin.sym} 460 1760 0 0 {name=l85 lab=vss}
+sense resistor, also the differential load} 150 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 2540 0 0 {name=R7 W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 2510 0 1 {name=l120 lab=outn}
+C {lab_pin.sym} 480 2570 0 1 {name=l121 lab=cm}
+C {lab_pin.sym} 460 2540 0 0 {name=l122 lab=vss}
 T {R7: W=1.41 L=55
-sense resistor} 570 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1760 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 1730 0 1 {name=l86 lab=cm}
-C {lab_pin.sym} 900 1790 0 1 {name=l87 lab=vss}
+sense resistor} 570 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2540 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 2510 0 1 {name=l123 lab=cm}
+C {lab_pin.sym} 900 2570 0 1 {name=l124 lab=vss}
 T {C3: W=30 L=30
 dominant pole of the common-mode loop
-carries no differential signal} 990 1720 0 0 0.2 0.2 {}
-T {Common-mode amplifier} 0 1900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 2020 0 0 {name=M10 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 1990 0 1 {name=l88 lab=fa}
-C {lab_pin.sym} 40 2020 0 0 {name=l89 lab=cm_i}
-C {lab_pin.sym} 80 2050 0 1 {name=l90 lab=fta}
-C {lab_pin.sym} 80 2020 0 1 {name=l91 lab=vss}
+carries no differential signal} 990 2500 0 0 0.2 0.2 {}
+T {Common-mode amplifier} 0 2680 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 2800 0 0 {name=M10 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 2770 0 1 {name=l125 lab=fa}
+C {lab_pin.sym} 40 2800 0 0 {name=l126 lab=cm_i}
+C {lab_pin.sym} 80 2830 0 1 {name=l127 lab=fta}
+C {lab_pin.sym} 80 2800 0 1 {name=l128 lab=vss}
 T {M10: L=0.5 W=16 nf=1
 senses the output mean
-wide for a low gate-source drop at ss_cold} 150 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2020 0 0 {name=M11 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 1990 0 1 {name=l92 lab=pg}
-C {lab_pin.sym} 460 2020 0 0 {name=l93 lab=vcm}
-C {lab_pin.sym} 500 2050 0 1 {name=l94 lab=ftb}
-C {lab_pin.sym} 500 2020 0 1 {name=l95 lab=vss}
+wide for a low gate-source drop at ss_cold} 150 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 2800 0 0 {name=M11 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 2770 0 1 {name=l129 lab=pg}
+C {lab_pin.sym} 460 2800 0 0 {name=l130 lab=vcm}
+C {lab_pin.sym} 500 2830 0 1 {name=l131 lab=ftb}
+C {lab_pin.sym} 500 2800 0 1 {name=l132 lab=vss}
 T {M11: L=0.5 W=16 nf=1
-reference side} 570 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 2020 0 0 {name=R8 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1990 0 1 {name=l96 lab=fta}
-C {lab_pin.sym} 900 2050 0 1 {name=l97 lab=ftb}
-C {lab_pin.sym} 880 2020 0 0 {name=l98 lab=vss}
+reference side} 570 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2800 0 0 {name=R8 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 2770 0 1 {name=l133 lab=fta}
+C {lab_pin.sym} 900 2830 0 1 {name=l134 lab=ftb}
+C {lab_pin.sym} 880 2800 0 0 {name=l135 lab=vss}
 T {R8: W=0.35 L=11
 degenerates the pair, about -6 dB of loop gain
-no DC drop with split tails} 990 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2020 0 0 {name=M12 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1340 1990 0 1 {name=l99 lab=fta}
-C {lab_pin.sym} 1300 2020 0 0 {name=l100 lab=nt}
-C {lab_pin.sym} 1340 2050 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 1340 2020 0 1 {name=l102 lab=vss}
+no DC drop with split tails} 990 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2800 0 0 {name=M12 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 2770 0 1 {name=l136 lab=fta}
+C {lab_pin.sym} 1300 2800 0 0 {name=l137 lab=nt}
+C {lab_pin.sym} 1340 2830 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 1340 2800 0 1 {name=l139 lab=vss}
 T {M12: L=1 W=16 nf=1
-tail, 10 uA at low saturation voltage} 1410 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 2020 0 0 {name=M20 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1760 1990 0 1 {name=l103 lab=ftb}
-C {lab_pin.sym} 1720 2020 0 0 {name=l104 lab=nt}
-C {lab_pin.sym} 1760 2050 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 1760 2020 0 1 {name=l106 lab=vss}
+tail, 10 uA at low saturation voltage} 1410 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 2800 0 0 {name=M20 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 2770 0 1 {name=l140 lab=ftb}
+C {lab_pin.sym} 1720 2800 0 0 {name=l141 lab=nt}
+C {lab_pin.sym} 1760 2830 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1760 2800 0 1 {name=l143 lab=vss}
 T {M20: L=1 W=16 nf=1
-tail, 10 uA} 1830 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 2020 0 0 {name=M21 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2180 1990 0 1 {name=l107 lab=nt}
-C {lab_pin.sym} 2140 2020 0 0 {name=l108 lab=nt}
-C {lab_pin.sym} 2180 2050 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 2180 2020 0 1 {name=l110 lab=vss}
+tail, 10 uA} 1830 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2800 0 0 {name=M21 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 2770 0 1 {name=l144 lab=nt}
+C {lab_pin.sym} 2140 2800 0 0 {name=l145 lab=nt}
+C {lab_pin.sym} 2180 2830 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 2180 2800 0 1 {name=l147 lab=vss}
 T {M21: L=1 W=16 nf=1
-tail reference diode} 2250 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2280 0 0 {name=M22 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 2250 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 40 2280 0 0 {name=l112 lab=pf}
-C {lab_pin.sym} 80 2310 0 1 {name=l113 lab=nt}
-C {lab_pin.sym} 80 2280 0 1 {name=l114 lab=vdd}
+tail reference diode} 2250 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 3060 0 0 {name=M22 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 3030 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 40 3060 0 0 {name=l149 lab=pf}
+C {lab_pin.sym} 80 3090 0 1 {name=l150 lab=nt}
+C {lab_pin.sym} 80 3060 0 1 {name=l151 lab=vdd}
 T {M22: L=1 W=2 nf=1
-10 uA into M21} 150 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2280 0 0 {name=M13 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 2250 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 460 2280 0 0 {name=l116 lab=pg}
-C {lab_pin.sym} 500 2310 0 1 {name=l117 lab=pg}
-C {lab_pin.sym} 500 2280 0 1 {name=l118 lab=vdd}
+10 uA into M21} 150 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3060 0 0 {name=M13 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 3030 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 460 3060 0 0 {name=l153 lab=pg}
+C {lab_pin.sym} 500 3090 0 1 {name=l154 lab=pg}
+C {lab_pin.sym} 500 3060 0 1 {name=l155 lab=vdd}
 T {M13: L=1 W=2 nf=1
-diode, M8 and M9 mirror it} 570 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2280 0 0 {name=M14 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 2250 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 880 2280 0 0 {name=l120 lab=fa}
-C {lab_pin.sym} 920 2310 0 1 {name=l121 lab=fa}
-C {lab_pin.sym} 920 2280 0 1 {name=l122 lab=vdd}
+diode, M8 and M9 mirror it} 570 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 3060 0 0 {name=M14 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 3030 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 880 3060 0 0 {name=l157 lab=fa}
+C {lab_pin.sym} 920 3090 0 1 {name=l158 lab=fa}
+C {lab_pin.sym} 920 3060 0 1 {name=l159 lab=vdd}
 T {M14: L=1 W=2 nf=1
-balances M13} 990 2240 0 0 0.2 0.2 {}
+balances M13} 990 3020 0 0 0.2 0.2 {}
