@@ -37,11 +37,12 @@ build/lame_resonator.osdi: model/lame_resonator.va
 #------------------------------------------------------------------------------
 
 sim: all
-	signoff sim signoff/phasetia.toml osc --corner tt --at rm=8800,35000
+	signoff sim signoff/phasetia.toml osc --corner tt --at rm=8800,35000 --samples 0
 
 test: tcltest resonator signoff
 
-tcltest:
+# the loops test runs the loops bench, which loads the resonator
+tcltest: model
 	tclsh tests/all.tcl
 
 # The deck counts its own misses, so a run without that line is a failure

@@ -8,14 +8,13 @@
 .param c0     = 30f
 
 *------------------------------------------------------------------------------
-* Supply and bias cell
+* Supply, enable and amplitude reference
 *------------------------------------------------------------------------------
 vsup     vdd      0        {vdd}
-xbias    vdd 0 vdd en_int bias_ok vcm nb_rgc nb_vga nb_ssf nb_agc nb_clk  bias
-
-* agc and clkbuf feeds returned to ground, so the reference carries every load
-vagc     nb_agc   0        0
-vclk     nb_clk   0        0
+ven      en_src   0        {vdd}
+ren      en_src   en       1k
+vref     vamp_src 0        0.3
+rref     vamp_src vamp     10k
 
 *------------------------------------------------------------------------------
 * Input: differential current into the sense pads
@@ -27,27 +26,24 @@ c0_sp    sense_p  0        {c0}
 c0_sn    sense_n  0        {c0}
 
 *------------------------------------------------------------------------------
-* Chain, vga outputs crossed
+* phasetia core, gain-control loop opened at vctrl
 *------------------------------------------------------------------------------
-xrgc     vdd 0 sense_p sense_n rgc_p rgc_n nb_rgc gbp gbp gbn gbn  rgc
-xvga     vdd 0 rgc_p rgc_n vga_n vga_p vctrl vcm nb_vga cm cm     vga
-xssf     vdd 0 vga_p vga_n drive_p drive_n nb_ssf xp xp xn xn    ssf
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        vctrl vctrl_i gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
 
-* wire-load estimates
-cw_rgc_p rgc_p    0        15f
-cw_rgc_n rgc_n    0        15f
-cw_vga_p vga_p    0        10f
-cw_vga_n vga_n    0        10f
-
-* resonator-like load
+* resonator-like load, electrodes and pads without the motional branch
 cpad_dp  drive_p  0        {cpad}
 cpad_dn  drive_n  0        {cpad}
 c0_dp    drive_p  0        {c0}
 c0_dn    drive_n  0        {c0}
+cclk     clk      0        100f
 
 * gain control driven through a resistor
 vset     set      0        {vdd}
-rctrl    set      vctrl    10k
+rctrl    set      vctrl_i  10k
+
+.include $ROOT/spice/phasetia.spice
 
 *------------------------------------------------------------------------------
 * Operating gain, then noise at both gains

@@ -6,15 +6,15 @@
 .param f0   = 17.93e6
 .param cpad = 4p
 .param c0   = 30f
-.param cin  = 50f
 
 *------------------------------------------------------------------------------
-* Supplies and bias
+* Supply, enable and amplitude reference
 *------------------------------------------------------------------------------
 vsup     vdd      0        {vdd}
-xbias    vdd 0 vdd en_int bias_ok vcm nb_rgc nb_vga nb_ssf nb_agc nb_clk  bias
-rl_agc   nb_agc   0        20k
-rl_clk   nb_clk   0        20k
+ven      en_src   0        {vdd}
+ren      en_src   en       1k
+vref     vamp_src 0        0.3
+rref     vamp_src vamp     10k
 
 *------------------------------------------------------------------------------
 * Differential sinusoidal current into the sense pads
@@ -26,29 +26,24 @@ c0_sp    sense_p  0        {c0}
 c0_sn    sense_n  0        {c0}
 
 *------------------------------------------------------------------------------
-* Chain, vga outputs crossed
+* phasetia core, gain-control loop opened at vctrl
 *------------------------------------------------------------------------------
-xrgc     vdd 0 sense_p sense_n rgc_p rgc_n nb_rgc gbp gbp gbn gbn   rgc
-xvga     vdd 0 rgc_p rgc_n vga_n vga_p vctrl vcm nb_vga cm cm       vga
-xssf     vdd 0 vga_p vga_n drive_p drive_n nb_ssf xp xp xn xn       ssf
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        vctrl vctrl_i gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
 
-* wire-load estimates
-cw_rgc_p rgc_p    0        15f
-cw_rgc_n rgc_n    0        15f
-cw_vga_p vga_p    0        10f
-cw_vga_n vga_n    0        10f
-
-* resonator pins and the agc and clkbuf inputs
+* resonator pins without the motional branch
 cpad_dp  drive_p  0        {cpad}
 cpad_dn  drive_n  0        {cpad}
 c0_dp    drive_p  0        {c0}
 c0_dn    drive_n  0        {c0}
-cin_dp   drive_p  0        {cin}
-cin_dn   drive_n  0        {cin}
+cclk     clk      0        100f
 
 * gain control driven through a resistor
 vset     set      0        0.9
-rctrl    set      vctrl    10k
+rctrl    set      vctrl_i  10k
+
+.include $ROOT/spice/phasetia.spice
 
 .control
 set num_threads=1

@@ -97,12 +97,112 @@ proc figures::ac {} {
 }
 
 #------------------------------------------------------------------------------
+# osc: closed loop, figures over the last window of osc.dat
+#------------------------------------------------------------------------------
+
+proc figures::closed_loop {path span} {
+    set data [waveform::read $path {time vd vcm vclk ok ctrl vrgc supply}]
+    set t [dict get $data time]
+    set stop [lindex $t end]
+    set start [expr {$stop - $span}]
+    set supply [measure::mean [lindex [measure::window $t [dict get $data supply] $start $stop] 1]]
+    return [list $data $t $start $stop $supply]
+}
+
+proc figures::osc {} {
+    lassign [closed_loop [file join [run_folder] osc.dat] 2e-6] data t start stop supply
+    set amplitude [measure::amplitude $t [dict get $data vd] $start $stop]
+    print vpk_mv [expr {1e3 * $amplitude}]
+    print f_mhz [expr {1e-6 * [measure::frequency $t [dict get $data vclk] $start $stop]}]
+    print f_drive_mhz [expr {1e-6 * [measure::frequency $t [dict get $data vd] $start $stop]}]
+    print duty_pct [measure::duty $t [dict get $data vclk] [expr {0.5 * $supply}] $start $stop]
+    print amp_ok_frac [expr {[lindex [dict get $data ok] end] / $supply}]
+    print cm_pct [expr {100.0 * [measure::swing $t [dict get $data vcm] $start $stop] / $amplitude}]
+    print rgc_thd_pct [measure::distortion $t [dict get $data vrgc] $start $stop]
+    print vctrl_v [measure::mean [lindex [measure::window $t [dict get $data ctrl] $start $stop] 1]]
+}
+
+#------------------------------------------------------------------------------
+# startup: t90 from the start of the supply ramp, and the peak on the way
+#------------------------------------------------------------------------------
+
+proc figures::startup {} {
+    lassign [closed_loop [file join [run_folder] startup.dat] 3e-6] data t start stop supply
+    set drive [dict get $data vd]
+    print t90_us [expr {1e6 * [measure::settling $t $drive 0.9 [lindex $t 0] $stop 3e-6]}]
+    set final [measure::amplitude $t $drive $start $stop]
+    set peak 0.0
+    foreach point [measure::envelope $t $drive [lindex $t 0] $stop] {
+        set peak [expr {max($peak, [lindex $point 1])}]
+    }
+    print vfinal_mv [expr {1e3 * $final}]
+    print vpeak_mv [expr {1e3 * $peak}]
+}
+
+#------------------------------------------------------------------------------
+# enpulse: regulated again after the en pulse
+#------------------------------------------------------------------------------
+
+proc figures::enpulse {} {
+    lassign [closed_loop [file join [run_folder] enpulse.dat] 2e-6] data t start stop supply
+    print vpk_mv [expr {1e3 * [measure::amplitude $t [dict get $data vd] $start $stop]}]
+    print amp_ok_frac [expr {[lindex [dict get $data ok] end] / $supply}]
+}
+
+#------------------------------------------------------------------------------
+# agcstep: margin of the gain-control loop from the injected tones
+#------------------------------------------------------------------------------
+
+# Values of the first run-log line "key v1 v2 ...", which must all be numbers
+proc figures::logged {key} {
+    set path [file join [run_folder] run.log]
+    if {![file exists $path]} {
+        error "$path: no run log"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $key} {
+            continue
+        }
+        set values [lrange $fields 1 end]
+        if {[llength $values] == 0} {
+            error "$path: line '$key' holds no values"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path: line '$line' holds '$value'"
+            }
+        }
+        return $values
+    }
+    error "$path: no line '$key'"
+}
+
+proc figures::agcstep {} {
+    set data [waveform::read [file join [run_folder] agcstep.dat] {time returned injected vd}]
+    lassign [logged window] start stop
+    set points [measure::loop_gain [dict get $data time] [dict get $data returned] \
+        [dict get $data injected] [logged tones] $start $stop]
+    foreach point $points {
+        lassign $point frequency magnitude phase
+        puts [format "loop %.6g %.6g %.6g" $frequency $magnitude $phase]
+    }
+    lassign [measure::margin $points] crossover margin
+    print fc_khz [expr {1e-3 * $crossover}]
+    print pm_deg $margin
+    print vpk_mv [expr {1e3 * [measure::amplitude [dict get $data time] [dict get $data vd] $start $stop]}]
+}
+
+#------------------------------------------------------------------------------
 # Entry
 #------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {[info commands figures::$bench] eq "" || $bench in {run_folder print sweep crossing}} {
+    if {[info commands figures::$bench] eq "" || $bench in {run_folder print sweep crossing closed_loop logged}} {
         puts stderr "figures.tcl: unknown bench '$bench'"
         exit 2
     }

@@ -171,6 +171,37 @@ proc measure::duty {t v level tstart tstop} {
     return [expr {100.0 * $high / ([lindex $rises end] - [lindex $rises 0])}]
 }
 
+# Half of the peak-to-peak swing over the window
+proc measure::swing {t v tstart tstop} {
+    lassign [window $t $v $tstart $tstop] times values
+    set values [lsort -real $values]
+    return [expr {0.5 * ([lindex $values end] - [lindex $values 0])}]
+}
+
+# Total harmonic distortion in percent, from the harmonics 2 to count of the
+# fundamental, over the whole cycles of the window
+proc measure::distortion {t v tstart tstop {count 5}} {
+    lassign [cycles $t $v $tstart $tstop] times values level crossings
+    set first [lindex $crossings 0]
+    set last [lindex $crossings end]
+    set frequency [expr {([llength $crossings] - 1) / ($last - $first)}]
+    set frequencies {}
+    for {set order 1} {$order <= $count} {incr order} {
+        lappend frequencies [expr {$order * $frequency}]
+    }
+    set amplitudes [tones $t $v $frequencies $first $last]
+    set fundamental [expr {hypot([lindex $amplitudes 0 0], [lindex $amplitudes 0 1])}]
+    if {$fundamental == 0.0} {
+        error "no fundamental between $tstart and $tstop"
+    }
+    set power 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        lassign $amplitude re im
+        set power [expr {$power + $re * $re + $im * $im}]
+    }
+    return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
 #------------------------------------------------------------------------------
 # Settling
 #------------------------------------------------------------------------------

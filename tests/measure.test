@@ -139,6 +139,59 @@ test flat-signal {a signal that never toggles fails} -body {
 } -returnCodes error -match glob -result {*rising crossings*}
 
 #------------------------------------------------------------------------------
+# Swing and distortion
+#------------------------------------------------------------------------------
+
+# A sinusoid with harmonics {order amplitude} added, on an uneven time step
+proc harmonic_signal {amplitude frequency harmonics duration} {
+    global pi
+    set t {}
+    set v {}
+    set time 0.0
+    set index 0
+    while {$time <= $duration} {
+        lappend t $time
+        set value [expr {0.9 + $amplitude * sin(2.0 * $pi * $frequency * $time)}]
+        foreach harmonic $harmonics {
+            lassign $harmonic order size
+            set value [expr {$value + $size * sin(2.0 * $pi * $order * $frequency * $time + 0.3)}]
+        }
+        lappend v $value
+        set time [expr {$time + ($index % 2 ? 0.3e-9 : 0.5e-9)}]
+        incr index
+    }
+    return [list $t $v]
+}
+
+test swing-known {half the peak-to-peak swing of a known sinusoid} -body {
+    lassign [synthetic {{2e-6 0.15 17.93e6}} 0.9 0.2e-9] t v
+    near [measure::swing $t $v 0.5e-6 2e-6] 0.15 0.0003
+} -result 1
+
+test distortion-clean {a pure sinusoid reads below 0.02 percent} -body {
+    lassign [harmonic_signal 0.2 17.93e6 {} 2e-6] t v
+    expr {[measure::distortion $t $v 0.2e-6 1.99e-6] < 0.02}
+} -result 1
+
+test distortion-third {1 percent of third harmonic reads 1.00 +/- 0.03} -body {
+    lassign [harmonic_signal 0.2 17.93e6 {{3 0.002}} 2e-6] t v
+    near [measure::distortion $t $v 0.2e-6 1.99e-6] 1.0 0.03
+} -result 1
+
+test distortion-two-orders {2 and 4 percent in either order read 4.47 +/- 0.1} -body {
+    lassign [harmonic_signal 0.2 17.93e6 {{2 0.004} {3 0.008}} 2e-6] t v
+    set first [measure::distortion $t $v 0.2e-6 1.99e-6]
+    lassign [harmonic_signal 0.2 17.93e6 {{2 0.008} {3 0.004}} 2e-6] t v
+    set second [measure::distortion $t $v 0.2e-6 1.99e-6]
+    list [near $first 4.472 0.1] [near $second 4.472 0.1]
+} -result {1 1}
+
+test distortion-flat {a signal with too few cycles fails} -body {
+    lassign [harmonic_signal 0.2 1e6 {} 2e-6] t v
+    measure::distortion $t $v 0.2e-6 1.99e-6
+} -returnCodes error -match glob -result {*rising crossings*}
+
+#------------------------------------------------------------------------------
 # Duty cycle
 #------------------------------------------------------------------------------
 

@@ -1,0 +1,89 @@
+* phasetia agcstep bench
+*==============================================================================
+* agcstep.sp   Gain-control loop gain by tones injected in series with vctrl
+*==============================================================================
+
+.param rm     = 8800
+.param q      = 200
+.param vset   = 0.3
+.param cpad   = 4p
+* start near the regulated motional current, so the loop settles early
+.param i0     = {0.8*vset/rm}
+.param tinj   = 10u
+.param twin   = 10u
+.param tstop  = {tinj + 3u + twin}
+.param atone  = 1m
+.csparam tstop = {tstop}
+.csparam tfrom = {tstop - twin}
+
+* tones on a 100 kHz grid, so the window holds whole periods of each
+.param f1 = 100k  f2 = 200k  f3 = 300k  f4 = 500k
+.param f5 = 700k  f6 = 1meg  f7 = 1.5meg f8 = 2.2meg
+.csparam f1 = {f1} f2 = {f2} f3 = {f3} f4 = {f4}
+.csparam f5 = {f5} f6 = {f6} f7 = {f7} f8 = {f8}
+
+*------------------------------------------------------------------------------
+* Supply, enable and amplitude reference
+*------------------------------------------------------------------------------
+vsup     vdd      0        {vdd}
+ven      en_src   0        {vdd}
+ren      en_src   en       1k
+vref     vamp_src 0        {vset}
+rref     vamp_src vamp     10k
+
+*------------------------------------------------------------------------------
+* phasetia core with the gain-control loop opened at vctrl
+*------------------------------------------------------------------------------
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        vctrl vctrl_i gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
+
+* injection, vga side = agc side + tones
+vt1      vctrl_i  t1       sin(0 {atone} {f1} {tinj})
+vt2      t1       t2       sin(0 {atone} {f2} {tinj})
+vt3      t2       t3       sin(0 {atone} {f3} {tinj})
+vt4      t3       t4       sin(0 {atone} {f4} {tinj})
+vt5      t4       t5       sin(0 {atone} {f5} {tinj})
+vt6      t5       t6       sin(0 {atone} {f6} {tinj})
+vt7      t6       t7       sin(0 {atone} {f7} {tinj})
+vt8      t7       vctrl    sin(0 {atone} {f8} {tinj})
+
+.model   lame     lame_resonator q={q} rm={rm}
+nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
+
+* bond pads and package
+cpad_dp  drive_p  0        {cpad}
+cpad_dn  drive_n  0        {cpad}
+cpad_sp  sense_p  0        {cpad}
+cpad_sn  sense_n  0        {cpad}
+
+* PLL input
+cclk     clk      0        100f
+
+* Differential mode of the motional branch, about the charge that the
+* electrodes' bias leaves on it; the control block sets motcm from an op.
+.param motcm = 0
+.ic v(mot_p)={motcm + i0*q*rm} v(mot_n)={motcm - i0*q*rm}
+
+.include $ROOT/spice/phasetia.spice
+
+*------------------------------------------------------------------------------
+* Run and waveforms
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let charge = (v(mot_p) + v(mot_n)) / 2
+alterparam motcm = $&charge
+reset
+tran 0.5n $&tstop 0 0.5n
+let returned = v(vctrl)
+let injected = v(vctrl_i)
+let vd       = v(drive_p) - v(drive_n)
+set wr_singlescale
+set wr_vecnames
+wrdata agcstep.dat returned injected vd
+echo "tones $&f1 $&f2 $&f3 $&f4 $&f5 $&f6 $&f7 $&f8"
+echo "window $&tfrom $&tstop"
+.endc
+.end

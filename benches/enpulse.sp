@@ -1,0 +1,91 @@
+* phasetia enpulse bench
+*==============================================================================
+* enpulse.sp   Power-down and restart through en while oscillating
+*==============================================================================
+
+.param rm     = 8800
+.param q      = 200
+.param vset   = 0.3
+.param cpad   = 4p
+* start near the regulated motional current, so the loop settles early
+.param i0     = {0.8*vset/rm}
+.param toff   = 8u
+.param ton    = 11u
+.param tstop  = 26u
+.csparam toff  = {toff}
+.csparam ton   = {ton}
+.csparam tstop = {tstop}
+
+*------------------------------------------------------------------------------
+* Supply, enable pulse and amplitude reference
+*------------------------------------------------------------------------------
+vsup     vdd      0        {vdd}
+ven      en_src   0        pwl(0 {vdd} {toff} {vdd} {toff+5n} 0 {ton} 0 {ton+5n} {vdd})
+ren      en_src   en       1k
+vref     vamp_src 0        {vset}
+rref     vamp_src vamp     10k
+
+*------------------------------------------------------------------------------
+* phasetia and its resonator
+*------------------------------------------------------------------------------
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        phasetia
+
+.model   lame     lame_resonator q={q} rm={rm}
+nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
+
+* bond pads and package
+cpad_dp  drive_p  0        {cpad}
+cpad_dn  drive_n  0        {cpad}
+cpad_sp  sense_p  0        {cpad}
+cpad_sn  sense_n  0        {cpad}
+
+* PLL input
+cclk     clk      0        100f
+
+* Differential mode of the motional branch, about the charge that the
+* electrodes' bias leaves on it; the control block sets motcm from an op.
+.param motcm = 0
+.ic v(mot_p)={motcm + i0*q*rm} v(mot_n)={motcm - i0*q*rm}
+
+.include $ROOT/spice/phasetia.spice
+
+*------------------------------------------------------------------------------
+* Run and figures
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let charge = (v(mot_p) + v(mot_n)) / 2
+alterparam motcm = $&charge
+reset
+tran 0.5n $&tstop 0 0.5n
+
+* while en is low: amp_ok and clk low, vctrl parked
+let tlate = ton - 0.5u
+let okoff = -1
+let clkoff = -1
+let vctrl_off_v = -1
+meas tran okoff max v(xdut.xcore.amp_ok) from=$&tlate to=$&ton
+meas tran clkoff max v(clk) from=$&tlate to=$&ton
+meas tran vctrl_off_v find v(xdut.vctrl) at=$&ton
+if okoff < 0 or clkoff < 0 or vctrl_off_v < 0
+  echo "enpulse: levels while en is low not measured"
+else
+  let okoff_frac  = okoff / v(vdd)[0]
+  let clkoff_frac = clkoff / v(vdd)[0]
+  print okoff_frac clkoff_frac vctrl_off_v
+end
+
+let vd     = v(drive_p) - v(drive_n)
+let vcm    = (v(drive_p) + v(drive_n)) / 2
+let vclk   = v(clk)
+let ok     = v(xdut.xcore.amp_ok)
+let ctrl   = v(xdut.vctrl)
+let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata enpulse.dat vd vcm vclk ok ctrl vrgc supply
+.endc
+.end

@@ -1,0 +1,100 @@
+* phasetia osc bench
+*==============================================================================
+* osc.sp   Closed loop with the Q-200 resonator from an initial current
+*==============================================================================
+
+.param rm     = 8800
+.param q      = 200
+.param i0     = 0.1u
+.param vset   = 0.3
+.param cpad   = 4p
+.param tstop  = 40u
+.param tkeep  = 36u
+.csparam tstop = {tstop}
+.csparam tkeep = {tkeep}
+
+*------------------------------------------------------------------------------
+* Supply, enable and amplitude reference
+*------------------------------------------------------------------------------
+vsup     vdd      0        {vdd}
+ven      en_src   0        {vdd}
+ren      en_src   en       1k
+vref     vamp_src 0        {vset}
+rref     vamp_src vamp     10k
+
+*------------------------------------------------------------------------------
+* phasetia and its resonator
+*------------------------------------------------------------------------------
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        phasetia
+
+.model   lame     lame_resonator q={q} rm={rm}
+nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
+
+* bond pads and package
+cpad_dp  drive_p  0        {cpad}
+cpad_dn  drive_n  0        {cpad}
+cpad_sp  sense_p  0        {cpad}
+cpad_sn  sense_n  0        {cpad}
+
+* PLL input
+cclk     clk      0        100f
+
+* Differential mode of the motional branch, about the charge that the
+* electrodes' bias leaves on it; the control block sets motcm from an op.
+.param motcm = 0
+.ic v(mot_p)={motcm + i0*q*rm} v(mot_n)={motcm - i0*q*rm}
+
+.include $ROOT/spice/phasetia.spice
+
+*------------------------------------------------------------------------------
+* Run and figures
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let charge = (v(mot_p) + v(mot_n)) / 2
+alterparam motcm = $&charge
+reset
+tran 0.5n $&tstop $&tkeep 0.5n
+
+* supply power over the last 2 us
+let tfrom = tstop - 2u
+let isup  = 1
+meas tran isup avg i(vsup) from=$&tfrom to=$&tstop
+if isup > 0
+  echo "osc: supply current not measured"
+else
+  let p_mw = -isup * v(vdd)[0] * 1e3
+  print p_mw
+end
+
+* waveforms for the figures script
+let vd     = v(drive_p) - v(drive_n)
+let vcm    = (v(drive_p) + v(drive_n)) / 2
+let vclk   = v(clk)
+let ok     = v(xdut.xcore.amp_ok)
+let ctrl   = v(xdut.vctrl)
+let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat vd vcm vclk ok ctrl vrgc supply
+
+* largest spectral line above 30 MHz against the fundamental
+linearize vd
+set specwindow = hanning
+fft vd
+let line = mag(vd)
+let fund = 0
+let spur = 0
+meas sp fund max line from=10e6 to=26e6
+meas sp spur max line from=30e6 to=1e9
+if fund > 0 and spur > 0
+  let hf_dbc = db(spur / fund)
+  print hf_dbc
+else
+  echo "osc: no spectrum measured"
+end
+.endc
+.end
