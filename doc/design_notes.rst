@@ -21,3 +21,111 @@ specification's 97 dBΩ (ac bench, schematic). Cause: too little gain in the
 first sizing of the stages. Fix: the stages were resized, and the ac bench
 now reads 98.3 to 103.5 dBΩ over every corner and temperature, with phase
 from −8.1 to +0.5° at the regulated points (``signoff run``, schematic).
+
+3. vga common-mode loop oscillated
+==================================
+
+The first vga oscillated at 67 to 116 MHz through its common-mode loop, with
+35 to 39 dB of loop gain and no dominant pole. Three tries were needed.
+Mirroring the common-mode tails at the density of ``ibias`` latched the loop
+at ss_cold with the tail node at 0.05 V, because a 0.8 V input common mode
+left the tail no headroom; a separate tail diode at a quarter of the density
+fixed it. A fixed PMOS share of 105 µA left the output common mode 200 mV low
+at tt, because the PMOS and NMOS mirror ratios differ; about 80% of the sink
+current is now carried by fixed loads sized against the sink. Degeneration of
+the sensing pair alone left 35 to 52° of margin with two poles at 20 to
+40 MHz; 1.8 pF at the sensed node makes it dominant, and the loops bench now
+reads 77° at tt.
+
+4. ssf local loop unstable from the vga
+=======================================
+
+The ssf was stable from an ideal source and oscillated at 63 to 72 MHz from
+the vga, with a negative input resistance from 63 to 251 MHz. A gate-source
+capacitor on the follower made the input resistance −14 kΩ, because the
+negative input conductance of a follower into 4 pF grows with its gate
+capacitance. A diode load at the follower's drain node cut the loop gain to
+12 to 15 dB, but the input resistance stayed negative (−34 kΩ at tt) until
+gate stoppers were added; 10 kΩ still left −8 kΩ at ss_cold, and 40 kΩ gives
+a positive real part at every corner (ssfzin bench). With the stoppers a wide
+follower near triode lagged 6 to 10° and cost 2 dB of transimpedance at
+ff_hot; a narrower follower at a higher bias level and a smaller coupling
+capacitor recentred it.
+
+5. vga gain rose with amplitude
+===============================
+
+The single triode device sat in weak inversion at the 8.8 kΩ point, so the
+chain gain rose by 4 dB from 10 to 300 mV. Widening it to W = 64 met the
+maximum-gain rule but raised the rise to 6 dB. An offset for the high-gain
+segment from a native follower collapsed at ff, where the native threshold
+falls to −0.06 V, and an offset taken by a resistor from the control node
+moved the regulated points up by 0.2 V. The degeneration is now three triode
+segments (native, LVT at low and at full drive) driven by a control law from
+``vctrl``, with the offset of the last segment from a mirrored branch. The
+vgalin bench (schematic) reads +0.008 and +0.055 dB of rise at tt; a rise
+remains at ss_cold and stands in ``signoff/pending``.
+
+6. rgc cascode out of saturation and booster margin
+===================================================
+
+At ss_cold the load resistors carried the whole 147 µA and the cascode left
+saturation at the regulated amplitude. PMOS sources now carry about 40 µA a
+side and the resistors keep the transimpedance, leaving 0.32 V of margin at
+the crest at ss_cold (0.1% distortion). The booster loop had 37 to 38° of
+margin; a lead-lag network on the booster outputs with the large
+L = 0.9 µm cascode gave 52°, and shortening the cascode to L = 0.5 µm gave
+62°. Cross-coupled capacitors to cancel the output capacitance did not help,
+because the current returns through the other cascode. The input resistance
+at ss_cold and 105 °C is 97 Ω against the plan's 75 Ω budget: the native
+cascode's output resistance is close to the load and the lead-lag costs
+about 13 Ω there. Wider boosters, a smaller feedback resistor, more sink
+current and longer cascodes did not bring it under 75 Ω with more than 46°
+of margin. The phase row, which this budget serves, is met.
+
+7. bias_ok rose before the bias current
+=======================================
+
+The first comparator's sink followed the supply, so ``bias_ok`` rose at 11 to
+24% of the current. A supply detector of a PMOS diode over an NMOS stuck at
+0.4 V at ss_cold, where the PMOS threshold is near 1.1 V, and stacks of
+thresholds tripped either above 1.5 V or below 0.3 V; a long PMOS against a
+long NMOS sink trips at 1.03 to 1.41 V. A diode in series to give the
+comparator an output's headroom kept ``cmp`` below 0.7 V, so it was removed.
+A one-unit sink made ``bias_ok`` rise at only 46 to 62% on a 1 ms ramp,
+because the two currents cross at a shallow angle; a four-unit degenerated
+sink gives 71 to 83%. On a 1 µs ramp the logic nodes coupled up from vdd and
+``en_int`` glitched to 0.45 V; capacitors on the logic nodes and clamps from
+the supply detector hold it at 0.02 V (biasstart bench).
+
+8. amp_ok thresholds and the parked vctrl
+=========================================
+
+Taps placed for the detector's measured gain alone made ``amp_ok`` rise at
+87.6% and fall at 72.4% on a ramp, because the slow comparator lagged about
+4%; a smaller comparator capacitor and a lower falling tap give 84 to 86%
+and 74 to 78% (detector bench). Parking ``vctrl`` at two thirds of vdd gave
+only 1.10 V at ss_cold; 0.72 of vdd gives 1.16 to 1.41 V over the corners.
+
+9. Loop probe read the wrong loop gain
+======================================
+
+The first form of Tian's expression used for the loop-break probes read
+|T| = 0.5 at low frequency on a synthetic loop whose gain is 640, because
+its sign convention did not match ngspice's current through the series
+source. The loops bench now combines the two runs by Middlebrook's
+expression, T = (Tv Ti − 1)/(Tv + Ti + 2) with Tv = −v(drive)/v(driven) and
+Ti = −i/(1 + i), and ``tests/loops.test`` runs the bench on behavioural loops
+of known margin, one of them with its sign swapped.
+
+10. Closed loop started at full amplitude
+=========================================
+
+The first closed-loop run oscillated at full amplitude from its first cycle.
+Cause: the operating point failed in the simulator's compatibility mode and
+fell back to a pseudo-transient one, which left the motional charge nodes at
+−26 and +28 V; and even a converged point puts a charge on the motional
+branch from the electrodes' bias, about 0.73 V at tt, which ``.ic`` of
+±i0·Q·Rm about zero turns into a large common-mode kick. Fix: ``itl1 = 500``
+lets the operating point converge, and the closed-loop benches run an
+operating point first and set ``.ic`` to ±i0·Q·Rm about the charge it finds.
