@@ -76,13 +76,14 @@ C {lab_pin.sym} 1340 230 0 1 {name=l29 lab=xp}
 C {lab_pin.sym} 1340 200 0 1 {name=l30 lab=outp}
 T {M3: L=0.35 W=40 nf=4
 follower in its own n-well, body on source} 1410 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 200 0 0 {name=M4 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 200 0 0 {name=M4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 1720 200 0 0 {name=l32 lab=ibias}
 C {lab_pin.sym} 1760 230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1760 200 0 1 {name=l34 lab=vss}
-T {M4: L=1 W=16 nf=2
-follower current, 80 uA} 1830 160 0 0 0.2 0.2 {}
+T {M4: L=1 W=8 nf=2
+follower current, 40 uA, so the diode and shunt
+keep current on the 4 pF peaks at ss_cold} 1830 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 200 0 0 {name=M11 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 170 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2140 200 0 0 {name=l36 lab=xp}
@@ -130,13 +131,13 @@ C {lab_pin.sym} 1340 750 0 1 {name=l57 lab=xn}
 C {lab_pin.sym} 1340 720 0 1 {name=l58 lab=outn}
 T {M7: L=0.35 W=40 nf=4
 follower in its own n-well, body on source} 1410 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 720 0 0 {name=M8 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 720 0 0 {name=M8 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 690 0 1 {name=l59 lab=xn}
 C {lab_pin.sym} 1720 720 0 0 {name=l60 lab=ibias}
 C {lab_pin.sym} 1760 750 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1760 720 0 1 {name=l62 lab=vss}
-T {M8: L=1 W=16 nf=2
-follower current, 80 uA} 1830 680 0 0 0.2 0.2 {}
+T {M8: L=1 W=8 nf=2
+follower current, 40 uA} 1830 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 720 0 0 {name=M12 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 690 0 1 {name=l63 lab=xn}
 C {lab_pin.sym} 2140 720 0 0 {name=l64 lab=xn}
