@@ -38,17 +38,18 @@ C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=pb}
 C {lab_pin.sym} 920 -60 0 1 {name=l12 lab=vdd}
 T {M2: L=0.5 W=4 nf=1
 PMOS reference diode} 990 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=R1 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=R1 W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 -90 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 1320 -30 0 1 {name=l14 lab=vb}
 C {lab_pin.sym} 1300 -60 0 0 {name=l15 lab=vss}
-T {R1: W=0.35 L=150
-gate level, output near 0.95 V} 1410 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+T {R1: W=0.35 L=140
+gate level 0.3 vdd, output near 1.0 V
+leaves the follower out of triode at ff_hot} 1410 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 -90 0 1 {name=l16 lab=vb}
 C {lab_pin.sym} 1740 -30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1720 -60 0 0 {name=l18 lab=vss}
-T {R2: W=0.35 L=50
+T {R2: W=0.35 L=60
 gate level divider} 1830 -100 0 0 0.2 0.2 {}
 T {Super source follower, p side} 0 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 200 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
@@ -83,7 +84,8 @@ C {lab_pin.sym} 1760 230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 1760 200 0 1 {name=l34 lab=vss}
 T {M4: L=1 W=8 nf=2
 follower current, 40 uA, so the diode and shunt
-keep current on the 4 pF peaks at ss_cold} 1830 160 0 0 0.2 0.2 {}
+keep current on the 4 pF peaks at ss_cold
+up to 400 mV of differential drive} 1830 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 200 0 0 {name=M11 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 170 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2140 200 0 0 {name=l36 lab=xp}
