@@ -9,7 +9,7 @@
 .param cpad   = 4p
 * start near the regulated motional current, so the loop settles early
 .param i0     = {0.8*vset/rm}
-.param tinj   = 10u
+.param tinj   = 16u
 .param twin   = 10u
 .param tstop  = {tinj + 3u + twin}
 .param atone  = 1m
@@ -23,11 +23,12 @@
 .csparam f5 = {f5} f6 = {f6} f7 = {f7} f8 = {f8}
 
 *------------------------------------------------------------------------------
-* Supply, enable and amplitude reference
+* Supply, en tied to the supply, amplitude reference
 *------------------------------------------------------------------------------
-vsup     vdd      0        {vdd}
-ven      en_src   0        {vdd}
-ren      en_src   en       1k
+* The supply rises in 100 ns, because the whole circuit's operating point at
+* full supply does not always converge in ngspice.
+vsup     vdd      0        pwl(0 0 100n {vdd})
+ren      vdd      en       1k
 vref     vamp_src 0        {vset}
 rref     vamp_src vamp     10k
 
@@ -60,10 +61,9 @@ cpad_sn  sense_n  0        {cpad}
 * PLL input
 cclk     clk      0        100f
 
-* Differential mode of the motional branch, about the charge that the
-* electrodes' bias leaves on it; the control block sets motcm from an op.
-.param motcm = 0
-.ic v(mot_p)={motcm + i0*q*rm} v(mot_n)={motcm - i0*q*rm}
+* Differential mode of the motional branch. The supply starts at zero, so the
+* electrodes' bias leaves no charge on the branch at the first time point.
+.ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
 
 .include $ROOT/spice/phasetia.spice
 
@@ -72,10 +72,6 @@ cclk     clk      0        100f
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-op
-let charge = (v(mot_p) + v(mot_n)) / 2
-alterparam motcm = $&charge
-reset
 tran 0.5n $&tstop 0 0.5n
 let returned = v(vctrl)
 let injected = v(vctrl_i)

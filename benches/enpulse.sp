@@ -19,8 +19,10 @@
 *------------------------------------------------------------------------------
 * Supply, enable pulse and amplitude reference
 *------------------------------------------------------------------------------
-vsup     vdd      0        {vdd}
-ven      en_src   0        pwl(0 {vdd} {toff} {vdd} {toff+5n} 0 {ton} 0 {ton+5n} {vdd})
+* The supply rises in 100 ns, because the whole circuit's operating point at
+* full supply does not always converge in ngspice.
+vsup     vdd      0        pwl(0 0 100n {vdd})
+ven      en_src   0        pwl(0 0 100n {vdd} {toff} {vdd} {toff+5n} 0 {ton} 0 {ton+5n} {vdd})
 ren      en_src   en       1k
 vref     vamp_src 0        {vset}
 rref     vamp_src vamp     10k
@@ -43,10 +45,9 @@ cpad_sn  sense_n  0        {cpad}
 * PLL input
 cclk     clk      0        100f
 
-* Differential mode of the motional branch, about the charge that the
-* electrodes' bias leaves on it; the control block sets motcm from an op.
-.param motcm = 0
-.ic v(mot_p)={motcm + i0*q*rm} v(mot_n)={motcm - i0*q*rm}
+* Differential mode of the motional branch. The supply starts at zero, so the
+* electrodes' bias leaves no charge on the branch at the first time point.
+.ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
 
 .include $ROOT/spice/phasetia.spice
 
@@ -55,11 +56,8 @@ cclk     clk      0        100f
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-op
-let charge = (v(mot_p) + v(mot_n)) / 2
-alterparam motcm = $&charge
-reset
 tran 0.5n $&tstop 0 0.5n
+let vend = v(vdd)[length(v(vdd)) - 1]
 
 * while en is low: amp_ok and clk low, vctrl parked
 let tlate = ton - 0.5u
@@ -72,8 +70,8 @@ meas tran vctrl_off_v find v(xdut.vctrl) at=$&ton
 if okoff < 0 or clkoff < 0 or vctrl_off_v < 0
   echo "enpulse: levels while en is low not measured"
 else
-  let okoff_frac  = okoff / v(vdd)[0]
-  let clkoff_frac = clkoff / v(vdd)[0]
+  let okoff_frac  = okoff / vend
+  let clkoff_frac = clkoff / vend
   print okoff_frac clkoff_frac vctrl_off_v
 end
 

@@ -14,11 +14,12 @@
 .csparam tkeep = {tkeep}
 
 *------------------------------------------------------------------------------
-* Supply, enable and amplitude reference
+* Supply, en tied to the supply, amplitude reference
 *------------------------------------------------------------------------------
-vsup     vdd      0        {vdd}
-ven      en_src   0        {vdd}
-ren      en_src   en       1k
+* The supply rises in 100 ns, because the whole circuit's operating point at
+* full supply does not always converge in ngspice.
+vsup     vdd      0        pwl(0 0 100n {vdd})
+ren      vdd      en       1k
 vref     vamp_src 0        {vset}
 rref     vamp_src vamp     10k
 
@@ -40,10 +41,9 @@ cpad_sn  sense_n  0        {cpad}
 * PLL input
 cclk     clk      0        100f
 
-* Differential mode of the motional branch, about the charge that the
-* electrodes' bias leaves on it; the control block sets motcm from an op.
-.param motcm = 0
-.ic v(mot_p)={motcm + i0*q*rm} v(mot_n)={motcm - i0*q*rm}
+* Differential mode of the motional branch. The supply starts at zero, so the
+* electrodes' bias leaves no charge on the branch at the first time point.
+.ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
 
 .include $ROOT/spice/phasetia.spice
 
@@ -52,11 +52,8 @@ cclk     clk      0        100f
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-op
-let charge = (v(mot_p) + v(mot_n)) / 2
-alterparam motcm = $&charge
-reset
 tran 0.5n $&tstop $&tkeep 0.5n
+let vend = v(vdd)[length(v(vdd)) - 1]
 
 * supply power over the last 2 us
 let tfrom = tstop - 2u
@@ -65,7 +62,7 @@ meas tran isup avg i(vsup) from=$&tfrom to=$&tstop
 if isup > 0
   echo "osc: supply current not measured"
 else
-  let p_mw = -isup * v(vdd)[0] * 1e3
+  let p_mw = -isup * vend * 1e3
   print p_mw
 end
 

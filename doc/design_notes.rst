@@ -122,10 +122,40 @@ of known margin, one of them with its sign swapped.
 =========================================
 
 The first closed-loop run oscillated at full amplitude from its first cycle.
-Cause: the operating point failed in the simulator's compatibility mode and
-fell back to a pseudo-transient one, which left the motional charge nodes at
-−26 and +28 V; and even a converged point puts a charge on the motional
-branch from the electrodes' bias, about 0.73 V at tt, which ``.ic`` of
-±i0·Q·Rm about zero turns into a large common-mode kick. Fix: ``itl1 = 500``
-lets the operating point converge, and the closed-loop benches run an
-operating point first and set ``.ic`` to ±i0·Q·Rm about the charge it finds.
+Cause: the operating point of the whole circuit at full supply failed in the
+simulator's compatibility mode and fell back to a pseudo-transient one,
+which left the motional charge nodes at −26 and +28 V instead of the
+``.ic`` values. Raising ``itl1`` to 500 made most runs converge, and setting
+``.ic`` about the charge that an operating point leaves on the branch
+(0.73 V at tt, from the electrodes' bias) removed a common-mode kick, but a
+full sign-off run still fell back in 20 of its runs (the ac sweep, agcstep
+and one mismatch sample of osc among them), again with a charge of −29 to
+−48 V. No single block fails alone, and ``itl1`` up to 5000, ``rshunt`` and
+node sets did not remove it. Fix: the closed-loop benches (osc, agcstep,
+enpulse) ramp the supply from zero in 100 ns, so the operating point at the
+first time point is trivial and the branch holds no charge from the
+electrodes; ``.ic`` then sets ±i0·Q·Rm exactly. The ac, noise and vgalin
+sweeps still fall back at some points, which signoff notes; their figures
+are small-signal ones about an operating point that the fallback reaches by
+settling, and the loops bench converges directly.
+
+11. Gain-control margin read low before the loop had settled
+============================================================
+
+Once the closed-loop benches started from a supply ramp, agcstep read 52.9°
+at tt on the 8.8 kΩ branch, against 70.3° before. Cause: the tones started
+at 10 µs, while ``vctrl`` was still settling from the start-up overshoot
+(0.728 V at 8 to 10 µs, 0.750 V after 13 µs), and the drift fit takes out a
+straight line only. Fix: the tones start at 16 µs, and the bench reads
+73.0° there again.
+
+12. ssf shunt ran out of current on the crest
+=============================================
+
+At ss_cold the ssf's shunt carried only 70 µA while the 4 pF load needs
+about 66 µA of swing at 360 mV, so the drain diode cut off on the rising
+half-cycle and the ssf gain jumped 0.42 dB between 280 and 360 mV. Halving
+the follower sinks alone lost 0.3 dB of transimpedance at ff_hot and 105 °C
+(96.66 dBΩ) and pushed the phase at ss_cold and 105 °C to −15.24°, because
+the follower then sat at the edge of triode; a higher gate level restored
+both. The ssf loops gained margin too (50.5° at ss_cold, from 42.2°).
