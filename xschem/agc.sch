@@ -200,55 +200,57 @@ C {lab_pin.sym} 3140 1770 0 1 {name=l110 lab=vdd}
 C {lab_pin.sym} 3140 1830 0 1 {name=l111 lab=pv}
 T {off while en_int is low} 3180 1790 0 0 0.2 0.2 {}
 T {Integrator} 4160 -120 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=M30 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 0 0 0 {name=M30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4140 0 0 0 {name=l112 lab=pb}
 C {lab_pin.sym} 4180 0 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 4180 -30 0 1 {name=l114 lab=vdd}
-C {lab_pin.sym} 4180 30 0 1 {name=l115 lab=int_sa}
-T {M30, M63: L=2 W=8, 2 uA into each side} 4220 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 200 0 0 {name=M31 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4180 30 0 1 {name=l115 lab=int_t}
+T {M30: L=2 W=4, one 1 uA tail, so tail mismatch moves only the common mode} 4220 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 200 0 0 {name=M31 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4140 200 0 0 {name=l116 lab=hold}
 C {lab_pin.sym} 4180 200 0 1 {name=l117 lab=int_sa}
 C {lab_pin.sym} 4180 170 0 1 {name=l118 lab=int_sa}
 C {lab_pin.sym} 4180 230 0 1 {name=l119 lab=int_a}
-T {weak inversion, gm about 50 uS at 2 uA, body on its source} 4220 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 400 0 0 {name=M32 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M31, M32: L=2 W=40 lvt, weak inversion at 0.5 uA, body on its source.
+Area for a pair offset near 1.7 mV sigma}  4220 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 400 0 0 {name=M32 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4140 400 0 0 {name=l120 lab=rep_t}
 C {lab_pin.sym} 4180 400 0 1 {name=l121 lab=int_sb}
 C {lab_pin.sym} 4180 370 0 1 {name=l122 lab=int_sb}
 C {lab_pin.sym} 4180 430 0 1 {name=l123 lab=int_b}
 T {matched to the other input} 4220 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 600 0 0 {name=M33 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 600 0 0 {name=M33 L=6 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 600 0 0 {name=l124 lab=int_a}
 C {lab_pin.sym} 4180 600 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 4180 570 0 1 {name=l126 lab=int_a}
 C {lab_pin.sym} 4180 630 0 1 {name=l127 lab=vss}
-T {lvt diode load keeps the pair saturated at low input} 4220 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 800 0 0 {name=M34 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M33 to M36: L=6 W=8, regular Vt for matching.
+Each mirror error refers to the input through I/Gm, about 67 mV} 4220 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 800 0 0 {name=M34 L=6 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 800 0 0 {name=l128 lab=int_b}
 C {lab_pin.sym} 4180 800 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 4180 770 0 1 {name=l130 lab=int_b}
 C {lab_pin.sym} 4180 830 0 1 {name=l131 lab=vss}
 T {diode load} 4220 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 1000 0 0 {name=M35 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 1000 0 0 {name=M35 L=6 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 1000 0 0 {name=l132 lab=int_b}
 C {lab_pin.sym} 4180 1000 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 4180 970 0 1 {name=l134 lab=vctrl}
 C {lab_pin.sym} 4180 1030 0 1 {name=l135 lab=vss}
 T {output sink, long L for gain} 4220 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4160 1200 0 0 {name=M36 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 1200 0 0 {name=M36 L=6 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 1200 0 0 {name=l136 lab=int_a}
 C {lab_pin.sym} 4180 1200 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 4180 1170 0 1 {name=l138 lab=int_p}
 C {lab_pin.sym} 4180 1230 0 1 {name=l139 lab=vss}
 T {turns the other side up} 4220 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 1400 0 0 {name=M37 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4160 1400 0 0 {name=M37 L=6 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 1400 0 0 {name=l140 lab=int_p}
 C {lab_pin.sym} 4180 1400 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 4180 1370 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 4180 1430 0 1 {name=l143 lab=int_p}
-T {PMOS mirror diode} 4220 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 1600 0 0 {name=M38 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M37, M38: L=6 W=12, PMOS mirror diode} 4220 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4160 1600 0 0 {name=M38 L=6 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 1600 0 0 {name=l144 lab=int_p}
 C {lab_pin.sym} 4180 1600 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 4180 1570 0 1 {name=l146 lab=vdd}
@@ -257,26 +259,24 @@ T {output source, long L for gain} 4220 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 1800 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4160 1770 0 1 {name=l148 lab=vctrl}
 C {lab_pin.sym} 4160 1830 0 1 {name=l149 lab=vdd}
-T {C3: W=50 L=50, 5 pF to vdd, gm/C about 1.5e6 /s with R9} 4220 1790 0 0 0.2 0.2 {}
+T {C3: W=50 L=50, 5 pF to vdd} 4220 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4160 2000 0 0 {name=M39 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 2000 0 0 {name=l150 lab=en_int}
 C {lab_pin.sym} 4180 2000 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 4180 1970 0 1 {name=l152 lab=vdd}
 C {lab_pin.sym} 4180 2030 0 1 {name=l153 lab=park_top}
 T {M39: L=0.15 W=2, feeds the park divider while en_int is low} 4220 1990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 2200 0 0 {name=M63 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4140 2200 0 0 {name=l304 lab=pb}
-C {lab_pin.sym} 4180 2170 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 4180 2230 0 1 {name=l306 lab=int_sb}
-C {lab_pin.sym} 4180 2200 0 1 {name=l307 lab=vdd}
-T {second tail} 4220 2190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4160 2400 0 0 {name=R9 W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4160 2200 0 0 {name=R10 W=0.7 L=115 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4160 2170 0 1 {name=l304 lab=int_t}
+C {lab_pin.sym} 4160 2230 0 1 {name=l305 lab=int_sb}
+C {lab_pin.sym} 4140 2200 0 0 {name=l306 lab=vss}
+T {R9, R10: W=0.7 L=115, about 55 kOhm from the tail to each source} 4220 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4160 2400 0 0 {name=R9 W=0.7 L=115 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4160 2370 0 1 {name=l308 lab=int_sa}
-C {lab_pin.sym} 4160 2430 0 1 {name=l309 lab=int_sb}
+C {lab_pin.sym} 4160 2430 0 1 {name=l309 lab=int_t}
 C {lab_pin.sym} 4140 2400 0 0 {name=l310 lab=vss}
-T {R9: W=0.35 L=205, about 230 kOhm between the sources.
-Sets the integrator gm near 7.5 uS, so gm/C near 1.5e6 /s.
-Tune the agc crossover here (gm about 2/R9) or with C3} 4220 2390 0 0 0.2 0.2 {}
+T {Gm = 1/(R9 + 1/gm), near 7.5 uS, so gm/C3 near 1.5e6 /s.
+The drop is kept small beside nUt/I to hold I/Gm, and the offset, low} 4220 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4160 2700 0 0 {name=R7 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4160 2670 0 1 {name=l311 lab=park_top}
 C {lab_pin.sym} 4160 2730 0 1 {name=l312 lab=vctrl}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 5180 1400 0 0 {name=l182 lab=cmp_p}
 C {lab_pin.sym} 5220 1400 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 5220 1370 0 1 {name=l184 lab=vdd}
 C {lab_pin.sym} 5220 1430 0 1 {name=l185 lab=cmp_p}
-T {PMOS mirror diode} 5260 1390 0 0 0.2 0.2 {}
+T {M37, M38: L=6 W=12, PMOS mirror diode} 5260 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 1600 0 0 {name=M48 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5180 1600 0 0 {name=l186 lab=cmp_p}
 C {lab_pin.sym} 5220 1600 0 1 {name=l187 lab=vdd}
