@@ -10,14 +10,15 @@
 * start near the regulated motional current, so the loop settles early
 .param i0     = {0.8*vset/rm}
 .param tinj   = 16u
-.param twin   = 10u
+.param twin   = 20u
 .param tstop  = {tinj + 3u + twin}
 .param atone  = 1m
 .csparam tstop = {tstop}
 .csparam tfrom = {tstop - twin}
 
-* tones on a 100 kHz grid, so the window holds whole periods of each
-.param f1 = 100k  f2 = 200k  f3 = 300k  f4 = 500k
+* tones on a 50 kHz grid, so the window holds whole periods of each; the
+* crossover falls near 100 kHz on the 8.8 kOhm branch at ss_cold
+.param f1 = 50k   f2 = 100k  f3 = 200k  f4 = 400k
 .param f5 = 700k  f6 = 1meg  f7 = 1.5meg f8 = 2.2meg
 .csparam f1 = {f1} f2 = {f2} f3 = {f3} f4 = {f4}
 .csparam f5 = {f5} f6 = {f6} f7 = {f7} f8 = {f8}

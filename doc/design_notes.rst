@@ -159,3 +159,61 @@ the follower sinks alone lost 0.3 dB of transimpedance at ff_hot and 105 °C
 (96.66 dBΩ) and pushed the phase at ss_cold and 105 °C to −15.24°, because
 the follower then sat at the edge of triode; a higher gate level restored
 both. The ssf loops gained margin too (50.5° at ss_cold, from 42.2°).
+
+13. Regulated amplitude spread over mismatch
+============================================
+
+The first sign-off run read 167 to 367 mV over the 8 mismatch seeds at tt
+(osc bench, schematic), against 240 to 360 mV. Cause: the integrator's
+input offset, 18 mV sigma, against a hold shift of only about 108 mV for the
+whole amplitude (about 2.3 mV of amplitude per mV at the hold). Each half
+had its own 2 µA tail with 230 kΩ between the sources, so a tail mismatch
+became an offset of ΔI·R. A first resizing with longer degeneration
+resistors left the integrator's gm 10% low. Fix: one 1 µA tail with a
+55 kΩ resistor to each source, a larger input pair and regular-threshold
+mirrors, trimmed to keep gm near 7.2 µS on 5 pF. The integrator offset is
+then −8.9 to +1.8 mV over the seeds (at the first resistor length).
+
+The offsets of the matched pairs that set the amplitude were estimated from
+the kit's mismatch parameters (σ = A/√(WL) per device, A in mV·µm of 3.36
+for nfet, 5.46 for nfet_lvt, 5.86 for pfet and 10.9 for pfet_lvt), with
+gm/Id estimated, not measured. They are listed below, as the difference
+sigma of each pair and its share of the amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Offset sigma
+     - Amplitude sigma
+   * - Integrator input pair (pfet_lvt 40 × 2)
+     - 1.7 mV
+     - 1.3%
+   * - Integrator mirrors (nfet 8 × 6, pfet 12 × 6)
+     - 1.2 to 1.6 mV
+     - about 1%
+   * - Detector followers against the replica (nfet_lvt 40 × 1, 8.4 × 1)
+     - 2 mV
+     - 1.5%
+   * - Release sink against the replica sink (nfet 2 × 2, 1 × 2)
+     - 2.9 mV, 6% in current
+     - 1.5%
+   * - vamp follower pair (pfet_lvt 10 × 1) and its mirror
+     - 4.9 mV
+     - 2 to 3%
+   * - Shift mirror (pfet_lvt 4 × 4, 1.2 µA)
+     - 3.9 mV, 4 to 6% in current
+     - 4 to 6%
+
+The shift mirror is the largest term left. The osc bench now reads 266 to
+318 mV over the 8 seeds on both branches (nominal 298 and 301 mV).
+
+14. Gain-control crossover near the lowest tone
+===============================================
+
+After the integrator was resized for mismatch, agcstep at ss_cold on the
+8.8 kΩ branch found no unity crossing between its lowest tone (100 kHz)
+and 2.2 MHz, so the row had no figure. Cause: the vga's control slope is
+lowest there (about 53 dB/V at the 79.3 dBΩ point), which puts the
+crossover near 100 kHz. Fix: the window is 20 µs and the tones lie on a
+50 kHz grid from 50 kHz up; the bench then reads 113 kHz and 68.8°.
