@@ -215,5 +215,9 @@ After the integrator was resized for mismatch, agcstep at ss_cold on the
 8.8 kΩ branch found no unity crossing between its lowest tone (100 kHz)
 and 2.2 MHz, so the row had no figure. Cause: the vga's control slope is
 lowest there (about 53 dB/V at the 79.3 dBΩ point), which puts the
-crossover near 100 kHz. Fix: the window is 20 µs and the tones lie on a
-50 kHz grid from 50 kHz up; the bench then reads 113 kHz and 68.8°.
+crossover below 100 kHz. Fix: the window is 20 µs and the tones lie on a
+50 kHz grid from 50 kHz up. The sign-off run then reads a crossover of
+74 kHz and 58.5° there (schematic). The margin is met, but the crossover
+is below the plan's 100 kHz, so gain-control settling is slowest at this
+corner; a vga slope closer to 2:1 between the regulated points would
+raise it.

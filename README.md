@@ -75,15 +75,15 @@ stand in `signoff/pending` with their figures and reasons.
 | Whole circuit oscillates at the resonator frequency, typical corner | at least 17.912, at most 17.948 MHz | 17.921 MHz, worst at tt rm=35000 | met |
 | Whole circuit oscillates at the resonator frequency | at least 17.912, at most 17.948 MHz | 17.92 to 17.922 MHz, worst at ss_cold rm=35000 | met |
 | Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch | at most 15 us | 2.3732 to 2.8188 us, worst at ff_hot | met |
-| Gain-control loop phase margin | at least 45 | not measured | not measured |
+| Gain-control loop phase margin | at least 45 deg | 58.505 to 73.962 deg, worst at ss_cold rm=8800 | met |
 | Phase margin of every common-mode and local feedback loop | at least 45 deg | 50.509 to 99.396 deg, worst at ss_cold | met |
 | Bias output current after fast and slow supply ramps | at least 2 uA | 6.919 to 14.171 uA, worst at ss_cold tramp=1u | met |
 | Supply power while regulating | at most 3.6 mW | 2.6085 to 2.6171 mW, worst at tt rm=35000 | met |
-| Model regulated amplitude against the transistors | at most 10 | not measured | not measured |
-| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise | at most -100 | not measured | not measured (stretch) |
-| Self-checking logic bench and reset test failures | at most 0 | not measured | not measured |
-| Setup and hold slack of the logic at the slow and fast corners | at least 0 | not measured | not measured |
-| Routing and DRC violations of the logic | at most 0 | not measured | not measured |
+| Model regulated amplitude against the transistors | at most 10 | not measured | not built yet, in `signoff/pending` |
+| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise | at most -100 | not measured | stretch row, model not built yet |
+| Self-checking logic bench and reset test failures | at most 0 | not measured | not built yet, in `signoff/pending` |
+| Setup and hold slack of the logic at the slow and fast corners | at least 0 | not measured | not built yet, in `signoff/pending` |
+| Routing and DRC violations of the logic | at most 0 | not measured | not built yet, in `signoff/pending` |
 
 The project's own rows, from the same run, are below. They hold the cases
 of the design review (`doc/design_review.rst`) at every corner.
@@ -130,6 +130,6 @@ SIGNOFF OPEN means that every failing item is on the pending list
 
 `.ci/run` checks the tools, prints the pending list and calls `make test`.
 Its wall time on 8 cores is printed on its last line. The aim is 30 minutes.
-The last full run on 8 cores took WALL minutes, of which the sign-off
-simulations took SPEC minutes, most of them in the 22 runs of the osc bench
+The last full run on 8 cores took 20.3 minutes (1216 s), of which the
+sign-off simulations took 20.0 minutes (1201 s), most of them in the 22 runs of the osc bench
 (6 at the corners, 16 over mismatch).
