@@ -63,8 +63,12 @@ falls to −0.06 V, and an offset taken by a resistor from the control node
 moved the regulated points up by 0.2 V. The degeneration is now three triode
 segments (native, LVT at low and at full drive) driven by a control law from
 ``vctrl``, with the offset of the last segment from a mirrored branch. The
-vgalin bench (schematic) reads +0.008 and +0.055 dB of rise at tt; a rise
-remains at ss_cold and stands in ``signoff/pending``.
+vgalin bench (schematic) then read +0.008 and +0.055 dB of rise at tt.
+After the ssf change of note 12 took out a compression that had hidden part
+of it, the sign-off run reads +0.093 dB at tt and +0.27 dB at ss_cold and
+ff_hot. The rest sits in the triode segments near their onset, whose
+overdrive at the 79.3 dBΩ point spreads from 0.16 to 0.53 V over the
+corners; the row stands in ``signoff/pending``.
 
 6. rgc cascode out of saturation and booster margin
 ===================================================
