@@ -24,30 +24,41 @@ proc figures::print {name value} {
 # ac: sweep lines "sweep VCTRL ZT_DB PHASE_DEG" in the run log
 #------------------------------------------------------------------------------
 
-proc figures::sweep {path} {
+# Values of every run-log line "key v1 v2 ...", each list all numbers
+proc figures::logged_lines {path key} {
     if {![file exists $path]} {
         error "$path: no run log"
     }
     set channel [open $path r]
-    set points {}
-    while {[gets $channel line] >= 0} {
-        if {![string match "sweep *" $line]} {
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $key} {
             continue
         }
-        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $fields] != 3} {
-            close $channel
-            error "$path: sweep line '$line' has [llength $fields] values, not 3"
+        set values [lrange $fields 1 end]
+        if {[llength $values] == 0} {
+            error "$path: line '$key' holds no values"
         }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $channel
-                error "$path: sweep line '$line' holds '$field'"
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$path: line '$line' holds '$value'"
             }
         }
-        lappend points $fields
+        lappend found $values
     }
-    close $channel
+    return $found
+}
+
+proc figures::sweep {path} {
+    set points [logged_lines $path sweep]
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "$path: sweep line '$point' has [llength $point] values, not 3"
+        }
+    }
     if {[llength $points] < 2} {
         error "$path: fewer than two sweep points"
     }
@@ -153,32 +164,14 @@ proc figures::enpulse {} {
 # agcstep: margin of the gain-control loop from the injected tones
 #------------------------------------------------------------------------------
 
-# Values of the first run-log line "key v1 v2 ...", which must all be numbers
+# Values of the first run-log line "key v1 v2 ..."
 proc figures::logged {key} {
     set path [file join [run_folder] run.log]
-    if {![file exists $path]} {
-        error "$path: no run log"
+    set found [logged_lines $path $key]
+    if {[llength $found] == 0} {
+        error "$path: no line '$key'"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ne $key} {
-            continue
-        }
-        set values [lrange $fields 1 end]
-        if {[llength $values] == 0} {
-            error "$path: line '$key' holds no values"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path: line '$line' holds '$value'"
-            }
-        }
-        return $values
-    }
-    error "$path: no line '$key'"
+    return [lindex $found 0]
 }
 
 proc figures::agcstep {} {
@@ -202,7 +195,7 @@ proc figures::agcstep {} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {[info commands figures::$bench] eq "" || $bench in {run_folder print sweep crossing closed_loop logged}} {
+    if {$bench ni {ac osc startup enpulse agcstep}} {
         puts stderr "figures.tcl: unknown bench '$bench'"
         exit 2
     }
