@@ -1,0 +1,112 @@
+* phasetia model bench: chain
+*==============================================================================
+* chain.sp   Gain, phase, port resistances and noise of the chain
+*==============================================================================
+* Included by scripts/modelbench.tcl after the corner's header and cells,
+* with the parameter zt_op (dBOhm at the operating point) set there.
+
+.param f0   = 17.93e6
+.param cpad = 4p
+.param c0   = 30f
+.csparam zt_op = {zt_op}
+
+*------------------------------------------------------------------------------
+* Supply, enable and amplitude reference
+*------------------------------------------------------------------------------
+vsup     vdd      0        {vdd}
+ven      en_src   0        {vdd}
+ren      en_src   en       1k
+vref     vamp_src 0        0.3
+rref     vamp_src vamp     10k
+
+*------------------------------------------------------------------------------
+* Input currents, output test current, resonator-like loads
+*------------------------------------------------------------------------------
+iin      sense_n  sense_p  dc 0 ac 1
+iout     drive_n  drive_p  dc 0 ac 0
+itran    sense_n  sense_p  dc 0 sin(0 0 17.93e6)
+cpad_sp  sense_p  0        {cpad}
+cpad_sn  sense_n  0        {cpad}
+c0_sp    sense_p  0        {c0}
+c0_sn    sense_n  0        {c0}
+cpad_dp  drive_p  0        {cpad}
+cpad_dn  drive_n  0        {cpad}
+c0_dp    drive_p  0        {c0}
+c0_dn    drive_n  0        {c0}
+cclk     clk      0        100f
+
+*------------------------------------------------------------------------------
+* Core with the gain-control loop opened at vctrl, driven through a resistor
+*------------------------------------------------------------------------------
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        vctrl vctrl_i gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
+vctl     set      0        {vdd}
+rctrl    set      vctrl_i  10k
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+echo "param vdd $supply"
+echo "param idd $&i(vsup)"
+destroy
+
+* gain and phase against vctrl
+set found = 0
+set previous = 0
+set zt_previous = 0
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
+  let setting = $supply * $step / 36
+  alter vctl dc = $&setting
+  ac lin 1 17.93e6 17.93e6
+  let setting = $supply * $step / 36
+  let zt = real(db(v(drive_p) - v(drive_n)))
+  let phase = real(180 / pi * cph(v(drive_p) - v(drive_n)))
+  echo "zt $&setting $&zt $&phase"
+  let rising = ($step gt 0) and ($found eq 0) and ($zt_previous lt zt_op) and (zt ge zt_op)
+  if rising
+    let control = $previous + (setting - $previous) * (zt_op - $zt_previous) / (zt - $zt_previous)
+    set control = "$&control"
+    set found = 1
+  end
+  set previous = "$&setting"
+  set zt_previous = "$&zt"
+  destroy
+end
+
+* port resistances at the operating point, then noise there
+if $found = 1
+  alter vctl dc = $control
+  ac lin 1 17.93e6 17.93e6
+  let rin = real(v(sense_p) - v(sense_n))
+  echo "param rin $&rin"
+  destroy
+  alter iin ac = 0
+  alter iout ac = 1
+  ac lin 1 17.93e6 17.93e6
+  let rout = real(v(drive_p) - v(drive_n))
+  echo "param rout $&rout"
+  destroy
+  alter iin ac = 1
+  alter iout ac = 0
+  noise v(drive_p, drive_n) iin lin 1 17.93e6 17.93e6
+  let in_op = mag(inoise_spectrum)
+  echo "param in_op $&in_op"
+  echo "vctrl_op $control"
+  destroy
+
+  * largest drive amplitude at full gain, with 200 uA into the input
+  alter vctl dc = $supply
+  alter @itran[sin] = [ 0 200u 17.93e6 ]
+  tran 0.5n 2u 1u
+  let vd = v(drive_p) - v(drive_n)
+  meas tran top    max vd from = 1.5u to = 2u
+  meas tran bottom min vd from = 1.5u to = 2u
+  let a_max = (top - bottom) / 2
+  echo "param a_max $&a_max"
+else
+  echo "error: chain transimpedance never reaches the operating point"
+end
+.endc

@@ -1,0 +1,49 @@
+* phasetia model bench: closed loop
+*==============================================================================
+* closed.sp   Closed loop with the Q-200 resonator, amplitude at the end
+*==============================================================================
+* Included by scripts/modelbench.tcl after the corner's header and cells,
+* with the parameter rm set there.
+
+.param q      = 200
+.param i0     = 0.1u
+.param vset   = 0.3
+.param cpad   = 4p
+.param tstop  = 32u
+.csparam tstop = {tstop}
+
+* Supply ramp, en tied to the supply, amplitude reference
+vsup     vdd      0        pwl(0 0 100n {vdd})
+ren      vdd      en       1k
+vref     vamp_src 0        {vset}
+rref     vamp_src vamp     10k
+
+* phasetia and its resonator
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        phasetia
+.model   lame     lame_resonator q={q} rm={rm}
+nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
+cpad_dp  drive_p  0        {cpad}
+cpad_dn  drive_n  0        {cpad}
+cpad_sp  sense_p  0        {cpad}
+cpad_sn  sense_n  0        {cpad}
+cclk     clk      0        100f
+.ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
+
+.control
+set num_threads=1
+save v(drive_p) v(drive_n)
+tran 0.5n $&tstop 24u 0.5n
+let vd = v(drive_p) - v(drive_n)
+let tfrom = tstop - 1u
+meas tran top    max vd from = $&tfrom to = $&tstop
+meas tran bottom min vd from = $&tfrom to = $&tstop
+let vpk = (top - bottom) / 2
+echo "closed_vpk $&vpk"
+let tfrom = tstop - 5u
+let tto   = tstop - 4u
+meas tran top_early    max vd from = $&tfrom to = $&tto
+meas tran bottom_early min vd from = $&tfrom to = $&tto
+let vpk_early = (top_early - bottom_early) / 2
+echo "closed_vpk_early $&vpk_early"
+.endc

@@ -1,0 +1,83 @@
+//==============================================================================
+// run.sv   Model run of the model bench
+//==============================================================================
+// Prints "name = value" lines for scripts/modelbench.tcl.
+
+`timescale 1ns/1ps
+
+module model_run #(
+    parameter real rm        = 8800.0,
+    parameter real q         = 200.0,
+    parameter real i0        = 0.1e-6,
+    parameter real vset      = 0.3,
+    parameter real ten_ns    = 100.0,    // en rises with the supply ramp
+    parameter real tstop_ns  = 32000.0,
+    parameter real sample_ns = 10.0,
+    parameter real coarse_ns = 1000.0,
+    parameter bit  clock_on  = 1'b1,
+    parameter      params    = ""
+);
+    logic en   = 1'b0;
+    real  vamp = vset;
+    real  vdrive;
+    wire  clk, ready;
+
+    phasetia #(.rm(rm), .q(q), .i0(i0), .coarse_ns(coarse_ns),
+               .clock_on(clock_on), .params(params)) dut (
+        .en     (en),
+        .vamp   (vamp),
+        .clk    (clk),
+        .ready  (ready),
+        .vdrive (vdrive)
+    );
+
+    real ready_at = -1.0;
+    always @(posedge ready) if (ready_at < 0.0) ready_at = $realtime;
+
+    //--------------------------------------------------------------------------
+    // Envelope record
+    //--------------------------------------------------------------------------
+    real times  [$];
+    real values [$];
+    real final_a, sum, t90, settle;
+    int  count, unknown;
+
+    initial begin
+        unknown = 0;
+        #(ten_ns) en = 1'b1;
+        while ($realtime < tstop_ns) begin
+            #(sample_ns);
+            times.push_back($realtime);
+            values.push_back(vdrive);
+            if ($isunknown(ready) || $isunknown(clk)) unknown++;
+        end
+
+        // final amplitude over the last microsecond, then the last times the
+        // envelope lay outside 90% and outside 1% of it
+        sum   = 0.0;
+        count = 0;
+        for (int k = 0; k < times.size(); k++)
+            if (times[k] > tstop_ns - 1000.0) begin
+                sum += values[k];
+                count++;
+            end
+        final_a = sum / count;
+        t90    = 0.0;
+        settle = 0.0;
+        for (int k = 0; k < times.size(); k++) begin
+            if (values[k] < 0.9 * final_a) t90 = times[k];
+            if (values[k] < 0.99 * final_a || values[k] > 1.01 * final_a) settle = times[k];
+        end
+
+        $display("model_vpk = %.6g", final_a);
+        $display("model_t90_s = %.6g", (t90 - ten_ns) * 1e-9);
+        $display("model_settle_s = %.6g", (settle - ten_ns) * 1e-9);
+        $display("model_ppm = %.6g", dut.ppm);
+        $display("model_ready_s = %.6g", ready_at < 0.0 ? -1.0 : (ready_at - ten_ns) * 1e-9);
+        $display("model_pn1k_dbc = %.6g", dut.pn_dbc(1000.0));
+        $display("model_pull_ppm = %.6g", dut.pulling_ppm(889539.0));
+        $display("model_p_mw = %.6g", dut.power_mw());
+        $display("model_unknown = %0d", unknown);
+        $finish;
+    end
+endmodule

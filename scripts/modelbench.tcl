@@ -1,0 +1,264 @@
+#!/usr/bin/env tclsh
+#==============================================================================
+# modelbench.tcl   Block runs, model runs and closed loop at one corner
+#==============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+namespace eval modelbench {
+    variable root
+    variable q_full 889539.0
+}
+set modelbench::root $root
+
+proc modelbench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc modelbench::number {text what} {
+    if {![string is double -strict $text]} {
+        error "$what: '$text' is not a number"
+    }
+    return $text
+}
+
+#------------------------------------------------------------------------------
+# Decks: the corner's header and cells, the top level, then a bench body
+#------------------------------------------------------------------------------
+
+proc modelbench::write_deck {folder name body params} {
+    variable root
+    set channel [open [file join $root benches model $body] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "* phasetia model bench: $name"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts $channel ".include [file join $root spice phasetia.spice]"
+    foreach {key value} $params {
+        puts $channel ".param $key = $value"
+    }
+    puts $channel [join [lrange $lines 1 end] "\n"]
+    puts $channel ".end"
+    close $channel
+    return $deck
+}
+
+# ngspice in the background through a pipe, which close waits for
+proc modelbench::start_ngspice {folder name} {
+    return [open [list | sh -c "cd '$folder' && exec ngspice -b '$name.sp' > '$name.log' 2>&1"] r]
+}
+
+proc modelbench::finish {pipe name} {
+    if {[catch {close $pipe} message]} {
+        error "ngspice on $name failed: $message"
+    }
+}
+
+proc modelbench::read_log {log} {
+    if {![file exists $log]} {
+        error "$log: no log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*error:} $line] || [regexp {^Error} $line]} {
+            error "$log: $line"
+        }
+    }
+    return $text
+}
+
+# Lines "key v1 v2 ..." of a log, each as a list of numbers
+proc modelbench::lines {text key count log} {
+    set found {}
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $key} {
+            continue
+        }
+        set values [lrange $fields 1 end]
+        if {[llength $values] != $count} {
+            error "$log: '$line' holds [llength $values] values, not $count"
+        }
+        set numbers {}
+        foreach value $values {
+            lappend numbers [number $value "$log: $key"]
+        }
+        lappend found $numbers
+    }
+    if {[llength $found] == 0} {
+        error "$log: no '$key' line"
+    }
+    return $found
+}
+
+# "param NAME VALUE" lines as a dict
+proc modelbench::params {text log} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "param"} {
+            continue
+        }
+        if {[llength $fields] != 3} {
+            error "$log: '$line' is not 'param NAME VALUE'"
+        }
+        dict set found [lindex $fields 1] [number [lindex $fields 2] "$log: [lindex $fields 1]"]
+    }
+    return $found
+}
+
+#------------------------------------------------------------------------------
+# Model runs in Icarus
+#------------------------------------------------------------------------------
+
+proc modelbench::run_model {folder name settings} {
+    variable root
+    set binary [file join $folder $name.vvp]
+    set command [list iverilog -g2012 -o $binary]
+    foreach {key value} $settings {
+        lappend command -P model_run.$key=$value
+    }
+    lappend command [file join $root model phasetia.sv] \
+        [file join $root rtl phasetia_ctrl.sv] [file join $root benches model run.sv]
+    exec {*}$command 2>@1
+    set output [exec vvp -n $binary 2>@1]
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase {error|fatal} $line]} {
+            error "$name: $line"
+        }
+        if {[regexp {^(model_\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key [number $value "$name: $key"]
+        }
+    }
+    foreach key {model_vpk model_t90_s model_settle_s model_ppm model_ready_s
+                 model_pn1k_dbc model_pull_ppm model_p_mw model_unknown} {
+        if {![dict exists $figures $key]} {
+            error "$name: the model printed no $key"
+        }
+    }
+    return $figures
+}
+
+proc modelbench::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+proc modelbench::main {} {
+    set folder [setting SIGNOFF_DIR]
+    set rm [number [setting SIGNOFF_RM] SIGNOFF_RM]
+
+    # resonator model for the closed loop
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "osdi [file join $modelbench::root build lame_resonator.osdi]"
+    close $channel
+
+    # the operating point holds Zt at rm plus about 400 Ohm of port resistance
+    set zt_op [format %.4f [expr {20.0 * log10($rm + 400.0)}]]
+    write_deck $folder chain  chain.sp  [list zt_op $zt_op]
+    write_deck $folder agc    agc.sp    {}
+    write_deck $folder closed closed.sp [list rm $rm]
+
+    # closed loop beside the two block runs, one thread each
+    set closed_pipe [start_ngspice $folder closed]
+    foreach name {chain agc} {
+        finish [start_ngspice $folder $name] $name
+    }
+    finish $closed_pipe closed
+    set closed_log [file join $folder closed.log]
+
+    # block parameters
+    set chain [read_log [file join $folder chain.log]]
+    set agc   [read_log [file join $folder agc.log]]
+    set closed [read_log $closed_log]
+    set values [dict merge [params $chain chain.log] [params $agc agc.log]]
+    foreach key {vdd idd rin rout in_op a_max t_bias v_park kint tau_det krep} {
+        if {![dict exists $values $key]} {
+            error "block runs gave no $key"
+        }
+    }
+    set gains [lines $chain zt 3 chain.log]
+    set holds [lines $agc hold 2 agc.log]
+    lassign [lindex [lines $agc ok_amplitudes 2 agc.log] 0] a_rise a_fall
+    set tran_vpk [lindex [lines $closed closed_vpk 1 closed.log] 0 0]
+    set tran_early [lindex [lines $closed closed_vpk_early 1 closed.log] 0 0]
+
+    # regulated amplitude of the table, where hold less replica crosses zero
+    set a_reg 0
+    foreach previous [lrange $holds 0 end-1] next [lrange $holds 1 end] {
+        lassign $previous a0 d0
+        lassign $next a1 d1
+        if {$d0 <= 0 && $d1 > 0} {
+            set a_reg [expr {$a0 + ($a1 - $a0) * (0 - $d0) / ($d1 - $d0)}]
+            break
+        }
+    }
+    if {$a_reg <= 0} {
+        error "agc.log: the detector table never crosses the replica"
+    }
+    dict set values ok_rise [expr {$a_rise / $a_reg}]
+    dict set values ok_fall [expr {$a_fall / $a_reg}]
+    dict set values idd [expr {abs([dict get $values idd])}]
+    dict set values rep0 0
+
+    set path [file join $folder model_params.txt]
+    set channel [open $path w]
+    dict for {key value} $values {
+        puts $channel [format "%-8s %.8g" $key $value]
+    }
+    foreach gain $gains {
+        puts $channel [format "zt %.6g %.6g %.6g" {*}$gain]
+    }
+    foreach hold $holds {
+        puts $channel [format "hold %.6g %.6g" {*}$hold]
+    }
+    close $channel
+
+    # model at Q 200 against the transistors, then at full Q
+    set short [run_model $folder model_q200 [list rm $rm q 200.0 i0 0.1e-6 \
+        tstop_ns 32000.0 sample_ns 10.0 params \"$path\"]]
+    # growth from the thermal current takes about 22 ms at 8.8 kOhm and
+    # 150 ms at 35 kOhm, so the run scales with rm
+    set tstop [expr {(20.0 + 5.2 * $rm / 1000.0) * 1e6}]
+    set full [run_model $folder model_qfull [list rm $rm q $modelbench::q_full \
+        i0 3e-12 tstop_ns $tstop sample_ns 5000.0 coarse_ns 5000.0 clock_on 0 \
+        params \"$path\"]]
+
+    # figures
+    print tran_vpk_mv [expr {1000 * $tran_vpk}]
+    print tran_drift_pct [expr {100 * ($tran_vpk - $tran_early) / $tran_vpk}]
+    print model_vpk_mv [expr {1000 * [dict get $short model_vpk]}]
+    print amp_err_pct [expr {100 * abs([dict get $short model_vpk] - $tran_vpk) / $tran_vpk}]
+    print model_t90_us [expr {1e6 * [dict get $short model_t90_s]}]
+    print model_ready_us [expr {1e6 * [dict get $short model_ready_s]}]
+    print model_unknown [dict get $short model_unknown]
+    print fullq_vpk_mv [expr {1000 * [dict get $full model_vpk]}]
+    print fullq_t90_ms [expr {1e3 * [dict get $full model_t90_s]}]
+    print fullq_settle_ms [expr {1e3 * [dict get $full model_settle_s]}]
+    print fullq_ppm [dict get $full model_ppm]
+    print pull_ppm [expr {abs([dict get $full model_pull_ppm])}]
+    print pn1k_dbc [dict get $full model_pn1k_dbc]
+    print model_p_mw [dict get $short model_p_mw]
+}
+
+if {[catch modelbench::main message]} {
+    puts stderr "modelbench: $message"
+    exit 1
+}
