@@ -47,25 +47,24 @@ module phasetia #(
     real qref;
 
     //--------------------------------------------------------------------------
-    // Block parameters (typical corner until the file is read)
+    // Block parameters, from the model bench at tt until the file is read
     //--------------------------------------------------------------------------
     localparam int NMAX = 64;
 
     real vdd      = 1.8;                 // supply, V
-    real rin      = 160.0;               // differential input resistance, Ohm
-    real rout     = 60.0;                // differential output resistance, Ohm
-    real t_bias   = 1.2e-6;              // en to bias_ok, s
-    real v_park   = 1.30;                // vctrl while en_int is low, V
-    real tau_det  = 40e-9;               // detector hold pole, s
-    real kint     = 1.4e6;               // integrator gm / C, 1/s
-    real rep0     = 0.0;                 // replica at vamp = 0.3 V, V
-    real krep     = 0.7;                 // replica slope against vamp, V/V
-    real ok_rise  = 0.85;                // amp_ok thresholds against the
-    real ok_fall  = 0.75;                //   regulated amplitude
+    real rin      = 95.0;                // differential input resistance, Ohm
+    real rout     = 445.0;               // differential output resistance, Ohm
+    real t_bias   = 68e-9;               // en to bias_ok, s
+    real v_park   = 1.285;               // vctrl while en_int is low, V
+    real tau_det  = 9.1e-9;              // detector hold pole, s
+    real kint     = 1.055e6;             // integrator gm / C, 1/s
+    real krep     = 0.418;               // replica slope against vamp, V/V
+    real ok_rise  = 0.882;               // amp_ok thresholds against the
+    real ok_fall  = 0.746;               //   regulated amplitude
     real a_clk    = 0.02;                // clkbuf threshold, V peak
-    real a_max    = 1.2;                 // largest drive amplitude, V peak
-    real in_op    = 5e-12;               // input noise at operating gain, A/rtHz
-    real idd      = 1.4e-3;              // supply current, A
+    real a_max    = 1.014;               // largest drive amplitude, V peak
+    real in_op    = 5.59e-12;            // input noise at operating gain, A/rtHz
+    real idd      = 1.47e-3;             // supply current, A
 
     int  n_zt     = 0;
     real zt_v   [NMAX];                  // vctrl, V
@@ -163,7 +162,6 @@ module phasetia #(
                 else if (name == "v_park")  v_park  = a;
                 else if (name == "tau_det") tau_det = a;
                 else if (name == "kint")    kint    = a;
-                else if (name == "rep0")    rep0    = a;
                 else if (name == "krep")    krep    = a;
                 else if (name == "ok_rise") ok_rise = a;
                 else if (name == "ok_fall") ok_fall = a;
@@ -178,21 +176,56 @@ module phasetia #(
         if (n_zt < 2 || n_hold < 2) $fatal(1, "phasetia model: %s lacks the zt or hold table", path);
     endtask
 
-    // typical-corner tables, schematic
+    // tables of the model bench at tt, schematic
     task automatic typical_tables();
-        n_zt = 0;
-        for (int k = 0; k <= 12; k++) begin
-            zt_v[k]   = 0.1 * k;
-            zt_db[k]  = 72.0 + 2.5 * k;
-            zt_deg[k] = -4.0;
-            n_zt++;
-        end
-        n_hold = 0;
-        for (int k = 0; k <= 10; k++) begin
-            hold_a[k] = 0.06 * k;
-            hold_v[k] = 0.7 * (hold_a[k] - 0.3) / 2.0;
-            n_hold++;
-        end
+        n_zt = 37;
+        zt_v[0] = 0; zt_db[0] = 73.2574; zt_deg[0] = -2.62046;
+        zt_v[1] = 0.05; zt_db[1] = 73.2574; zt_deg[1] = -2.62046;
+        zt_v[2] = 0.1; zt_db[2] = 73.2574; zt_deg[2] = -2.62046;
+        zt_v[3] = 0.15; zt_db[3] = 73.2574; zt_deg[3] = -2.62045;
+        zt_v[4] = 0.2; zt_db[4] = 73.2574; zt_deg[4] = -2.62044;
+        zt_v[5] = 0.25; zt_db[5] = 73.2641; zt_deg[5] = -2.70691;
+        zt_v[6] = 0.3; zt_db[6] = 73.2641; zt_deg[6] = -2.70664;
+        zt_v[7] = 0.35; zt_db[7] = 73.2575; zt_deg[7] = -2.61924;
+        zt_v[8] = 0.4; zt_db[8] = 73.2575; zt_deg[8] = -2.61708;
+        zt_v[9] = 0.45; zt_db[9] = 73.2643; zt_deg[9] = -2.6991;
+        zt_v[10] = 0.5; zt_db[10] = 73.2647; zt_deg[10] = -2.6906;
+        zt_v[11] = 0.55; zt_db[11] = 73.2777; zt_deg[11] = -2.68325;
+        zt_v[12] = 0.6; zt_db[12] = 73.5762; zt_deg[12] = -2.75752;
+        zt_v[13] = 0.65; zt_db[13] = 75.1989; zt_deg[13] = -3.62;
+        zt_v[14] = 0.7; zt_db[14] = 77.4124; zt_deg[14] = -4.56533;
+        zt_v[15] = 0.75; zt_db[15] = 79.1982; zt_deg[15] = -5.14875;
+        zt_v[16] = 0.8; zt_db[16] = 81.338; zt_deg[16] = -5.73204;
+        zt_v[17] = 0.85; zt_db[17] = 86.159; zt_deg[17] = -6.75581;
+        zt_v[18] = 0.9; zt_db[18] = 92.1408; zt_deg[18] = -7.54182;
+        zt_v[19] = 0.95; zt_db[19] = 96.9948; zt_deg[19] = -7.98458;
+        zt_v[20] = 1; zt_db[20] = 98.6512; zt_deg[20] = -8.12238;
+        zt_v[21] = 1.05; zt_db[21] = 99.1939; zt_deg[21] = -8.16757;
+        zt_v[22] = 1.1; zt_db[22] = 99.4251; zt_deg[22] = -8.18691;
+        zt_v[23] = 1.15; zt_db[23] = 99.5368; zt_deg[23] = -8.19627;
+        zt_v[24] = 1.2; zt_db[24] = 99.5956; zt_deg[24] = -8.20122;
+        zt_v[25] = 1.25; zt_db[25] = 99.6304; zt_deg[25] = -8.20414;
+        zt_v[26] = 1.3; zt_db[26] = 99.6596; zt_deg[26] = -8.29305;
+        zt_v[27] = 1.35; zt_db[27] = 99.6694; zt_deg[27] = -8.20742;
+        zt_v[28] = 1.4; zt_db[28] = 99.688; zt_deg[28] = -8.29546;
+        zt_v[29] = 1.45; zt_db[29] = 99.6912; zt_deg[29] = -8.20925;
+        zt_v[30] = 1.5; zt_db[30] = 99.6989; zt_deg[30] = -8.2099;
+        zt_v[31] = 1.55; zt_db[31] = 99.7053; zt_deg[31] = -8.21043;
+        zt_v[32] = 1.6; zt_db[32] = 99.7102; zt_deg[32] = -8.21085;
+        zt_v[33] = 1.65; zt_db[33] = 99.7136; zt_deg[33] = -8.21114;
+        zt_v[34] = 1.7; zt_db[34] = 99.7157; zt_deg[34] = -8.21131;
+        zt_v[35] = 1.75; zt_db[35] = 99.7234; zt_deg[35] = -8.29842;
+        zt_v[36] = 1.8; zt_db[36] = 99.7178; zt_deg[36] = -8.21149;
+        n_hold = 9;
+        hold_a[0] = 0; hold_v[0] = -0.0809483;
+        hold_a[1] = 0.1; hold_v[1] = -0.0678261;
+        hold_a[2] = 0.2; hold_v[2] = -0.0383103;
+        hold_a[3] = 0.25; hold_v[3] = -0.0211695;
+        hold_a[4] = 0.3; hold_v[4] = -0.003296;
+        hold_a[5] = 0.35; hold_v[5] = 0.0151404;
+        hold_a[6] = 0.4; hold_v[6] = 0.0340051;
+        hold_a[7] = 0.5; hold_v[7] = 0.0726061;
+        hold_a[8] = 0.6; hold_v[8] = 0.112128;
     endtask
 
     initial begin

@@ -216,7 +216,6 @@ proc modelbench::main {} {
     dict set values ok_rise [expr {$a_rise / $a_reg}]
     dict set values ok_fall [expr {$a_fall / $a_reg}]
     dict set values idd [expr {abs([dict get $values idd])}]
-    dict set values rep0 0
 
     set path [file join $folder model_params.txt]
     set channel [open $path w]
