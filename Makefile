@@ -10,7 +10,7 @@ NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model sim test tcltest signoff resonator clean
+.PHONY: all netlists model sim crossings datasheet test tcltest signoff resonator clean
 
 all: netlists model
 
@@ -38,6 +38,15 @@ build/lame_resonator.osdi: model/lame_resonator.va
 
 sim: all
 	signoff sim signoff/phasetia.toml osc --corner tt --at rm=8800,35000 --samples 0
+
+# short benches at the crossings of the corners, outside CI
+crossings: all
+	tclsh scripts/crossings.tcl
+
+# datasheet tables from a sign-off run (RUN: the folder that holds its build/)
+RUN ?= .
+datasheet:
+	tclsh scripts/datasheet.tcl $(RUN)
 
 test: tcltest resonator signoff
 

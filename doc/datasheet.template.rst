@@ -1,0 +1,203 @@
+==================
+phasetia datasheet
+==================
+
+1. Description
+==============
+
+phasetia is a fully differential sustaining amplifier with amplitude control
+for a 17.93 MHz Lamé-mode capacitive MEMS resonator. It is the reference-clock
+source of a SerDes PLL, built on SKY130 at 1.8 V. The motional current
+leaves the two sense electrodes and is converted to a voltage by a
+regulated-cascode input stage (rgc). A source-degenerated variable-gain
+amplifier (vga) sets the loop gain, and a super source follower (ssf) drives
+the two drive electrodes. A peak detector and an integrator (agc) hold the
+differential drive amplitude at the value that the reference ``vamp``
+requests, so the resonator is never overdriven into its spring hardening. A
+comparator (clkbuf) squares the drive into the clock ``clk``, and a small
+logic block raises ``ready`` once the amplitude has been in range for 256
+clock cycles.
+
+2. Block diagram
+================
+
+The signal path and the gain-control loop are shown below.
+
+.. code-block:: text
+
+               +--------------------- resonator -----------------------+
+               |  sense_p, sense_n                  drive_p, drive_n   |
+               v                                                       ^
+           +-------+           +-------+   crossed   +-------+         |
+           |  rgc  |---------->|  vga  |------------>|  ssf  |---------+
+           +-------+           +-------+             +-------+         |
+                                   ^ vctrl                             |
+                               +-------+   vamp                        |
+                               |  agc  |<-------- peak of the drive ---+
+                               +-------+                               |
+                                   | amp_ok   +------+   +--------+    |
+                                   +--------->| ctrl |   | clkbuf |<---+
+                                       clk -->+------+   +--------+
+                                                 |            |
+                                               ready         clk
+           bias (constant-gm reference, start-up, bias_ok, en) feeds every block
+
+3. Pins
+=======
+
+The pins of the top level ``phasetia`` (``spice/phasetia.spice``) are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - en
+     - input
+     - CMOS enable, may be tied to vdd. Inside, ``en_int`` is ``en`` and
+       ``bias_ok``; while it is low every bias is off, ``vctrl`` is parked
+       near the top of its range and the logic is cleared
+   * - vamp
+     - input
+     - amplitude reference, 0.300 V requests 300 mV peak differential
+   * - sense_p, sense_n
+     - input
+     - sense electrodes, 4 pF each to ground
+   * - drive_p, drive_n
+     - output
+     - drive electrodes, 4 pF each to ground plus the electrode
+   * - clk
+     - output
+     - CMOS clock at the oscillation frequency, 100 fF load
+   * - ready
+     - output
+     - high once ``amp_ok`` has held for 256 ``clk`` cycles, low while
+       ``en_int`` or ``amp_ok`` is low
+
+4. Operating conditions
+=======================
+
+The figures of section 5 hold under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - −40
+     - 27
+     - 105
+     - °C
+   * - Resonator frequency
+     -
+     - 17.93
+     -
+     - MHz
+   * - Motional resistance Rm
+     - 8.8
+     -
+     - 35
+     - kΩ
+   * - Pad and package capacitance, each electrode
+     -
+     - 4
+     -
+     - pF
+   * - Amplitude reference vamp, through 10 kΩ
+     -
+     - 0.300
+     -
+     - V
+
+The corners are tt (1.8 V, 27 °C), ss_cold (slow, 1.62 V, −40 °C, resistors
+and capacitors high) and ff_hot (fast, 1.98 V, 105 °C, resistors and
+capacitors low). Rows that name temperatures run at −40, 27 and 105 °C at each
+corner, and closed-loop rows run on both resonator branches (Rm of 8.8 and
+35 kΩ, Q of 200). Mismatch uses 8 fixed seeds at tt.
+
+5. Electrical characteristics
+=============================
+
+.. generated:: electrical
+
+6. Real-number model
+====================
+
+``model/phasetia.sv`` is a real-number SystemVerilog model with the pins of
+the top level (``vamp`` a real, and the drive amplitude as the real output
+``vdrive``) and the resonator's ``rm`` and ``q`` as parameters. It follows
+the envelope of the motional current,
+
+.. code-block:: text
+
+   2 lm d(im)/dt = (zt(vctrl) cos(phi(vctrl)) - rm - rin - rout) im,   lm = q rm / w0
+
+with the drive amplitude ``(zt - rout) im``, a detector table with its pole,
+the integrator's gm/C, the ``amp_ok`` thresholds, the bias start time and the
+output clipping. The clock runs at ``f0 (1 + phi / (2 q) + kappa x^2)``, which
+carries the pulling by the loop phase and the resonator's hardening. At high
+Q the model takes coarse steps while only the envelope moves, so full-Q
+start-up (tens of milliseconds) and gain-control settling run in seconds.
+The ready logic ``rtl/phasetia_ctrl.sv`` is instantiated inside, so ``ready``
+behaves as on silicon.
+
+A chip team compiles the model with the logic, for example
+``iverilog -g2012 model/phasetia.sv rtl/phasetia_ctrl.sv top.sv``. Without a
+parameter file the model uses the tables of the model bench at tt
+(schematic). The parameter ``params`` names a file written by the model bench
+(``model_params.txt`` in its run folder) to take the tables of another corner.
+The model's phase-noise figure is Leeson's expression with the amplifier's
+input-referred noise from .noise at the operating gain, the resonator's own
+noise and the loaded Q. It is an estimate, because ngspice has no periodic
+noise analysis.
+
+The model bench runs, at each corner and branch, the block simulations that
+give the model its parameters, the model at Q 200 and at full Q, and its own
+closed-loop transistor run. ``model_agreement`` compares the regulated
+amplitude of the model and of the transistors at Q 200.
+
+7. Rows not met
+===============
+
+.. generated:: pending
+
+8. Layout
+=========
+
+The rgc and the vga are drawn by Magic Tcl scripts (``layout/rgc.tcl``,
+``layout/vga.tcl``) with their input pairs in common-centroid rows, dummies at
+the row ends and guard rings. The extracted netlists (capacitance only)
+replace the schematics of these two blocks in every bench of section 5.
+
+.. image:: rgc_layout.png
+
+.. image:: vga_layout.png
+
+9. Curves
+=========
+
+Transimpedance against ``vctrl`` at the three corners (ac bench), the
+start-up envelope of the transistors and of the model, and the regulated
+amplitude against Rm (model, with the two transistor points) are shown below.
+``scripts/plots.tcl`` (``make plots``) draws them from the runs named in
+each plot's title.
+
+.. image:: zt_vctrl.png
+
+.. image:: startup.png
+
+.. image:: amplitude_rm.png

@@ -1,0 +1,226 @@
+#!/usr/bin/env tclsh
+#==============================================================================
+# datasheet.tcl   Datasheet tables from a sign-off run's figures
+#==============================================================================
+# Usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER?
+# RUN_FOLDER holds build/signoff/NAME/spec/values.csv of each configuration
+# (default: this project's own build folder). Writes doc/datasheet.rst from
+# doc/datasheet.template.rst.
+
+package require csv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set run [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $root}]
+if {[llength $argv] > 1} {
+    puts stderr "usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER?"
+    exit 2
+}
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {![file exists $path]} {
+        fail "$path: not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+#------------------------------------------------------------------------------
+# Rows of a configuration and of what it includes: name, figure, limits, words
+#------------------------------------------------------------------------------
+
+proc rows_of {path} {
+    set rows {}
+    set text [slurp $path]
+    if {[regexp {(?n)^include\s*=\s*"([^"]+)"} $text -> included]} {
+        set rows [rows_of $included]
+    }
+    foreach block [lrange [regexp -all -inline -indices {(?n)^\[\[spec\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set rest [string range $text [expr {$start + 1}] end]
+        if {[regexp -indices {(?n)^\[} $rest next]} {
+            set rest [string range $rest 0 [expr {[lindex $next 0] - 1}]]
+        }
+        set row [dict create min "" max "" unit "" about "" stretch false]
+        foreach line [split $rest "\n"] {
+            if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"} $line -> key value]
+                || [regexp {^\s*(\w+)\s*=\s*([-0-9.e+]+|true|false)\s*(#.*)?$} $line -> key value]} {
+                dict set row $key $value
+            }
+        }
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            fail "$path: a \[\[spec\]\] block without name or figure"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+#------------------------------------------------------------------------------
+# Figures of a run: row -> list of {where value netlist}
+#------------------------------------------------------------------------------
+
+proc figures_of {path} {
+    set lines [split [string trim [slurp $path]] "\n"]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set figures [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            fail "$path: '$line' has [llength $fields] fields"
+        }
+        lassign $fields row where value unit netlist
+        if {![string is double -strict $value]} {
+            continue
+        }
+        dict lappend figures $row [list $where $value $netlist]
+    }
+    return $figures
+}
+
+proc number {value} {
+    return [format %.5g $value]
+}
+
+proc limit_text {row} {
+    set words {}
+    if {[dict get $row min] ne ""} {
+        lappend words "≥ [dict get $row min]"
+    }
+    if {[dict get $row max] ne ""} {
+        lappend words "≤ [dict get $row max]"
+    }
+    return [join $words ", "]
+}
+
+# typical: tt at 27 degC, first sample set only
+proc typical {points} {
+    set values {}
+    foreach point $points {
+        lassign $point where value
+        if {![regexp {^tt\M} $where] || [string match *sample* $where]} {
+            continue
+        }
+        if {[regexp {temp=(-?\d+)} $where -> temp] && $temp != 27} {
+            continue
+        }
+        lappend values [number $value]
+    }
+    return [join [lsort -unique -real $values] " / "]
+}
+
+proc electrical {configs run} {
+    set lines {}
+    lappend lines "The table below gives the figures of every row of the sign-off run, with"
+    lappend lines "the least and greatest value over its corners, temperatures, branches and"
+    lappend lines "seeds and the typical value at tt and 27 °C (both branches where there are"
+    lappend lines "two). The last column names the bench and the netlist that made it."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    foreach heading {Parameter Minimum Typical Maximum Limit Unit Run} {
+        lappend lines [expr {$heading eq "Parameter" ? "   * - $heading" : "     - $heading"}]
+    }
+    foreach config $configs {
+        set name [file rootname [file tail $config]]
+        set values [file join $run build signoff $name spec values.csv]
+        set figures [figures_of $values]
+        foreach row [rows_of $config] {
+            set points [expr {[dict exists $figures [dict get $row name]] ? [dict get $figures [dict get $row name]] : {}}]
+            set about [dict get $row about]
+            if {[dict get $row stretch]} {
+                append about " (stretch, gates nothing)"
+            }
+            lappend lines "   * - $about"
+            if {[llength $points] == 0} {
+                foreach column {1 2 3} {
+                    lappend lines "     - none"
+                }
+                set source "not run"
+            } else {
+                set numbers {}
+                set netlists {}
+                foreach point $points {
+                    lappend numbers [lindex $point 1]
+                    lappend netlists [lindex $point 2]
+                }
+                lappend lines "     - [number [tcl::mathfunc::min {*}$numbers]]"
+                set typ [typical $points]
+                lappend lines "     - [expr {$typ eq "" ? "none" : $typ}]"
+                lappend lines "     - [number [tcl::mathfunc::max {*}$numbers]]"
+                set source "[lindex [split [dict get $row figure] .] 0], [join [lsort -unique $netlists] {, }]"
+            }
+            lappend lines "     - [limit_text $row]"
+            lappend lines "     - [dict get $row unit]"
+            lappend lines "     - $source"
+        }
+    }
+    return $lines
+}
+
+proc pending {} {
+    set lines {}
+    lappend lines "The rows below stand in ``signoff/pending`` with their reasons and best"
+    lappend lines "figures."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    lappend lines "   * - Item"
+    lappend lines "     - Reason and best figure"
+    set count 0
+    foreach line [split [slurp signoff/pending] "\n"] {
+        if {[regexp {^\s*$} $line] || [regexp {^\s*#} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(.*)$} $line -> key reason]} {
+            fail "signoff/pending: '$line' has no reason"
+        }
+        lappend lines "   * - ``$key``"
+        lappend lines "     - $reason"
+        incr count
+    }
+    if {$count == 0} {
+        return [list "Every row of the specification is met."]
+    }
+    return $lines
+}
+
+#------------------------------------------------------------------------------
+# Datasheet
+#------------------------------------------------------------------------------
+
+set configs [lsort [glob -nocomplain signoff/*.toml]]
+set configs [lsearch -all -inline -not $configs *.limits.toml]
+if {[llength $configs] == 0} {
+    fail "no configuration under signoff/"
+}
+
+set output {}
+lappend output ".. The tables of sections 5 and 7 are written by scripts/datasheet.tcl"
+lappend output "   (make datasheet) from each configuration's spec/values.csv and from"
+lappend output "   signoff/pending. Edit doc/datasheet.template.rst, not this file."
+lappend output ""
+foreach line [split [slurp doc/datasheet.template.rst] "\n"] {
+    switch -- [string trim $line] {
+        ".. generated:: electrical" { lappend output {*}[electrical $configs $run] }
+        ".. generated:: pending"    { lappend output {*}[pending] }
+        default                     { lappend output $line }
+    }
+}
+
+set channel [open doc/datasheet.rst w]
+puts -nonewline $channel [join $output "\n"]
+close $channel
+puts "datasheet: wrote doc/datasheet.rst from [join $configs {, }]"
