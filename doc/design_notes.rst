@@ -208,8 +208,15 @@ sigma of each pair and its share of the amplitude.
    * - Shift mirror (pfet_lvt 4 × 4, 1.2 µA)
      - 3.9 mV, 4 to 6% in current
      - 4 to 6%
+   * - vga input pair (nfet_lvt 12 × 0.2, two per side)
+     - 3.5 mV, 3.5 to 12 mV at the drive
+     - 1 to 4%
 
-The shift mirror is the largest term left. The osc bench now reads 266 to
+The vga pair's offset reaches the drive pins as a differential dc offset,
+scaled by the vga gain (about 0 dB at the 79.3 dBΩ point and 11 dB at the
+91.0 dBΩ point). The detector follows the higher crest of the two sides, so
+the amplitude moves by about the offset itself. The shift mirror is the
+largest term left. The osc bench now reads 266 to
 318 mV over the 8 seeds on both branches (nominal 298 and 301 mV).
 
 14. Gain-control crossover near the lowest tone

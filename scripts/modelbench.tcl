@@ -172,7 +172,7 @@ proc modelbench::main {} {
 
     # the operating point holds Zt at rm plus about 400 Ohm of port resistance
     set zt_op [format %.4f [expr {20.0 * log10($rm + 400.0)}]]
-    write_deck $folder chain  chain.sp  [list zt_op $zt_op]
+    write_deck $folder chain  chain.sp  [list zt_op $zt_op rm_load $rm]
     write_deck $folder agc    agc.sp    {}
     write_deck $folder closed closed.sp [list rm $rm]
 

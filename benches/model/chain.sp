@@ -3,12 +3,14 @@
 * chain.sp   Gain, phase, port resistances and noise of the chain
 *==============================================================================
 * Included by scripts/modelbench.tcl after the corner's header and cells,
-* with the parameter zt_op (dBOhm at the operating point) set there.
+* with the parameters zt_op (dBOhm at the operating point) and rm_load (the
+* branch's motional resistance) set there.
 
 .param f0   = 17.93e6
 .param cpad = 4p
 .param c0   = 30f
 .csparam zt_op = {zt_op}
+.csparam rm_load = {rm_load}
 
 *------------------------------------------------------------------------------
 * Supply, enable and amplitude reference
@@ -25,6 +27,7 @@ rref     vamp_src vamp     10k
 iin      sense_n  sense_p  dc 0 ac 1
 iout     drive_n  drive_p  dc 0 ac 0
 itran    sense_n  sense_p  dc 0 sin(0 0 17.93e6)
+rload    drive_p  drive_n  1e12
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
 c0_sp    sense_p  0        {c0}
@@ -97,8 +100,10 @@ if $found = 1
   echo "vctrl_op $control"
   destroy
 
-  * largest drive amplitude at full gain, with 200 uA into the input
+  * largest drive amplitude at full gain, 200 uA into the input and the
+  * motional resistance across the drive
   alter vctl dc = $supply
+  alter rload = $&rm_load
   alter @itran[sin] = [ 0 200u 17.93e6 ]
   tran 0.5n 2u 1u
   let vd = v(drive_p) - v(drive_n)

@@ -15,7 +15,8 @@ module model_run #(
     parameter real sample_ns = 10.0,
     parameter real coarse_ns = 1000.0,
     parameter bit  clock_on  = 1'b1,
-    parameter      params    = ""
+    parameter      params    = "",
+    parameter      trace     = ""        // file for the envelope, if named
 );
     logic en   = 1'b0;
     real  vamp = vset;
@@ -43,6 +44,8 @@ module model_run #(
     int  count, unknown;
 
     initial begin
+        string path;
+        int    channel;
         unknown = 0;
         #(ten_ns) en = 1'b1;
         while ($realtime < tstop_ns) begin
@@ -50,6 +53,14 @@ module model_run #(
             times.push_back($realtime);
             values.push_back(vdrive);
             if ($isunknown(ready) || $isunknown(clk)) unknown++;
+        end
+
+        path = trace;
+        if (path.len() > 0) begin
+            channel = $fopen(path, "w");
+            for (int k = 0; k < times.size(); k++)
+                $fdisplay(channel, "%.6e %.6e", times[k] * 1e-9, values[k]);
+            $fclose(channel);
         end
 
         // final amplitude over the last microsecond, then the last times the
