@@ -10,6 +10,7 @@
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts files.tcl]
 cd $root
 
 set run [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $root}]
@@ -24,13 +25,7 @@ proc fail {message} {
 }
 
 proc slurp {path} {
-    if {![file exists $path]} {
-        fail "$path: not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::read_or_exit $path datasheet]
 }
 
 #------------------------------------------------------------------------------
@@ -220,7 +215,5 @@ foreach line [split [slurp doc/datasheet.template.rst] "\n"] {
     }
 }
 
-set channel [open doc/datasheet.rst w]
-puts -nonewline $channel [join $output "\n"]
-close $channel
+files::write_text doc/datasheet.rst [join $output "\n"]
 puts "datasheet: wrote doc/datasheet.rst from [join $configs {, }]"

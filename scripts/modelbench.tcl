@@ -4,6 +4,8 @@
 #==============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts figures.tcl]
+source [file join $root scripts files.tcl]
 
 namespace eval modelbench {
     variable root
@@ -62,12 +64,7 @@ proc modelbench::finish {pipe name} {
 }
 
 proc modelbench::read_log {log} {
-    if {![file exists $log]} {
-        error "$log: no log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $log]
     foreach line [split $text "\n"] {
         if {[regexp {^\s*error:} $line] || [regexp {^Error} $line]} {
             error "$log: $line"
@@ -76,26 +73,16 @@ proc modelbench::read_log {log} {
     return $text
 }
 
-# Lines "key v1 v2 ..." of a log, each as a list of numbers
-proc modelbench::lines {text key count log} {
-    set found {}
-    foreach line [split $text "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ne $key} {
-            continue
-        }
-        set values [lrange $fields 1 end]
-        if {[llength $values] != $count} {
-            error "$log: '$line' holds [llength $values] values, not $count"
-        }
-        set numbers {}
-        foreach value $values {
-            lappend numbers [number $value "$log: $key"]
-        }
-        lappend found $numbers
-    }
+# Lines "key v1 v2 ..." of a log, each as a list of count numbers
+proc modelbench::lines {log key count} {
+    set found [figures::logged_lines $log $key]
     if {[llength $found] == 0} {
         error "$log: no '$key' line"
+    }
+    foreach values $found {
+        if {[llength $values] != $count} {
+            error "$log: a '$key' line holds [llength $values] values, not $count"
+        }
     }
     return $found
 }
@@ -194,11 +181,11 @@ proc modelbench::main {} {
             error "block runs gave no $key"
         }
     }
-    set gains [lines $chain zt 3 chain.log]
-    set holds [lines $agc hold 2 agc.log]
-    lassign [lindex [lines $agc ok_amplitudes 2 agc.log] 0] a_rise a_fall
-    set tran_vpk [lindex [lines $closed closed_vpk 1 closed.log] 0 0]
-    set tran_early [lindex [lines $closed closed_vpk_early 1 closed.log] 0 0]
+    set gains [lines [file join $folder chain.log] zt 3]
+    set holds [lines [file join $folder agc.log] hold 2]
+    lassign [lindex [lines [file join $folder agc.log] ok_amplitudes 2] 0] a_rise a_fall
+    set tran_vpk [lindex [lines $closed_log closed_vpk 1] 0 0]
+    set tran_early [lindex [lines $closed_log closed_vpk_early 1] 0 0]
 
     # regulated amplitude of the table, where hold less replica crosses zero
     set a_reg 0
@@ -257,7 +244,9 @@ proc modelbench::main {} {
     print model_p_mw [dict get $short model_p_mw]
 }
 
-if {[catch modelbench::main message]} {
-    puts stderr "modelbench: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch modelbench::main message]} {
+        puts stderr "modelbench: $message"
+        exit 1
+    }
 }

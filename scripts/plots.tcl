@@ -8,6 +8,7 @@
 # file under RUN_FOLDER/build/signoff/phasetia/spec.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts modelbench.tcl]
 cd $root
 set run [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $root}]
 set spec [file join $run build signoff phasetia spec]
@@ -20,19 +21,11 @@ proc fail {message} {
 }
 
 proc slurp {path} {
-    if {![file exists $path]} {
-        fail "$path: not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::read_or_exit $path plots]
 }
 
 proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::write_text $path $text
 }
 
 proc gnuplot {script} {
@@ -85,20 +78,11 @@ if {![file exists $params]} {
 slurp $params
 
 proc model {name settings} {
-    global root work
-    set binary [file join $work $name.vvp]
-    set command [list iverilog -g2012 -o $binary]
-    foreach {key value} $settings {
-        lappend command -P model_run.$key=$value
+    global work
+    if {[catch {modelbench::run_model $work $name $settings} figures]} {
+        fail $figures
     }
-    lappend command [file join $root model phasetia.sv] \
-        [file join $root rtl phasetia_ctrl.sv] [file join $root benches model run.sv]
-    exec {*}$command 2>@1
-    set output [exec vvp -n $binary 2>@1]
-    if {![regexp {model_vpk = (\S+)} $output -> vpk]} {
-        fail "model run $name printed no amplitude"
-    }
-    return $vpk
+    return [dict get $figures model_vpk]
 }
 
 # start-up: transistors against the model, en with the 1 us supply ramp
