@@ -33,6 +33,24 @@ build/lame_resonator.osdi: model/lame_resonator.va
 	openvaf $< -o $@
 
 #------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+# Magic goes on past an error in its script, so a missing GDS is the failure
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/rgc*.mag build/layout/rgc.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rgc.tcl < /dev/null > rgc.log 2>&1
+	@test -s build/layout/rgc.gds || { tail -20 build/layout/rgc.log; exit 1; }
+
+doc/rgc_layout.png: layout scripts/rgc_layout_png.py
+	$(PYTHON_EXE) scripts/rgc_layout_png.py build/layout/rgc.gds $@
+
+#------------------------------------------------------------------------------
 # Simulation and tests
 #------------------------------------------------------------------------------
 
