@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists model sim crossings datasheet test tcltest signoff resonator clean
 
-all: netlists model
+all: netlists model layout
 
 #------------------------------------------------------------------------------
 # Generated views

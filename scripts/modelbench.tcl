@@ -160,19 +160,20 @@ proc modelbench::main {} {
     # the operating point holds Zt at rm plus about 400 Ohm of port resistance
     set zt_op [format %.4f [expr {20.0 * log10($rm + 400.0)}]]
     write_deck $folder chain  chain.sp  [list zt_op $zt_op rm_load $rm]
-    write_deck $folder agc    agc.sp    {}
     write_deck $folder closed closed.sp [list rm $rm]
 
-    # closed loop beside the two block runs, one thread each
+    # closed loop beside the two block runs, one thread each; the agc is fed
+    # at the drive's common mode from the chain
     set closed_pipe [start_ngspice $folder closed]
-    foreach name {chain agc} {
-        finish [start_ngspice $folder $name] $name
-    }
+    finish [start_ngspice $folder chain] chain
+    set chain [read_log [file join $folder chain.log]]
+    set drive_cm [lindex [lines [file join $folder chain.log] drive_cm 1] 0 0]
+    write_deck $folder agc agc.sp [list vcm_in $drive_cm]
+    finish [start_ngspice $folder agc] agc
     finish $closed_pipe closed
     set closed_log [file join $folder closed.log]
 
     # block parameters
-    set chain [read_log [file join $folder chain.log]]
     set agc   [read_log [file join $folder agc.log]]
     set closed [read_log $closed_log]
     set values [dict merge [params $chain chain.log] [params $agc agc.log]]

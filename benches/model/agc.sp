@@ -5,10 +5,10 @@
 * en rises at 0.5 us. The drive pins then carry 320 mV and 280 mV for the
 * integrator's slopes, a staircase of amplitudes for the detector table, and
 * a ramp from 200 to 360 mV and back at 20 mV/us for the amp_ok thresholds,
-* and last a 50 mV step of vamp for the replica's slope.
+* and last a 50 mV step of vamp for the replica's slope. The drive's common
+* mode vcm_in is the chain's, set by scripts/modelbench.tcl.
 
 .param f0     = 17.93e6
-.param vcm_in = 0.9
 .param vset   = 0.300
 .param cpad   = 4p
 .param c0     = 30f

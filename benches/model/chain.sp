@@ -54,6 +54,8 @@ let supply = v(vdd)
 set supply = "$&supply"
 echo "param vdd $supply"
 echo "param idd $&i(vsup)"
+let drive_cm = (v(drive_p) + v(drive_n)) / 2
+echo "drive_cm $&drive_cm"
 destroy
 
 * gain and phase against vctrl
