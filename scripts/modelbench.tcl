@@ -221,12 +221,11 @@ proc modelbench::main {} {
     # model at Q 200 against the transistors, then at full Q
     set short [run_model $folder model_q200 [list rm $rm q 200.0 i0 0.1e-6 \
         tstop_ns 32000.0 sample_ns 10.0 params \"$path\"]]
-    # growth from the thermal current takes about 22 ms at 8.8 kOhm and
-    # 150 ms at 35 kOhm, so the run scales with rm
-    set tstop [expr {(20.0 + 5.2 * $rm / 1000.0) * 1e6}]
+    # growth from the thermal current takes 20 to 200 ms, so the run stops
+    # 20 ms after the envelope reaches 90% of its regulated value
     set full [run_model $folder model_qfull [list rm $rm q $modelbench::q_full \
-        i0 3e-12 tstop_ns $tstop sample_ns 5000.0 coarse_ns 5000.0 clock_on 0 \
-        params \"$path\"]]
+        i0 3e-12 tstop_ns 500e6 after_ns 20e6 sample_ns 5000.0 coarse_ns 5000.0 \
+        clock_on 0 params \"$path\"]]
 
     # figures
     print tran_vpk_mv [expr {1000 * $tran_vpk}]

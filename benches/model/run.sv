@@ -13,6 +13,7 @@ module model_run #(
     parameter real ten_ns    = 100.0,    // en rises with the supply ramp
     parameter real tstop_ns  = 32000.0,
     parameter real sample_ns = 10.0,
+    parameter real after_ns  = 0.0,      // if above 0, stop this long after 90%
     parameter real coarse_ns = 1000.0,
     parameter bit  clock_on  = 1'b1,
     parameter      params    = "",
@@ -40,7 +41,7 @@ module model_run #(
     //--------------------------------------------------------------------------
     real times  [$];
     real values [$];
-    real final_a, sum, t90, settle;
+    real final_a, sum, t90, settle, stop_ns;
     int  count, unknown;
 
     initial begin
@@ -48,11 +49,16 @@ module model_run #(
         int    channel;
         unknown = 0;
         #(ten_ns) en = 1'b1;
-        while ($realtime < tstop_ns) begin
+        stop_ns = tstop_ns;
+        while ($realtime < stop_ns) begin
             #(sample_ns);
             times.push_back($realtime);
             values.push_back(vdrive);
             if ($isunknown(ready) || $isunknown(clk)) unknown++;
+            if (after_ns > 0.0 && stop_ns == tstop_ns && dut.a_reg > 0.0
+                && vdrive > 0.9 * dut.a_reg)
+                stop_ns = $realtime + after_ns;
+            if (stop_ns > tstop_ns) stop_ns = tstop_ns;
         end
 
         path = trace;
@@ -63,12 +69,12 @@ module model_run #(
             $fclose(channel);
         end
 
-        // final amplitude over the last microsecond, then the last times the
-        // envelope lay outside 90% and outside 1% of it
+        // final amplitude over the last microsecond or ten samples, then the
+        // last times the envelope lay outside 90% and outside 1% of it
         sum   = 0.0;
         count = 0;
         for (int k = 0; k < times.size(); k++)
-            if (times[k] > tstop_ns - 1000.0) begin
+            if (times[k] > stop_ns - (sample_ns > 100.0 ? 10.0 * sample_ns : 1000.0)) begin
                 sum += values[k];
                 count++;
             end
