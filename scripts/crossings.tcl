@@ -16,15 +16,15 @@ set crossings {
     ff_rc_high    {process ff vdd 1.98 temp 105 res high cap high about "fast, 1.98 V, 105 °C, res and cap high"}
 }
 
-# bench, block it stands for, figures shown
+# bench, block it stands for, figures shown with the limits of their rows
 set benches {
-    ac        "rgc, vga, ssf chain" {zt_db phase_deg}
-    loops     "local loops"         {pm_deg}
-    vgalin    "vga"                 {rise_db}
-    ssfzin    "ssf"                 {re_min_kohm}
-    detector  "agc"                 {err_pct okrise_pct okfall_pct}
-    biasstart "bias"                {ibias_ua ok_pct}
-    startup   "whole circuit"       {t90_us}
+    ac        "rgc, vga, ssf chain" {zt_db {97 {}} phase_deg {-15 15}}
+    loops     "local loops"         {pm_deg {45 {}}}
+    vgalin    "vga"                 {rise_db {{} 0}}
+    ssfzin    "ssf"                 {re_min_kohm {0 {}}}
+    detector  "agc"                 {err_pct {-8 8} okrise_pct {80 90} okfall_pct {70 80}}
+    biasstart "bias"                {ibias_ua {2 {}} ok_pct {60 {}}}
+    startup   "whole circuit"       {t90_us {{} 15}}
 }
 
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
@@ -76,37 +76,28 @@ foreach {name corner} $crossings {
 }
 
 set running [dict create]
-set results [dict create]
+set failed [dict create]
 
-proc collect {channel name bench} {
-    global running results
-    set text [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        set failed [catch {close $channel} message]
-        set figures [dict create]
-        foreach line [split $text "\n"] {
-            if {[regexp "^$bench $name(?: \[^:\]*)?: (.*)$" $line -> list]} {
-                foreach pair [split $list ","] {
-                    if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value]} {
-                        dict lappend figures $key $value
-                    }
-                }
-            }
-        }
-        if {$failed && [dict size $figures] == 0} {
-            dict set figures error [lindex [split [string trim $message] "\n"] end]
-        }
-        dict set results $name $bench $figures
-        dict unset running $channel
-        incr ::finished
-    } else {
-        dict append running $channel $text
+# a bench whose rows miss exits non-zero, so the exit status alone says little
+proc finished {channel name bench} {
+    global running failed
+    read $channel
+    if {![eof $channel]} {
+        return
     }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        dict set failed $name $bench [lindex [split [string trim $message] "\n"] end]
+    }
+    dict unset running $channel
+    incr ::finished
 }
 
 set finished 0
 set total [llength $queue]
+if {[info exists env(TABLE_ONLY)]} {
+    set total 0
+}
 while {$finished < $total} {
     while {[dict size $running] < $jobs && [llength $queue] > 0} {
         lassign [lindex $queue 0] name bench
@@ -114,16 +105,75 @@ while {$finished < $total} {
         set command [list signoff sim build/crossings/$name.toml $bench --corner $name --samples 0]
         set channel [open "|$command 2>@1" r]
         fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $name $bench]
-        dict set running $channel ""
+        fileevent $channel readable [list finished $channel $name $bench]
+        dict set running $channel 1
         puts "crossings: $bench at $name"
     }
     vwait finished
 }
 
+# figures "name = number" of every run folder of a bench
+proc figures_of {name bench} {
+    set figures [dict create]
+    foreach log [glob -nocomplain build/signoff/$name.sim.$bench/spec/$bench/*/run.log \
+                     build/signoff/$name.sim.$bench/spec/$bench/*/post.log] {
+        set channel [open $log r]
+        foreach line [split [read $channel] "\n"] {
+            if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]
+                && [string is double -strict $value]} {
+                dict lappend figures $key $value
+            }
+        }
+        close $channel
+    }
+    return $figures
+}
+
+set results [dict create]
+foreach {name corner} $crossings {
+    foreach {bench block shown} $benches {
+        dict set results $name $bench [figures_of $name $bench]
+    }
+}
+
 #------------------------------------------------------------------------------
 # Table
 #------------------------------------------------------------------------------
+
+# which blocks the crossing configurations simulate extracted
+proc netlists {} {
+    set channel [open [lindex [glob build/crossings/*.toml] 0] r]
+    set text [read $channel]
+    close $channel
+    set drawn [regexp -all -inline {\[\[cell\]\]\s*name\s*=\s*"(\w+)"\s*layout} $text]
+    set names {}
+    foreach {match name} $drawn {
+        lappend names $name
+    }
+    if {[llength $names] == 0} {
+        return "schematic of every block"
+    }
+    return "extracted layout of [join $names { and }] and the schematic of the other blocks"
+}
+
+proc limit_text {low high} {
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high"
+    }
+    if {$low ne ""} {
+        return "at least $low"
+    }
+    return "at most $high"
+}
+
+proc outside {values low high} {
+    foreach value $values {
+        if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
+            return 1
+        }
+    }
+    return 0
+}
 
 proc span {values} {
     set numbers {}
@@ -152,8 +202,10 @@ lappend lines ".. This file is written by scripts/crossings.tcl (make crossings)
 lappend lines ""
 lappend lines "The short benches below ran once at each crossing of process, supply,"
 lappend lines "temperature and passives that the specification's ranges allow, on the"
-lappend lines "schematic. The crossings are not sign-off corners, so no row is judged here."
-lappend lines "Where a bench printed several values of a figure, the table gives their span."
+lappend lines "[netlists]."
+lappend lines "Where a row names temperatures, its bench ran at -40, 27 and 105 °C and the"
+lappend lines "table gives the span of its values. The limits are those of the rows that"
+lappend lines "the benches serve."
 lappend lines ""
 lappend lines "The crossings are the following."
 lappend lines ""
@@ -174,23 +226,46 @@ lappend lines "   :header-rows: 1"
 lappend lines ""
 lappend lines "   * - Bench (block)"
 lappend lines "     - Figure"
+lappend lines "     - Limit"
 foreach {name corner} $crossings {
     lappend lines "     - $name"
 }
+set misses {}
 foreach {bench block shown} $benches {
-    foreach figure $shown {
+    foreach {figure limit} $shown {
+        lassign $limit low high
         lappend lines "   * - $bench ($block)"
         lappend lines "     - $figure"
+        lappend lines "     - [limit_text $low $high]"
         foreach {name corner} $crossings {
             set figures [dict get $results $name $bench]
             if {[dict exists $figures $figure]} {
-                lappend lines "     - [span [dict get $figures $figure]]"
-            } elseif {[dict exists $figures error]} {
-                lappend lines "     - failed: [dict get $figures error]"
+                set values [dict get $figures $figure]
+                set text [span $values]
+                if {[outside $values $low $high]} {
+                    append text " (misses)"
+                    lappend misses "$figure of $bench at $name ([span $values])"
+                }
+                lappend lines "     - $text"
+            } elseif {[dict exists $failed $name $bench]} {
+                lappend lines "     - failed: [dict get $failed $name $bench]"
+                lappend misses "$bench at $name failed to run"
             } else {
                 lappend lines "     - not printed"
+                lappend misses "$figure of $bench at $name not printed"
             }
         }
+    }
+}
+lappend lines ""
+if {[llength $misses] == 0} {
+    lappend lines "Every figure lies within the limits of its row."
+} else {
+    lappend lines "The figures outside the limits of their rows are listed below. Each"
+    lappend lines "stands in signoff/pending under a key that starts with crossing."
+    lappend lines ""
+    foreach miss $misses {
+        lappend lines "- $miss"
     }
 }
 lappend lines ""
