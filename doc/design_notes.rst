@@ -232,3 +232,37 @@ crossover below 100 kHz. Fix: the window is 20 µs and the tones lie on a
 is below the plan's 100 kHz, so gain-control settling is slowest at this
 corner; a vga slope closer to 2:1 between the regulated points would
 raise it.
+
+15. Model read none of its parameters
+=====================================
+
+The first model bench run at tt printed a regulated amplitude of 4 µV. Cause:
+Icarus compared the parameter names of the file in a ``case`` on a string
+variable with a width error, printed it only to the model's own log and
+went on with the built-in values. Fix: the names are compared in an
+``if`` chain, the model stops with ``$fatal`` on a name it does not know,
+and the model bench fails on any error line of the model run.
+
+16. Model start-up settled eight times slower than the transistors
+==================================================================
+
+The model at tt and 8.8 kΩ first reached 90% of its amplitude after 19 µs,
+against 2.4 µs for the startup bench. Cause: the integrator was given a slew
+limit read at 0.11 V of detector error, but the integrator is still linear
+there, so the limit stopped vctrl during the overshoot. Its clip at 1.01 V
+(the chain's largest swing with no load) also overshot the transistors'
+0.65 V. Fix: no slew limit, and the clip is read with the motional
+resistance across the drive (0.84 V at tt). The plot ``doc/startup.png``
+compares the two envelopes.
+
+17. Model amplitude 9.6% above the transistors at ss_cold
+=========================================================
+
+The model bench at ss_cold on the 8.8 kΩ branch read 314.7 mV from the
+model against 287.0 mV from its closed-loop run (schematic), close to the
+10% of ``model_agreement``. Cause: the detector table was taken at a drive
+common mode of 0.9 V, while the chain holds the drive at about 1.12 V
+there, where the detector followers have less headroom at 1.62 V. Fix: the
+chain run prints its drive common mode and the agc run uses it, which gave
+8.0% at that corner. The rest is put down to the shape of the real drive,
+whose crest on each side is not that of a sine.
