@@ -264,5 +264,5 @@ model against 287.0 mV from its closed-loop run (schematic), close to the
 common mode of 0.9 V, while the chain holds the drive at about 1.12 V
 there, where the detector followers have less headroom at 1.62 V. Fix: the
 chain run prints its drive common mode and the agc run uses it, which gave
-8.0% at that corner. The rest is put down to the shape of the real drive,
-whose crest on each side is not that of a sine.
+8.0% at that corner. The rest was not traced. A likely cause is the shape
+of the real drive, whose crest on each side need not be that of a sine.
