@@ -10,9 +10,9 @@ NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model sim test tcltest signoff resonator clean
+.PHONY: all netlists model ctrl logicbench flow sim test tcltest signoff resonator clean
 
-all: netlists model
+all: netlists model ctrl
 
 #------------------------------------------------------------------------------
 # Generated views
@@ -31,6 +31,23 @@ model: $(if $(wildcard model/lame_resonator.va),build/lame_resonator.osdi)
 build/lame_resonator.osdi: model/lame_resonator.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+#------------------------------------------------------------------------------
+# Ready logic
+#------------------------------------------------------------------------------
+
+# The whole-circuit decks run this image through d_cosim
+ctrl: build/ctrl/phasetia_ctrl.vvp
+
+build/ctrl/phasetia_ctrl.vvp: rtl/phasetia_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s phasetia_ctrl -o $@ $<
+
+logicbench:
+	tclsh scripts/logicbench.tcl
+
+flow:
+	tclsh flow/flow.tcl
 
 #------------------------------------------------------------------------------
 # Simulation and tests

@@ -30,7 +30,7 @@ rref     vamp_src vamp     10k
 *------------------------------------------------------------------------------
 * phasetia and its resonator
 *------------------------------------------------------------------------------
-xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk ready
 +        phasetia
 
 .model   lame     lame_resonator q={q} rm={rm}
@@ -42,8 +42,9 @@ cpad_dn  drive_n  0        {cpad}
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
 
-* PLL input
+* PLL input and the chip's logic
 cclk     clk      0        100f
+cready   ready    0        10f
 
 * Differential mode of the motional branch. The supply starts at zero, so the
 * electrodes' bias leaves no charge on the branch at the first time point.
@@ -64,7 +65,7 @@ let tlate = ton - 0.5u
 let okoff = -1
 let clkoff = -1
 let vctrl_off_v = -1
-meas tran okoff max v(xdut.xcore.amp_ok) from=$&tlate to=$&ton
+meas tran okoff max v(xdut.amp_ok) from=$&tlate to=$&ton
 meas tran clkoff max v(clk) from=$&tlate to=$&ton
 meas tran vctrl_off_v find v(xdut.vctrl) at=$&ton
 if okoff < 0 or clkoff < 0 or vctrl_off_v < 0
@@ -75,10 +76,21 @@ else
   print okoff_frac clkoff_frac vctrl_off_v
 end
 
+* ready while en is low, and high again at the end
+let readyoff = -1
+meas tran readyoff max v(ready) from=$&tlate to=$&ton
+if readyoff < 0
+  echo "enpulse: ready while en is low not measured"
+else
+  let readyoff_frac = readyoff / vend
+  let ready_frac    = v(ready)[length(v(ready)) - 1] / vend
+  print readyoff_frac ready_frac
+end
+
 let vd     = v(drive_p) - v(drive_n)
 let vcm    = (v(drive_p) + v(drive_n)) / 2
 let vclk   = v(clk)
-let ok     = v(xdut.xcore.amp_ok)
+let ok     = v(xdut.amp_ok)
 let ctrl   = v(xdut.vctrl)
 let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
 let supply = v(vdd)

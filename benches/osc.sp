@@ -26,7 +26,7 @@ rref     vamp_src vamp     10k
 *------------------------------------------------------------------------------
 * phasetia and its resonator
 *------------------------------------------------------------------------------
-xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk ready
 +        phasetia
 
 .model   lame     lame_resonator q={q} rm={rm}
@@ -38,12 +38,20 @@ cpad_dn  drive_n  0        {cpad}
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
 
-* PLL input
+* PLL input and the chip's logic
 cclk     clk      0        100f
+cready   ready    0        10f
+
+* Time with ready low, 1 V for each microsecond, integrated over the whole run
+* because only the last microseconds are kept. ready rises once, so this is
+* the time that it rose.
+btimer   0        timer    i = {1u} * (1 - v(ready) / {vdd})
+ctimer   timer    0        1p
 
 * Differential mode of the motional branch. The supply starts at zero, so the
 * electrodes' bias leaves no charge on the branch at the first time point.
 .ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
+.ic v(timer)=0
 
 .include $ROOT/spice/phasetia.spice
 
@@ -66,11 +74,21 @@ else
   print p_mw
 end
 
+* ready at the end, and the time it rose
+let ready_frac = v(ready)[length(v(ready)) - 1] / vend
+print ready_frac
+if ready_frac > 0.5
+  let t_ready_us = v(timer)[length(v(timer)) - 1]
+  print t_ready_us
+else
+  echo "osc: ready did not rise"
+end
+
 * waveforms for the figures script
 let vd     = v(drive_p) - v(drive_n)
 let vcm    = (v(drive_p) + v(drive_n)) / 2
 let vclk   = v(clk)
-let ok     = v(xdut.xcore.amp_ok)
+let ok     = v(xdut.amp_ok)
 let ctrl   = v(xdut.vctrl)
 let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
 let supply = v(vdd)

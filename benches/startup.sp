@@ -23,7 +23,7 @@ rref     vamp_src vamp     10k
 *------------------------------------------------------------------------------
 * phasetia and its resonator
 *------------------------------------------------------------------------------
-xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk ready
 +        phasetia
 
 .model   lame     lame_resonator q={q} rm={rm}
@@ -35,8 +35,9 @@ cpad_dn  drive_n  0        {cpad}
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
 
-* PLL input
+* PLL input and the chip's logic
 cclk     clk      0        100f
+cready   ready    0        10f
 
 * differential mode of the motional branch
 .ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
@@ -52,7 +53,7 @@ tran 0.5n $&tstop 0 0.5n
 let vd     = v(drive_p) - v(drive_n)
 let vcm    = (v(drive_p) + v(drive_n)) / 2
 let vclk   = v(clk)
-let ok     = v(xdut.xcore.amp_ok)
+let ok     = v(xdut.amp_ok)
 let ctrl   = v(xdut.vctrl)
 let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
 let supply = v(vdd)
