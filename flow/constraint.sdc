@@ -36,6 +36,6 @@ set_false_path -hold -from $async_inputs
 #------------------------------------------------------------------------------
 # Output
 #------------------------------------------------------------------------------
-# ready is read by the PLL's own control logic within one clk cycle
+# ready settles within the clk cycle of the edge that sets it
 set_output_delay 0.0 -clock clk [get_ports ready]
 set_load 0.01 [get_ports ready]

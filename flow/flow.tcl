@@ -3,19 +3,14 @@
 # flow.tcl   OpenROAD flow of phasetia_ctrl and its routed figures
 #==============================================================================
 
-set root    [file dirname [file dirname [file normalize [info script]]]]
-set work    [file join $root build flow]
-set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
-set corners [dict create \
-    slow [file join $liberty sky130_fd_sc_hd__ss_n40C_1v60.lib] \
-    fast [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib]]
+namespace eval flow {}
 
 #------------------------------------------------------------------------------
 # Flow
 #------------------------------------------------------------------------------
 
 # The flow rebuilds only what is older than its sources, so start afresh
-proc run_flow {root work} {
+proc flow::run {root work} {
     file delete -force $work
     file mkdir $work
     set log [file join $work flow.log]
@@ -31,7 +26,7 @@ proc run_flow {root work} {
 # Figures of the routed result
 #------------------------------------------------------------------------------
 
-proc read_text {path} {
+proc flow::read_text {path} {
     if {![file exists $path]} {
         error "flow.tcl: no file $path"
     }
@@ -42,16 +37,40 @@ proc read_text {path} {
 }
 
 # One number from a flat metrics file of the flow
-proc metric {path key} {
-    set pattern "\"[string map {: \\:} $key]\"\\s*:\\s*(\[-+0-9.eE\]+)"
+proc flow::metric {path key} {
+    set pattern "\"[string map {: \\:} $key]\"\\s*:\\s*(\[^,\}\\s\]+)"
     if {![regexp $pattern [read_text $path] -> value]} {
         error "flow.tcl: $path holds no $key"
+    }
+    if {![string is double -strict $value]} {
+        error "flow.tcl: $path gives $key as '$value'"
     }
     return $value
 }
 
+# Lines "slack CORNER SETUP HOLD" printed by OpenSTA, as a dict of pairs
+proc flow::parse_slacks {output corners} {
+    set slacks [dict create]
+    foreach corner $corners {
+        if {![regexp -line "^slack $corner (\\S+) (\\S+)$" $output -> setup hold]
+                || ![string is double -strict $setup] || ![string is double -strict $hold]} {
+            error "flow.tcl: no slack of corner $corner"
+        }
+        dict set slacks $corner [list $setup $hold]
+    }
+    return $slacks
+}
+
+proc flow::worst {slacks} {
+    set values [concat {*}[dict values $slacks]]
+    if {[llength $values] == 0} {
+        error "flow.tcl: no slack to judge"
+    }
+    return [tcl::mathfunc::min {*}$values]
+}
+
 # Worst setup and hold slack of each corner, with the routed parasitics
-proc corner_slacks {root results corners} {
+proc flow::corner_slacks {root results corners} {
     set script {}
     lappend script "define_corners [dict keys $corners]"
     dict for {corner lib} $corners {
@@ -66,48 +85,55 @@ proc corner_slacks {root results corners} {
         lappend script "puts \"slack $corner \[sta::worst_slack -max -corner $corner\] \[sta::worst_slack -min -corner $corner\]\""
     }
     set output [exec openroad -no_splash -exit << [join $script "\n"] 2>@1]
-    set slacks [dict create]
-    foreach corner [dict keys $corners] {
-        if {![regexp -line "^slack $corner (\\S+) (\\S+)$" $output -> setup hold]
-                || ![string is double -strict $setup] || ![string is double -strict $hold]} {
-            puts $output
-            error "flow.tcl: no slack of corner $corner"
-        }
-        dict set slacks $corner [list $setup $hold]
+    if {[catch {parse_slacks $output [dict keys $corners]} message]} {
+        puts $output
+        error $message
     }
-    return $slacks
+    return [parse_slacks $output [dict keys $corners]]
 }
 
-run_flow $root $work
-set results [file join $work results sky130hd phasetia_ctrl base]
-set logs    [file join $work logs sky130hd phasetia_ctrl base]
+#------------------------------------------------------------------------------
+# Entry
+#------------------------------------------------------------------------------
 
-set worst {}
-dict for {corner pair} [corner_slacks $root $results $corners] {
-    lassign $pair setup hold
-    puts [format "flow: %s corner, setup slack %.3f ns, hold slack %.3f ns" $corner $setup $hold]
-    foreach slack $pair {
-        if {$worst eq {} || $slack < $worst} {
-            set worst $slack
-        }
+proc flow::main {} {
+    set root    [file dirname [file dirname [file normalize [info script]]]]
+    set work    [file join $root build flow]
+    set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+    set corners [dict create \
+        slow [file join $liberty sky130_fd_sc_hd__ss_n40C_1v60.lib] \
+        fast [file join $liberty sky130_fd_sc_hd__ff_n40C_1v95.lib]]
+
+    run $root $work
+    set results [file join $work results sky130hd phasetia_ctrl base]
+    set logs    [file join $work logs sky130hd phasetia_ctrl base]
+
+    set slacks [corner_slacks $root $results $corners]
+    dict for {corner pair} $slacks {
+        lassign $pair setup hold
+        puts [format "flow: %s corner, setup slack %.3f ns, hold slack %.3f ns" $corner $setup $hold]
     }
+
+    # routing DRC, antennas and the design rules of the Liberty files
+    set route [file join $logs 5_2_route.json]
+    set final [file join $logs 6_report.json]
+    set counts [dict create \
+        drc             [metric $route detailedroute__route__drc_errors] \
+        antenna_nets    [metric $route detailedroute__antenna__violating__nets] \
+        antenna_pins    [metric $route detailedroute__antenna__violating__pins] \
+        max_slew        [metric $final finish__timing__drv__max_slew] \
+        max_capacitance [metric $final finish__timing__drv__max_cap] \
+        max_fanout      [metric $final finish__timing__drv__max_fanout]]
+    set violations 0
+    dict for {kind count} $counts {
+        puts "flow: $count $kind violations"
+        set violations [expr {$violations + $count}]
+    }
+
+    puts [format "slack_ns = %.4f" [worst $slacks]]
+    puts [format "violations = %d" $violations]
 }
 
-# routing DRC, antennas and the design rules of the Liberty files
-set route [file join $logs 5_2_route.json]
-set final [file join $logs 6_report.json]
-set counts [dict create \
-    drc             [metric $route detailedroute__route__drc_errors] \
-    antenna_nets    [metric $route detailedroute__antenna__violating__nets] \
-    antenna_pins    [metric $route detailedroute__antenna__violating__pins] \
-    max_slew        [metric $final finish__timing__drv__max_slew] \
-    max_capacitance [metric $final finish__timing__drv__max_cap] \
-    max_fanout      [metric $final finish__timing__drv__max_fanout]]
-set violations 0
-dict for {kind count} $counts {
-    puts "flow: $count $kind violations"
-    incr violations $count
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    flow::main
 }
-
-puts [format "slack_ns = %.4f" $worst]
-puts "violations = $violations"
