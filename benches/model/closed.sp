@@ -18,9 +18,11 @@ ren      vdd      en       1k
 vref     vamp_src 0        {vset}
 rref     vamp_src vamp     10k
 
-* phasetia and its resonator
+* The analog core alone, every loop closed. The ready logic does not act on
+* the amplitude, and its bridges would double the run time.
 xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
-+        phasetia
++        vctrl vctrl gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
 .model   lame     lame_resonator q={q} rm={rm}
 nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
 cpad_dp  drive_p  0        {cpad}
