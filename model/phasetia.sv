@@ -244,11 +244,16 @@ module phasetia #(
     logic en_int;
     logic amp_ok  = 1'b0;
 
-    always @(posedge en) begin : bias_start
-        #(t_bias * 1e9) bias_ok = en;
-    end
-    always @(negedge en) begin
+    // bias_ok t_bias after en is high, whether en rose or was high from the
+    // start, and low as soon as en falls
+    always begin : bias_timer
+        wait (en === 1'b1);
+        fork : bias_start
+            #(t_bias * 1e9) bias_ok = 1'b1;
+            wait (en !== 1'b1);
+        join_any
         disable bias_start;
+        wait (en !== 1'b1);
         bias_ok = 1'b0;
     end
     assign en_int = en & bias_ok;
