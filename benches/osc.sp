@@ -5,11 +5,13 @@
 
 .param rm     = 8800
 .param q      = 200
-.param i0     = 0.1u
+* i0 of 1 uA and a 30 us run, because the ready logic's clock bridge costs
+* about 40% more time steps and the amplitude has settled well before 28 us
+.param i0     = 1u
 .param vset   = 0.3
 .param cpad   = 4p
-.param tstop  = 40u
-.param tkeep  = 36u
+.param tstop  = 30u
+.param tkeep  = 26u
 .csparam tstop = {tstop}
 .csparam tkeep = {tkeep}
 
