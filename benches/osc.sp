@@ -6,7 +6,8 @@
 .param rm     = 8800
 .param q      = 200
 * i0 of 1 uA and a 30 us run, because the ready logic's clock bridge costs
-* about 40% more time steps and the amplitude has settled well before 28 us
+* about 40% more time steps. At tt and 8.8 kOhm this read 300.86 mV against
+* 300.91 mV from 0.1 uA over 40 us.
 .param i0     = 1u
 .param vset   = 0.3
 .param cpad   = 4p
