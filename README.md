@@ -33,12 +33,15 @@ The signal path and the gain-control loop are shown below.
 
 ## 2. Top level
 
-The top level `spice/phasetia.spice` holds two subcircuits. `phasetia` is the
-IP with the ports below. `phasetia_core` is the same circuit with each
-feedback loop's break pair brought out (`vctrl`, the rgc boosters `gbp` and
-`gbn`, the vga common mode `cm`, the ssf shunt gates `xp` and `xn`, the agc's
-vamp follower `vfb`). `phasetia` ties every pair to one net, and the agcstep,
-loops, ac and noise benches open the pair they need.
+The top level `spice/phasetia.spice` holds three subcircuits. `phasetia` is
+the IP with the ports below. It holds `phasetia_analog`, the analog blocks
+with `en_int` and `amp_ok` brought out, and the ready logic
+`rtl/phasetia_ctrl.sv`, which runs in ngspice through `d_cosim` and Icarus.
+`phasetia_core` is the analog circuit with each feedback loop's break pair
+brought out (`vctrl`, the rgc boosters `gbp` and `gbn`, the vga common mode
+`cm`, the ssf shunt gates `xp` and `xn`, the agc's vamp follower `vfb`).
+`phasetia` ties every pair to one net, and the agcstep, loops, ac and noise
+benches open the pair they need.
 
 The ports of `phasetia` are listed below.
 
@@ -50,9 +53,14 @@ The ports of `phasetia` are listed below.
 | sense_p, sense_n | input | sense electrodes |
 | drive_p, drive_n | output | drive electrodes |
 | clk | output | CMOS clock at the oscillation frequency, 100 fF load |
+| ready | output | high once `amp_ok` has held for 256 `clk` cycles |
 
-The `ready` port and its logic are not built yet and stand in
-`signoff/pending`.
+The rgc and the vga are drawn by Magic Tcl scripts (`layout/rgc.tcl`,
+`layout/vga.tcl`) with common-centroid input rows, dummies and guard rings.
+`make layout` writes their views into `build/layout/`, and every bench of
+`signoff/phasetia.toml` simulates their extracted netlists (capacitance
+only). The real-number model `model/phasetia.sv` and its use are described
+in the datasheet, `doc/datasheet.rst`.
 
 ## 3. Results
 
