@@ -110,36 +110,37 @@ C {lab_pin.sym} 500 1010 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 500 980 0 1 {name=l48 lab=vss}
 T {M6: L=1 W=60 nf=4
 sink 15x} 570 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 980 0 0 {name=M29 L=0.9 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 980 0 0 {name=M29 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 920 950 0 1 {name=l49 lab=sp}
 C {lab_pin.sym} 880 980 0 0 {name=l50 lab=ga}
 C {lab_pin.sym} 920 1010 0 1 {name=l51 lab=sn}
 C {lab_pin.sym} 920 980 0 1 {name=l52 lab=vss}
-T {M29: L=0.9 W=0.5 nf=1
-low-gain segment, native
-about 0.2 V above threshold at the 79.3 dBOhm point} 990 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 980 0 0 {name=M30 L=0.3 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M29: L=0.6 W=0.42 nf=1
+low-gain segment, native, alone at the 79.3 dBOhm point
+0.18 to 0.59 V above threshold there, where the short native compresses} 990 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 980 0 0 {name=M30 L=0.6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1340 950 0 1 {name=l53 lab=sp}
-C {lab_pin.sym} 1300 980 0 0 {name=l54 lab=ga}
+C {lab_pin.sym} 1300 980 0 0 {name=l54 lab=gb}
 C {lab_pin.sym} 1340 1010 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 1340 980 0 1 {name=l56 lab=vss}
-T {M30: L=0.3 W=1.5 nf=1
-mid segment, in strong inversion at the 91.0 dBOhm point
-off at the 79.3 dBOhm peaks, 0.5 V of threshold above M29} 1410 940 0 0 0.2 0.2 {}
+T {M30: L=0.6 W=2 nf=1
+mid segment, native, on gb
+off through the 79.3 dBOhm peaks, carries the 91.0 dBOhm point} 1410 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 980 0 0 {name=M7 L=0.3 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 950 0 1 {name=l57 lab=sp}
-C {lab_pin.sym} 1720 980 0 0 {name=l58 lab=gb}
+C {lab_pin.sym} 1720 980 0 0 {name=l58 lab=gc}
 C {lab_pin.sym} 1760 1010 0 1 {name=l59 lab=sn}
 C {lab_pin.sym} 1760 980 0 1 {name=l60 lab=vss}
 T {M7: L=0.3 W=18 nf=1
 high-gain segment, Ron sets the maximum gain
-gate 0.3 V below ga until the control law clips} 1830 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 980 0 0 {name=R5 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
+on gc, which starts last and clips by vctrl = 1.2 V} 1830 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2160 980 0 0 {name=R5 W=0.35 L=109 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 950 0 1 {name=l61 lab=sp}
 C {lab_pin.sym} 2160 1010 0 1 {name=l62 lab=sn}
 C {lab_pin.sym} 2140 980 0 0 {name=l63 lab=vss}
-T {R5: W=0.35 L=38
-floor, sets the minimum gain} 2250 940 0 0 0.2 0.2 {}
+T {R5: W=0.35 L=109
+floor, sets the minimum gain
+small, so that M29 carries the 79.3 dBOhm point} 2250 940 0 0 0.2 0.2 {}
 T {Control law} 0 1380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1500 0 0 {name=M23 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 1470 0 1 {name=l64 lab=pm}
@@ -148,11 +149,11 @@ C {lab_pin.sym} 80 1530 0 1 {name=l66 lab=sc}
 C {lab_pin.sym} 80 1500 0 1 {name=l67 lab=vss}
 T {M23: L=1 W=8 nf=1
 converts vctrl to a current} 150 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 1500 0 0 {name=R9 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 1500 0 0 {name=R9 W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 1470 0 1 {name=l68 lab=sc}
 C {lab_pin.sym} 480 1530 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 460 1500 0 0 {name=l70 lab=vss}
-T {R9: W=0.35 L=65
+T {R9: W=0.35 L=36
 sets the control current} 570 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1500 0 0 {name=M24 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=l71 lab=vdd}
@@ -173,8 +174,8 @@ C {lab_pin.sym} 1740 1470 0 1 {name=l79 lab=ga}
 C {lab_pin.sym} 1740 1530 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1720 1500 0 0 {name=l81 lab=vss}
 T {R10: W=0.35 L=250
-ga rises about 2.4 times as fast as vctrl
-and clips near vdd by vctrl = 1.1 V} 1830 1460 0 0 0.2 0.2 {}
+ga rises about 3.9 times as fast as vctrl
+and clips near vdd by vctrl = 0.9 V} 1830 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1500 0 0 {name=M26 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 1470 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 2140 1500 0 0 {name=l83 lab=pm}
@@ -188,13 +189,34 @@ C {lab_pin.sym} 60 1790 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 40 1760 0 0 {name=l88 lab=vss}
 T {R11: W=0.35 L=250
 matches R10} 150 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1730 0 1 {name=l89 lab=gb}
 C {lab_pin.sym} 460 1760 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 500 1790 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 500 1760 0 1 {name=l92 lab=vss}
-T {M27: L=1 W=0.5 nf=1
-1.25 uA through R11 holds gb 0.3 V below ga} 570 1720 0 0 0.2 0.2 {}
+T {M27: L=1 W=1.5 nf=1
+about 3 uA through R11 holds gb 0.65 V below ga
+the offset follows ibias, so it is largest at ff, where M29 needs most overdrive} 570 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1760 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1730 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 880 1760 0 0 {name=l162 lab=pm}
+C {lab_pin.sym} 920 1790 0 1 {name=l163 lab=gc}
+C {lab_pin.sym} 920 1760 0 1 {name=l164 lab=vdd}
+T {M31: L=1 W=4 nf=1
+mirror into R12} 990 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 1760 0 0 {name=R12 W=0.35 L=375 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 1730 0 1 {name=l165 lab=gc}
+C {lab_pin.sym} 1320 1790 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 1300 1760 0 0 {name=l167 lab=vss}
+T {R12: W=0.35 L=375
+gc rises 1.5 times as fast as ga} 1410 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 1760 0 0 {name=M32 L=1 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 1730 0 1 {name=l168 lab=gc}
+C {lab_pin.sym} 1720 1760 0 0 {name=l169 lab=ibias}
+C {lab_pin.sym} 1760 1790 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 1760 1760 0 1 {name=l171 lab=vss}
+T {M32: L=1 W=2.1 nf=1
+offset sink, gc starts about 1 V of ga after M29} 1830 1720 0 0 0.2 0.2 {}
 T {Loads} 0 1900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2020 0 0 {name=M16 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 1990 0 1 {name=l93 lab=vdd}
