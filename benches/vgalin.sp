@@ -108,9 +108,13 @@ foreach target 79 91
       if $drive_mv = 10
         set base = "$&gain"
       end
-      let change = gain - $base
-      if change > $rise
-        set rise = "$&change"
+      * the 10 mV gain is the reference, kept as a rounded string, so it is
+      * not compared with itself
+      if $drive_mv > 10
+        let change = gain - $base
+        if change > $rise
+          set rise = "$&change"
+        end
       end
       set gain_last = "$&gain"
       let drive = 1000 * vpk
