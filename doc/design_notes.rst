@@ -66,9 +66,43 @@ segments (native, LVT at low and at full drive) driven by a control law from
 vgalin bench (schematic) then read +0.008 and +0.055 dB of rise at tt.
 After the ssf change of note 12 took out a compression that had hidden part
 of it, the sign-off run reads +0.093 dB at tt and +0.27 dB at ss_cold and
-ff_hot. The rest sits in the triode segments near their onset, whose
-overdrive at the 79.3 dBΩ point spreads from 0.16 to 0.53 V over the
-corners; the row stands in ``signoff/pending``.
+ff_hot. The rest sat in the triode segments near their onset, whose
+overdrive at the 79.3 dBΩ point spread from 0.16 to 0.53 V over the
+corners.
+
+At 360 mV the pair's sources swing ±0.16 V at the 79.3 dBΩ point. A native
+segment expands there while it is less than about 0.25 V above threshold
+and compresses above that, while an LVT segment at L = 0.3 µm expands until
+about 0.4 V above threshold. The LVT mid segment also conducted on the
+crests at ff_hot, which gave +0.87 dB of the vga's own rise. Three more
+attempts followed, each run with vgalin and a diagnostic copy of it that
+prints each stage's gain and the segment overdrives (schematic).
+
+Attempt 1 (dropped): the native M29 alone (L = 0.6, W = 0.42) carries the
+79.3 dBΩ point in strong inversion, R5 is four times longer, the LVT mid
+segment sits on ``gb`` = ``ga`` − 0.1 V and M7 on a new gate ``gc`` that
+rises 1.5 times as fast from about 1 V of ``ga``. The 79.3 dBΩ point then
+compressed at every corner (−0.6 dB at tt), but the 91.0 dBΩ point still
+rose +0.028 dB at ss_cold, where the LVT mid segment sat 0.15 V above
+threshold.
+
+Attempt 2 (kept): the mid segment is a native device too (W = 2, L = 0.6),
+which compresses in strong inversion where the LVT device still expands,
+with ``gb`` held about 0.65 V below ``ga`` by a 3 µA sink, and R9 shorter to
+raise the control slopes. vgalin reads −2.1e-5 dB at tt, +0.0121 dB at
+ss_cold and +1.4e-5 dB at ff_hot. The ff_hot figure was the bench comparing
+its rounded 10 mV reference with itself, which is mended. At ss_cold the
+rise is at 60 mV of the 91.0 dBΩ point alone, where the ssf's gain rises
+0.016 dB from 10 mV while the vga's falls 0.004 dB. The ssf shows the same
+step in every design.
+
+Attempt 3 (dropped): a shorter native mid segment (W = 1, L = 0.5) on a
+faster ``gb`` to cancel the ssf's step. The 91.0 dBΩ point then fell at
+every amplitude at ss_cold, but the 79.3 dBΩ point rose +0.07 dB at 360 mV,
+because the shorter native's lower threshold let it conduct on the crests.
+
+The row stays in ``signoff/pending`` with the figure of attempt 2. What is
+left is the ssf's own step at small amplitude, not the vga.
 
 6. rgc cascode out of saturation and booster margin
 ===================================================
@@ -231,7 +265,13 @@ crossover below 100 kHz. Fix: the window is 20 µs and the tones lie on a
 74 kHz and 58.5° there (schematic). The margin is met, but the crossover
 is below the plan's 100 kHz, so gain-control settling is slowest at this
 corner; a vga slope closer to 2:1 between the regulated points would
-raise it.
+raise it. With the control law of note 5 the slopes at the two points are
+within 1.1:1 at ss_cold and 1.5:1 at tt but 3.9:1 at ff_hot (30 against
+118 dB/V), and agcstep reads 201 kHz and 65.1° at ss_cold on the 8.8 kΩ
+branch, 108 kHz and 76.0° at ff_hot on that branch, and 389 kHz and 67.1°
+at ff_hot on the 35 kΩ branch (schematic). The crossover window of the plan
+(at least 100 kHz at the slow corner, at most 1.4 MHz at the fast one) is
+kept, though the ratio at ff_hot is wider than 2:1.
 
 15. Model read none of its parameters
 =====================================
