@@ -5,6 +5,8 @@
 
 namespace eval flow {}
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts files.tcl]
+
 #------------------------------------------------------------------------------
 # Flow
 #------------------------------------------------------------------------------
@@ -30,10 +32,7 @@ proc flow::read_text {path} {
     if {![file exists $path]} {
         error "flow.tcl: no file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::read_text $path]
 }
 
 # One number from a flat metrics file of the flow
