@@ -1,0 +1,125 @@
+====================
+Crossings of corners
+====================
+
+.. This file is written by scripts/crossings.tcl (make crossings).
+
+The short benches below ran once at each crossing of process, supply,
+temperature and passives that the specification's ranges allow, on the
+extracted layout of rgc and the schematic of the other blocks.
+Where a row names temperatures, its bench ran at -40, 27 and 105 °C and the
+table gives the span of its values. The limits are those of the rows that
+the benches serve.
+
+The crossings are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+   * - ff_lowv_hot
+     - fast, 1.62 V, 105 °C
+   * - ss_highv_cold
+     - slow, 1.98 V, -40 °C
+   * - ss_rc_low
+     - slow, 1.62 V, -40 °C, res and cap low
+   * - ff_rc_high
+     - fast, 1.98 V, 105 °C, res and cap high
+
+The figures of each bench follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (block)
+     - Figure
+     - Limit
+     - ff_lowv_hot
+     - ss_highv_cold
+     - ss_rc_low
+     - ff_rc_high
+   * - ac (rgc, vga, ssf chain)
+     - zt_db
+     - at least 97
+     - 95.99 (misses)
+     - 102
+     - 98.34
+     - 100.6
+   * - ac (rgc, vga, ssf chain)
+     - phase_deg
+     - -15 to 15
+     - -8.495 to -7.044
+     - -6.795 to -3.833
+     - -0.2672 to 1.528
+     - -14.29 to -11.72
+   * - loops (local loops)
+     - pm_deg
+     - at least 45
+     - 68.4 to 135
+     - 46.34 to 87.26
+     - 51.45 to 86.31
+     - 61.37 to 100.1
+   * - vgalin (vga)
+     - rise_db
+     - at most 0
+     - -0.01758
+     - 0.003359 (misses)
+     - -0.005923
+     - -0.005289
+   * - ssfzin (ssf)
+     - re_min_kohm
+     - at least 0
+     - 35.5
+     - 13.74
+     - 13.07
+     - 35.92
+   * - detector (agc)
+     - err_pct
+     - -8 to 8
+     - -5.085 to 11.26 (misses)
+     - -7.342 to 3.264
+     - -6.365 to 5.366
+     - -6.398 to 6.403
+   * - detector (agc)
+     - okrise_pct
+     - 80 to 90
+     - 83.87 to 84.84
+     - 84.57 to 86.37
+     - 81.58 to 84.1
+     - 85.62 to 87.26
+   * - detector (agc)
+     - okfall_pct
+     - 70 to 80
+     - 75.79 to 77.21
+     - 74.59 to 77.9
+     - 72.78 to 76.31
+     - 75.36 to 78.82
+   * - biasstart (bias)
+     - ibias_ua
+     - at least 2
+     - 13.47 to 13.47
+     - 7.292 to 7.477
+     - 10.04 to 10.07
+     - 9.751 to 9.751
+   * - biasstart (bias)
+     - ok_pct
+     - at least 60
+     - 74.53 to 97.59
+     - 77.63 to 97.22
+     - 74.85 to 98.67
+     - 69.65 to 92.85
+   * - startup (whole circuit)
+     - t90_us
+     - at most 15
+     - 3.435
+     - 7.906
+     - 2.926
+     - 2.156
+
+The figures outside the limits of their rows are listed below. Each
+stands in signoff/pending under a key that starts with crossing.
+
+- zt_db of ac at ff_lowv_hot (95.99)
+- rise_db of vgalin at ss_highv_cold (0.003359)
+- err_pct of detector at ff_lowv_hot (-5.085 to 11.26)
