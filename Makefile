@@ -10,7 +10,7 @@ NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model ctrl logicbench flow sim crossings datasheet test tcltest signoff resonator clean
+.PHONY: all netlists model ctrl logicbench flow sim crossings datasheet plots test tcltest signoff resonator clean
 
 all: netlists model ctrl layout
 
@@ -82,6 +82,9 @@ crossings: all
 RUN ?= .
 datasheet:
 	tclsh scripts/datasheet.tcl $(RUN)
+
+plots: all
+	tclsh scripts/plots.tcl $(RUN)
 
 test: tcltest resonator signoff
 

@@ -116,28 +116,33 @@ of the design review (`doc/design_review.rst`) at every corner.
 
 ## 4. Use
 
-Two commands cover normal work:
+The commands below cover normal work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the schematics and runs the whole circuit at the typical corner with both resonator branches |
-| `make test` | runs the Tcl measurement tests and `signoff run` on each configuration in `signoff/` |
+| `make` | netlists the schematics, compiles the resonator model and the ready logic, and draws the layouts |
+| `make sim` | runs the whole circuit at the typical corner with both resonator branches |
+| `make test` | runs the Tcl tests, the resonator bench and `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs the short benches at the crossings of the corners and writes `doc/crossings.rst` (outside CI) |
+| `make datasheet RUN=DIR` | writes the tables of `doc/datasheet.rst` from the sign-off run under `DIR/build/signoff` |
+| `make plots RUN=DIR` | draws the datasheet's curves from that run and the model (needs gnuplot) |
 
-`make sim` prints the amplitude (`vpk_mv`), the frequency on `clk` (`f_mhz`)
-and the other figures of the osc bench for both branches.
+`make sim` prints the amplitude (`vpk_mv`), the frequency on `clk` (`f_mhz`),
+the time `ready` rose and the other figures of the osc bench for both
+branches.
 
 ## 5. Tools
 
-The project needs xschem, ngspice, OpenVAF, Tcl with tcltest, the SKY130 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
-line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the pending list
-`signoff/pending`, which CI prints.
+The project needs xschem, ngspice, OpenVAF, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen,
+KLayout, Tcl with tcltest and tcllib, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. gnuplot draws the datasheet's
+curves and is not used in CI. The last line of `signoff run` is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item is on the pending list `signoff/pending`, which CI prints.
 
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, prints the pending list and calls `make test`.
 Its wall time on 8 cores is printed on its last line. The aim is 30 minutes.
-The last full run on 8 cores took 20.3 minutes (1216 s), of which the
-sign-off simulations took 20.0 minutes (1201 s), most of them in the 22 runs of the osc bench
-(6 at the corners, 16 over mismatch).
+WALLTIME
