@@ -37,18 +37,23 @@ build/lame_resonator.osdi: model/lame_resonator.va
 #------------------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := rgc vga
 
-.PHONY: layout
+.PHONY: layout images $(LAYOUTS:%=layout-%)
+
+layout: $(LAYOUTS:%=layout-%)
 
 # Magic goes on past an error in its script, so a missing GDS is the failure
-layout:
+$(LAYOUTS:%=layout-%): layout-%:
 	@mkdir -p build/layout
-	rm -f build/layout/rgc*.mag build/layout/rgc.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rgc.tcl < /dev/null > rgc.log 2>&1
-	@test -s build/layout/rgc.gds || { tail -20 build/layout/rgc.log; exit 1; }
+	rm -f build/layout/$*.mag build/layout/$*_*.mag build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 
-doc/rgc_layout.png: layout scripts/rgc_layout_png.py
-	$(PYTHON_EXE) scripts/rgc_layout_png.py build/layout/rgc.gds $@
+images: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: layout-% scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $@
 
 #------------------------------------------------------------------------------
 # Simulation and tests

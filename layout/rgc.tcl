@@ -2,176 +2,8 @@
 # rgc.tcl   Magic layout of the rgc input stage
 #==============================================================================
 
-#------------------------------------------------------------------------------
-# Drawing helpers
-#------------------------------------------------------------------------------
-
-proc snapped {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc frame {x1 y1 x2 y2} {
-    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
-}
-
-proc draw {layer x1 y1 x2 y2} {
-    frame [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-          [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# kit via of its smallest size, centred on a point
-proc via {kind x y} {
-    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
-    frame [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::${kind}_draw
-}
-
-# m2 track or bar, m3 trunk
-proc track {y x1 x2} {
-    draw metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
-proc trunk {x y1 y2} {
-    draw metal3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    frame $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
-proc extent {layer} {
-    box values -500um -500um 500um 500um
-    select clear
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return [lmap value $bounds {magic::i2u $value}]
-}
-
-#------------------------------------------------------------------------------
-# Devices from the kit's generators, one cell each
-#------------------------------------------------------------------------------
-
-# Transistor cell with its geometry relative to the origin: finger count and
-# pitch, diffusion and gate-contact spans, guard ring centre lines. The pitch
-# is the gate length plus the generator's two gate-to-contact spaces.
-proc device {cell type params diffusion} {
-    load $cell
-    box values 0 0 0 0
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-    set geometry [dict create nf [dict get $params nf] \
-                      pitch [expr {[dict get $params l] + 2 * 0.145}]]
-    lassign [extent $diffusion] x1 y1 x2 y2
-    dict set geometry diff [list $y1 $y2]
-    lassign [extent polycont] x1 y1 x2 y2
-    dict set geometry pads [list $y1 $y2]
-    set bounds [property FIXED_BBOX]
-    if {[llength $bounds] == 4} {
-        dict set geometry ring [lmap value $bounds {magic::i2u $value}]
-    }
-    save $cell
-    return $geometry
-}
-
-proc passive {cell type params layers} {
-    load $cell
-    box values 0 0 0 0
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-    set geometry [dict create]
-    foreach layer $layers {
-        dict set geometry $layer [extent $layer]
-    }
-    save $cell
-    return $geometry
-}
-
-# guard ring alone, around separate diffusions
-proc guard {cell width height params} {
-    load $cell
-    box values 0 0 0 0
-    tech unlock *
-    sky130::guard_ring $width $height [dict merge $sky130::ruleset $params]
-    tech revert
-    save $cell
-}
-
-#------------------------------------------------------------------------------
-# Placed rows
-#------------------------------------------------------------------------------
-
-proc place {name cell geometry x y {orientation ""}} {
-    global rows
-    load rgc
-    box values 0 0 0 0
-    getcell $cell {*}$orientation child 0 0 parent [snapped $x]um [snapped $y]um
-    dict set geometry x $x
-    dict set geometry y $y
-    if {[dict exists $geometry ring]} {
-        lassign [dict get $geometry ring] x1 y1 x2 y2
-        dict set geometry ring [list [expr {$x + $x1}] [expr {$y + $y1}] \
-                                    [expr {$x + $x2}] [expr {$y + $y2}]]
-    }
-    set rows($name) $geometry
-}
-
-proc get {name key} {
-    global rows
-    return [dict get $rows($name) $key]
-}
-
-proc contact_x {name j} {
-    expr {[get $name x] + ($j - [get $name nf] / 2.0) * [get $name pitch]}
-}
-
-proc finger_x {name i} {
-    expr {[get $name x] + ($i - ([get $name nf] - 1) / 2.0) * [get $name pitch]}
-}
-
-proc span {name key} {
-    lassign [get $name $key] low high
-    list [expr {[get $name y] + $low}] [expr {[get $name y] + $high}]
-}
-
-proc middle {name} {
-    lassign [span $name diff] low high
-    expr {($low + $high) / 2.0}
-}
-
-proc ring_line {name side} {
-    lassign [get $name ring] x1 y1 x2 y2
-    dict get [dict create left $x1 bottom $y1 right $x2 top $y2] $side
-}
-
-# diffusion contact to the guard ring on m1
-proc strap {name j side} {
-    set x [contact_x $name $j]
-    lassign [span $name diff] low high
-    set edge [dict get [dict create bottom $low top $high] $side]
-    draw metal1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] [ring_line $name $side]
-}
-
-# dummy gate to the guard ring on li
-proc tie {name i side} {
-    set x [finger_x $name $i]
-    lassign [span $name pads] low high
-    draw locali [expr {$x - 0.085}] [expr {($low + $high) / 2.0}] \
-                [expr {$x + 0.085}] [ring_line $name $side]
-}
-
-# gate to a bar through an m1 riser
-proc riser {name i y} {
-    set x [finger_x $name $i]
-    lassign [span $name pads] low high
-    draw metal1 [expr {$x - 0.13}] [expr {($low + $high) / 2.0}] [expr {$x + 0.13}] $y
-    via via1 $x $y
-}
-
-proc drop {name j y} {
-    via via1 [contact_x $name $j] $y
-}
+set top_cell rgc
+source [file join [file dirname [info script]] devices.tcl]
 
 #------------------------------------------------------------------------------
 # Device cells
@@ -220,11 +52,6 @@ guard rgc_cascode_ring [expr {2 * $cascode_ring_half}] \
 # the right. Gate bars run above or below each row, trunks on m3 beside it.
 
 load rgc
-
-proc half_height {geometry} {
-    lassign [dict get $geometry ring] x1 y1 x2 y2
-    list [expr {-$y1}] $y2
-}
 
 lassign [half_height $mirror] below above
 place mirror rgc_mirror $mirror 0 $below
@@ -427,12 +254,6 @@ draw metal1 [expr {-$spine}] [expr {[ring_line sink top] - 0.115}] \
 # Trunks, loads and lead-lag of each half
 #------------------------------------------------------------------------------
 # The p half is drawn on the left, the n half as its mirror image.
-
-# far end of a track from its trunk
-proc reach {sign points} {
-    set sorted [lsort -real $points]
-    expr {$sign < 0 ? [lindex $sorted end] : [lindex $sorted 0]}
-}
 
 # Resistor whose top contact ends at a height; returns the centres of its
 # top and bottom contacts

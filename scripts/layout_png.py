@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #==============================================================================
-# rgc_layout_png.py   Makes doc/rgc_layout.png from the rgc GDS
+# layout_png.py   Picture of a drawn cell from its GDS
 #==============================================================================
 
 import os
@@ -14,12 +14,12 @@ MARGIN = 1.12
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: rgc_layout_png.py LAYOUT.gds IMAGE.png")
+        sys.exit("usage: layout_png.py LAYOUT.gds IMAGE.png")
     layout, image = sys.argv[1:]
     if not os.path.isfile(layout):
-        sys.exit(f"rgc_layout_png.py: {layout}: no such layout, run make layout")
+        sys.exit(f"layout_png.py: {layout}: no such layout, run make layout")
     if "PDK_ROOT" not in os.environ:
-        sys.exit("rgc_layout_png.py: PDK_ROOT is not set")
+        sys.exit("layout_png.py: PDK_ROOT is not set")
     colours = os.path.join(os.environ["PDK_ROOT"],
                            "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
