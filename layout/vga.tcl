@@ -157,25 +157,29 @@ foreach {name type width length fingers gate} $degeneration {
     track $gate_bar [finger_x $name 0] [finger_x $name [expr {$fingers - 1}]]
     track $gate_bar $spine($gate) [finger_x $name 0]
 
-    set y [middle $name]
+    # sp and sn share a level where no track crosses the other's contact
+    set shift [expr {$fingers > 1 ? 0.5 : 0.0}]
+    set sp_y [expr {[middle $name] + $shift}]
+    set sn_y [expr {[middle $name] - $shift}]
     for {set j 0} {$j <= $fingers} {incr j} {
-        drop $name $j $y
+        drop $name $j [expr {$j % 2 ? $sn_y : $sp_y}]
     }
-    track $y [expr {-$channel(source)}] [contact_x $name [expr {$fingers - $fingers % 2}]]
-    track $y [contact_x $name 1] $channel(source)
-    lappend source_stubs $y
+    track $sp_y [expr {-$channel(source)}] [contact_x $name [expr {$fingers - $fingers % 2}]]
+    track $sn_y [contact_x $name 1] $channel(source)
+    lappend source_stubs(p) $sp_y
+    lappend source_stubs(n) $sn_y
     set cursor [expr {$gate_bar + 0.7}]
 }
 
 # R5, sp on the left head, sn on the right
 lassign [dict get $shape(vga_floor) body] x1 y1 x2 y2
 place r5 vga_floor $shape(vga_floor) 0 [expr {$cursor + 0.3 - $y1}]
-foreach index {0 1} sign {-1 1} {
+foreach index {0 1} side {p n} sign {-1 1} {
     lassign [head r5 $index] x y
     via via1 $x $y
     track $y $x [expr {$sign * $channel(source)}]
+    lappend source_stubs($side) $y
 }
-lappend source_stubs $y
 set cursor [expr {[get r5 y] + $y2 + 0.7}]
 
 #------------------------------------------------------------------------------
@@ -428,7 +432,7 @@ foreach side {p n} sign {-1 1} {
     set trunk_span(out$side) [list $out_x [lindex $ys 0] [lindex $ys end]]
 
     # source: tails, degeneration, R5, pair sources
-    set ys [concat $tail_track $source_stubs $pair_source($side)]
+    set ys [concat $tail_track $source_stubs($side) $pair_source($side)]
     foreach y $ys {
         via via2 $source_x $y
     }
