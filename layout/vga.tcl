@@ -12,19 +12,31 @@ source [file join [file dirname [info script]] devices.tcl]
 # device, total width, length, fingers and gate. Even contacts go to sp.
 
 set degeneration {
-    M7  sky130_fd_pr__nfet_01v8_lvt 18  0.3 1 gb
-    M30 sky130_fd_pr__nfet_01v8_lvt 1.5 0.3 1 ga
-    M29 sky130_fd_pr__nfet_03v3_nvt 0.5 0.9 1 ga
+    M7  sky130_fd_pr__nfet_01v8_lvt 18   0.3 1 gc
+    M30 sky130_fd_pr__nfet_03v3_nvt 2    0.6 1 gb
+    M29 sky130_fd_pr__nfet_03v3_nvt 0.42 0.6 1 ga
 }
 
-# R5, and the control law: M23, M24 to M26 and M27 by width and length, R9
-# and R10 with R11 by width, length and snake fingers
-set floor_resistor {0.35 38 2}
+# R5 by width, length and snake fingers
+set floor_resistor {0.35 109 4}
+
+# M23 and R9 set the current in pm, which M24 mirrors onto every triode gate
+# (M25, M26, M31). Each gate has its load resistor (R10, R11, R12), and some
+# a sink from ibias (M27, M32). Transistors by width and length, resistors by
+# width, length and snake fingers.
 set control_input  {w 8 l 1}
+set control_sense  {0.35 36 2}
 set control_mirror {w 4 l 1}
-set control_pull   {w 0.5 l 1}
-set control_sense  {0.35 65 2}
-set control_loads  {0.35 250 10}
+set gate_loads {
+    ga {0.35 250 10}
+    gb {0.35 250 10}
+    gc {0.35 375 16}
+}
+set gate_sinks {
+    gb {w 1.5 l 1}
+    gc {w 2.1 l 1}
+}
+set gates [dict keys $gate_loads]
 
 #------------------------------------------------------------------------------
 # Device cells
@@ -48,7 +60,9 @@ foreach {name type width length fingers gate} $degeneration {
 # nmos below the vss rail, gates down
 set hung {topc 0 viagt 100}
 set control   [device vga_control $nlvt [dict merge $control_input {nf 1} $hung] ndiff]
-set gate_pull [device vga_gate_pull $nfet [dict merge $control_pull {nf 1} $hung] ndiff]
+foreach {net params} $gate_sinks {
+    set gate_sink($net) [device vga_sink_$net $nfet [dict merge $params {nf 1} $hung] ndiff]
+}
 set mirror    [device vga_mirror $nfet [dict merge {w 4 l 1 nf 2} $hung] ndiff]
 set replica   [device vga_replica $nlvt [dict merge {w 1.6 l 0.15 nf 1} $hung] ndiff]
 set cm_input  [device vga_cm_input $nlvt [dict merge {w 8 l 0.5 nf 2} $hung] ndiff]
@@ -56,8 +70,8 @@ set cm_sink   [device vga_cm_sink $nfet [dict merge {w 8 l 1 nf 8} $hung] ndiff]
 
 # pmos on the lower vdd rail, gates up
 set standing {botc 0 viagb 100}
-set pm_diode [device vga_pm_diode $plvt [dict merge $control_mirror {nf 1} $standing] pdiff]
-set pm_pair  [device vga_pm_pair $plvt [dict merge $control_mirror {nf 2} $standing] pdiff]
+set pm_single [device vga_pm_single $plvt [dict merge $control_mirror {nf 1} $standing] pdiff]
+set pm_pair   [device vga_pm_pair $plvt [dict merge $control_mirror {nf 2} $standing] pdiff]
 set pfet2    [device vga_pfet2 $plvt [dict merge {w 2 l 1 nf 2} $standing] pdiff]
 
 # snake resistors by cell
@@ -65,12 +79,14 @@ foreach {cell width length fingers} [concat \
         vga_floor $floor_resistor \
         vga_sense 1.41 55 2 \
         vga_gate_bias 0.35 300 11 \
-        vga_gate_load $control_loads \
         vga_control_sense $control_sense \
         vga_replica_load 0.35 62 2 \
         vga_replica_feed 0.35 90 3 \
         vga_cm_degen 0.35 11 2] {
     set shape($cell) [snake $cell $width $length $fingers]
+}
+foreach {net resistor} $gate_loads {
+    set shape(vga_gate_load_$net) [snake vga_gate_load_$net {*}$resistor]
 }
 
 set coupling [passive vga_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} \
@@ -104,8 +120,9 @@ guard vga_pair_ring [expr {2 * $pair_half_width}] [expr {2 * $pair_half_height}]
 
 load vga
 
-foreach net {pf ga ibias gb pg} offset {-1.8 -0.9 0.0 0.9 1.8} {
-    set spine($net) $offset
+set spine_nets [concat pf $gates ibias pg]
+foreach net $spine_nets {
+    set spine($net) [expr {([lsearch $spine_nets $net] - ([llength $spine_nets] - 1) / 2.0) * 0.9}]
 }
 foreach net {out source gate} offset {11.0 13.0 14.0} {
     set channel($net) $offset
@@ -324,10 +341,10 @@ draw metal1 $pair_half_width [expr {$pair_y - 0.3}] $vss_spine [expr {$pair_y + 
 # Inner to outer: R6 or R7, R3 or R4, R10 or R11, R9 or R2, and C1 or C2
 # above them under the vdd rail. R6 and R3 hang just below the capacitor,
 # with their output and gate heads up, to keep the output and gate trunks
-# short. The others stand on the control tracks.
+# short. The others stand on the control tracks, R12 under R6 and R3.
 
 set track_y 1.2
-foreach net {cm vgb ga gb sc vr} {
+foreach net [concat cm vgb $gates sc vr] {
     set low_track($net) $track_y
     set track_y [expr {$track_y + 0.8}]
 }
@@ -358,10 +375,10 @@ proc head_lead {name index y} {
     }
 }
 
-foreach side {p n} sign {-1 1} gate_net {ga gb} outer_cell {vga_control_sense vga_replica_load} outer_net {sc vr} {
+foreach side {p n} sign {-1 1} gate_net [lrange $gates 0 1] outer_cell {vga_control_sense vga_replica_load} outer_net {sc vr} {
     set offset [column_resistor sense_$side vga_sense $sign $column_edge 0 $high_level v]
     set offset [column_resistor bias_$side vga_gate_bias $sign $offset 1 [expr {$high_level - 1.5}]]
-    set offset [column_resistor pull_$side vga_gate_load $sign $offset 0 $low_level]
+    set offset [column_resistor pull_$side vga_gate_load_$gate_net $sign $offset 0 $low_level]
     set offset [column_resistor outer_$side $outer_cell $sign $offset 0 $low_level]
 
     # R6 or R7: inner head to the output trunk, outer head to cm
@@ -398,6 +415,17 @@ foreach side {p n} sign {-1 1} gate_net {ga gb} outer_cell {vga_control_sense vg
     via via3 $gate_x $pair_y
     draw metal4 $gate_x [expr {$pair_y - 0.3}] [expr {$cap_x - $sign * ($u2 - 1.0)}] [expr {$pair_y + 0.3}]
     set cap_plate($side) [list [expr {$cap_x + $sign * ($x2 - 0.5)}] [expr {$cap_y + $y1}]]
+}
+
+# further gate loads under R6 and R3, then under R7 and R4
+foreach net [lrange $gates 2 end] side {p n} sign {-1 1} {
+    if {$net eq ""} {
+        continue
+    }
+    column_resistor under_$side vga_gate_load_$net $sign $column_edge 0 $low_level
+    head_lead under_$side 1 $low_track($net)
+    head_lead under_$side 0 0
+    lappend low_reach($net) [lindex [head under_$side 1] 0] $spine($net)
 }
 
 # R1 beyond R2, fed from the vdd rail down the right edge
@@ -457,11 +485,11 @@ foreach side {p n} sign {-1 1} {
 # net runs between them. Nmos and pmos never share a column.
 
 set track_y -11.3
-foreach net {ibias vctrl vgb cm_i vcm fta ftb pm gb pf nt fa pg ga} {
+foreach net [concat ibias vctrl vgb cm_i vcm fta ftb pm $gates pf nt fa pg] {
     set band_track($net) $track_y
     set track_y [expr {$track_y - 0.8}]
 }
-set band_vdd -27.5
+set band_vdd -28.5
 
 proc hang {name cell geometry x} {
     global band_rail
@@ -499,7 +527,7 @@ proc band_trunk {net x y} {
     }
 }
 
-set x -45.0
+set x [expr {1.0 - $edge}]
 set trunk_x(sc) $x
 set x [expr {$x + 0.8}]
 
@@ -511,11 +539,13 @@ band_trunk sc $trunk_x(sc) [middle control]
 to_track control 1 pm
 gate_to_track control 0 vctrl
 
-# M27: gb to vss
-set x [expr {[hang gate_pull vga_gate_pull $gate_pull $x] + 0.8}]
-strap gate_pull 0 top
-to_track gate_pull 1 gb
-gate_to_track gate_pull 0 ibias
+# M27 and M32, gate sinks
+foreach {net params} $gate_sinks {
+    set x [expr {[hang sink_$net vga_sink_$net $gate_sink($net) $x] + 0.8}]
+    strap sink_$net 0 top
+    to_track sink_$net 1 $net
+    gate_to_track sink_$net 0 ibias
+}
 
 # M0 and M19 share a source
 set x [expr {[hang mirror vga_mirror $mirror $x] + 0.8}]
@@ -600,20 +630,27 @@ foreach finger {0 1} {
 }
 set nmos_end [expr {$trunk_x(pg) + 0.8}]
 
-# Pmos to the right of the spine, so that no lead meets a spine trunk.
-# M24, M25 and M26 on pm.
+# Pmos to the right of the spine, so that no lead meets a spine trunk. M24
+# and the gate mirrors M25, M26 and M31 in pairs on a shared source.
 set x [expr {max($nmos_end + 0.8, $spine(pg) + 1.1)}]
 set pmos_start $x
-set x [expr {[stand pm_diode vga_pm_diode $pm_diode $x] + 0.8}]
-strap pm_diode 1 bottom
-to_track pm_diode 0 pm
-gate_to_track pm_diode 0 pm
-set x [expr {[stand pm_pair vga_pm_pair $pm_pair $x] + 0.8}]
-strap pm_pair 1 bottom
-to_track pm_pair 0 ga
-to_track pm_pair 2 gb
-foreach finger {0 1} {
-    gate_to_track pm_pair $finger pm
+set mirror_drains [concat pm $gates]
+for {set index 0} {$index < [llength $mirror_drains]} {incr index 2} {
+    set pair [lrange $mirror_drains $index [expr {$index + 1}]]
+    set name pm_$index
+    if {[llength $pair] == 2} {
+        set x [expr {[stand $name vga_pm_pair $pm_pair $x] + 0.8}]
+    } else {
+        set x [expr {[stand $name vga_pm_single $pm_single $x] + 0.8}]
+    }
+    strap $name 1 bottom
+    foreach net $pair j {0 2} finger {0 1} {
+        if {$net eq ""} {
+            continue
+        }
+        to_track $name $j $net
+        gate_to_track $name $finger pm
+    }
 }
 
 # M18 diode and M22 on pf
@@ -632,7 +669,7 @@ foreach j {0 2} finger {0 1} net {fa pg} {
     to_track cm_load $j $net
     gate_to_track cm_load $finger $net
 }
-set well_top [expr {$band_vdd + [lindex [dict get $pm_diode ring] 3] * 2 + 0.4}]
+set well_top [expr {$band_vdd + [lindex [dict get $pm_pair ring] 3] * 2 + 0.4}]
 draw nwell [expr {$pmos_start - 0.4}] [expr {$band_vdd - 0.6}] [expr {$x + 0.4}] $well_top
 set pmos_end $x
 
@@ -649,11 +686,12 @@ foreach net {sc vr vgb} foot [list [middle control] $stub(vr) $band_track(vgb)] 
 
 # spine trunks from the band to their bars in the core
 set spine_end(ibias) [list $ibias_bar]
-set spine_end(ga) $gate_bars(ga)
-set spine_end(gb) $gate_bars(gb)
 set spine_end(pf) [list $pf_bar]
 set spine_end(pg) [list $pg_bar]
-foreach net {ibias ga gb pf pg} {
+foreach net $gates {
+    set spine_end($net) $gate_bars($net)
+}
+foreach net $spine_nets {
     set x $spine($net)
     lappend band_reach($net) $x
     set ends [concat $band_track($net) $spine_end($net)]
