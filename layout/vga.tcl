@@ -127,7 +127,7 @@ foreach net $spine_nets {
 foreach net {out source gate} offset {11.0 13.0 14.0} {
     set channel($net) $offset
 }
-set vss_spine 7.72
+set vss_spine [expr {[lindex [dict get $tail ring] 2] + 0.7}]
 set column_edge 15.2
 set cap_edge 16.2
 
@@ -174,7 +174,8 @@ foreach {name type width length fingers gate} $degeneration {
     track $gate_bar [finger_x $name 0] [finger_x $name [expr {$fingers - 1}]]
     track $gate_bar $spine($gate) [finger_x $name 0]
 
-    # sp and sn share a level where no track crosses the other's contact
+    # sp and sn on one level for a single finger; with more, a track would
+    # pass over the other side's contact
     set shift [expr {$fingers > 1 ? 0.5 : 0.0}]
     set sp_y [expr {[middle $name] + $shift}]
     set sn_y [expr {[middle $name] - $shift}]
