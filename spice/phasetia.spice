@@ -49,13 +49,10 @@ xagc     vdd vss drive_p drive_n vamp en_int vctrl amp_ok ib_agc vfb vfb_i
 xclk     vdd vss drive_p drive_n en_int clk ib_clk
 +        clkbuf
 
-* wire-load estimates, removed net by net once a block is extracted (the
-* sense nets end in the extracted rgc; rgc_p and rgc_n keep the vga's share)
-cw_rgc_p   rgc_p    vss  15f
-cw_rgc_n   rgc_n    vss  15f
+* wire-load estimates of the nets that do not end in the extracted rgc and
+* vga (vga_p and vga_n keep the ssf's share)
 cw_vga_p   vga_p    vss  10f
 cw_vga_n   vga_n    vss  10f
-cw_vctrl   vctrl_i  vss  10f
 cw_drv_p   drive_p  vss  20f
 cw_drv_n   drive_n  vss  20f
 cw_clk     clk      vss   5f
