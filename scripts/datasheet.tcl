@@ -2,10 +2,11 @@
 #==============================================================================
 # datasheet.tcl   Datasheet tables from a sign-off run's figures
 #==============================================================================
-# Usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER?
+# Usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER? ?--readme?
 # RUN_FOLDER holds build/signoff/NAME/spec/values.csv of each configuration
 # (default: this project's own build folder). Writes doc/datasheet.rst from
-# doc/datasheet.template.rst.
+# doc/datasheet.template.rst, or with --readme prints the electrical table
+# in Markdown for the README.
 
 package require csv
 
@@ -13,9 +14,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts files.tcl]
 cd $root
 
+set readme [expr {[lindex $argv end] eq "--readme"}]
+if {$readme} {
+    set argv [lrange $argv 0 end-1]
+}
 set run [expr {[llength $argv] > 0 ? [file normalize [lindex $argv 0]] : $root}]
 if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER?"
+    puts stderr "usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER? ?--readme?"
     exit 2
 }
 
@@ -114,19 +119,9 @@ proc typical {points} {
     return [join [lsort -unique -real $values] " / "]
 }
 
-proc electrical {configs run} {
-    set lines {}
-    lappend lines "The table below gives the figures of every row of the sign-off run, with"
-    lappend lines "the least and greatest value over its corners, temperatures, branches and"
-    lappend lines "seeds and the typical value at tt and 27 °C (both branches where there are"
-    lappend lines "two). The last column names the bench and the netlist that made it."
-    lappend lines ""
-    lappend lines ".. list-table::"
-    lappend lines "   :header-rows: 1"
-    lappend lines ""
-    foreach heading {Parameter Minimum Typical Maximum Limit Unit Run} {
-        lappend lines [expr {$heading eq "Parameter" ? "   * - $heading" : "     - $heading"}]
-    }
+# one entry per row: about, minimum, typical, maximum, limit, unit, source
+proc table_rows {configs run} {
+    set entries {}
     foreach config $configs {
         set name [file rootname [file tail $config]]
         set values [file join $run build signoff $name spec values.csv]
@@ -137,11 +132,10 @@ proc electrical {configs run} {
             if {[dict get $row stretch]} {
                 append about " (stretch, gates nothing)"
             }
-            lappend lines "   * - $about"
             if {[llength $points] == 0} {
-                foreach column {1 2 3} {
-                    lappend lines "     - none"
-                }
+                set low none
+                set typ none
+                set high none
                 set source "not run"
             } else {
                 set numbers {}
@@ -150,16 +144,46 @@ proc electrical {configs run} {
                     lappend numbers [lindex $point 1]
                     lappend netlists [lindex $point 2]
                 }
-                lappend lines "     - [number [tcl::mathfunc::min {*}$numbers]]"
+                set low [number [tcl::mathfunc::min {*}$numbers]]
                 set typ [typical $points]
-                lappend lines "     - [expr {$typ eq "" ? "none" : $typ}]"
-                lappend lines "     - [number [tcl::mathfunc::max {*}$numbers]]"
+                if {$typ eq ""} {
+                    set typ none
+                }
+                set high [number [tcl::mathfunc::max {*}$numbers]]
                 set source "[lindex [split [dict get $row figure] .] 0], [join [lsort -unique $netlists] {, }]"
             }
-            lappend lines "     - [limit_text $row]"
-            lappend lines "     - [dict get $row unit]"
-            lappend lines "     - $source"
+            lappend entries [list $about $low $typ $high [limit_text $row] [dict get $row unit] $source]
         }
+    }
+    return $entries
+}
+
+proc electrical {configs run} {
+    set lines {}
+    lappend lines "The table below gives the figures of every row of the sign-off run, with"
+    lappend lines "the least and greatest value over its corners, temperatures, branches and"
+    lappend lines "seeds and the typical value at tt and 27 °C (both branches where there are"
+    lappend lines "two). The last column names the bench and the netlist that made it."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    set headings {Parameter Minimum Typical Maximum Limit Unit Run}
+    foreach entry [linsert [table_rows $configs $run] 0 $headings] {
+        lappend lines "   * - [lindex $entry 0]"
+        foreach cell [lrange $entry 1 end] {
+            lappend lines "     - $cell"
+        }
+    }
+    return $lines
+}
+
+proc markdown {configs run} {
+    set lines {}
+    lappend lines "| Parameter | Minimum | Typical | Maximum | Limit | Unit | Run |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    foreach entry [table_rows $configs $run] {
+        lappend lines "| [join $entry { | }] |"
     }
     return $lines
 }
@@ -200,6 +224,11 @@ set configs [lsort [glob -nocomplain signoff/*.toml]]
 set configs [lsearch -all -inline -not $configs *.limits.toml]
 if {[llength $configs] == 0} {
     fail "no configuration under signoff/"
+}
+
+if {$readme} {
+    puts [join [markdown $configs $run] "\n"]
+    exit 0
 }
 
 set output {}
