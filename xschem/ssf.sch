@@ -57,12 +57,13 @@ C {lab_pin.sym} 60 170 0 1 {name=l19 lab=gp}
 C {lab_pin.sym} 60 230 0 1 {name=l20 lab=inp}
 T {C1: W=17 L=17
 coupling, its high pass lead centres the chain phase} 150 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R3 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 170 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} 480 230 0 1 {name=l22 lab=gp}
 C {lab_pin.sym} 460 200 0 0 {name=l23 lab=vss}
-T {R3: W=0.35 L=100
-gate feed} 570 160 0 0 0.2 0.2 {}
+T {R3: W=0.35 L=80
+gate feed, with C1 a high pass near 3.6 MHz
+whose lead holds the phase at ss_cold after extraction} 570 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 1 {name=l24 lab=gp}
 C {lab_pin.sym} 900 230 0 1 {name=l25 lab=gpg}
@@ -114,12 +115,12 @@ C {lab_pin.sym} 60 690 0 1 {name=l47 lab=gn}
 C {lab_pin.sym} 60 750 0 1 {name=l48 lab=inn}
 T {C2: W=17 L=17
 matches C1} 150 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 720 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 720 0 0 {name=R4 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 690 0 1 {name=l49 lab=vb}
 C {lab_pin.sym} 480 750 0 1 {name=l50 lab=gn}
 C {lab_pin.sym} 460 720 0 0 {name=l51 lab=vss}
-T {R4: W=0.35 L=100
-gate feed} 570 680 0 0 0.2 0.2 {}
+T {R4: W=0.35 L=80
+gate feed, as R3} 570 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 720 0 0 {name=R6 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 690 0 1 {name=l52 lab=gn}
 C {lab_pin.sym} 900 750 0 1 {name=l53 lab=gng}
