@@ -306,3 +306,19 @@ there, where the detector followers have less headroom at 1.62 V. Fix: the
 chain run prints its drive common mode and the agc run uses it, which gave
 8.0% at that corner. The rest was not traced. A likely cause is the shape
 of the real drive, whose crest on each side need not be that of a sine.
+
+18. Phase past -15° at ss_cold once the vga was extracted
+==========================================================
+
+With the extracted rgc and vga in place of their wire-load estimates, the ac
+bench read −15.71° at ss_cold and 105 °C (−14.27° with the vga's
+schematic), against ±15°. The drawn vga adds about 1.4° of lag at the
+91.0 dBΩ point, mostly from the bottom plates of its coupling capacitors on
+the rgc output, its output node and the coupling from ``gp`` to ``outp``.
+Fix: the ssf's gate feed resistors R3 and R4 are shorter (L = 80 instead of
+100), which moves the high pass that they form with the ssf's coupling
+capacitors to about 3.6 MHz and adds about 1.4° of lead in a fixed-gain
+stage. The ac bench (extracted rgc and vga) then reads −14.29° at ss_cold
+and 105 °C, and the transimpedance at ff_hot and 105 °C falls from 97.34 to
+97.18 dBΩ. The two rows now trade about 0.11 dB of transimpedance for each
+degree of lead at this knob, so both are close to their limits there.
