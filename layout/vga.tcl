@@ -131,6 +131,30 @@ set vss_spine [expr {[lindex [dict get $tail ring] 2] + 0.7}]
 set column_edge 15.2
 set cap_edge 16.2
 
+# A row of dummy, pair, dummy: sources strapped to one rail, dummies tied to
+# the other, gates to a bar, and the drains of each half to the middle track
+# and out to its channel on either side.
+proc pair_row {row strap_side tie_side bar key} {
+    global channel
+    foreach j {0 1 3 5 7 9 10} {
+        strap $row $j $strap_side
+    }
+    foreach finger {0 9} {
+        tie $row $finger $tie_side
+    }
+    for {set finger 1} {$finger < 9} {incr finger} {
+        riser $row $finger $bar
+    }
+    track $bar [finger_x $row 1] [finger_x $row 8]
+    set row_track [middle $row]
+    foreach j {2 4 6 8} {
+        drop $row $j $row_track
+    }
+    track $row_track [expr {-$channel($key)}] [contact_x $row 4]
+    track $row_track [contact_x $row 6] $channel($key)
+    return $row_track
+}
+
 #------------------------------------------------------------------------------
 # Tail sinks M5 and M6
 #------------------------------------------------------------------------------
@@ -139,22 +163,7 @@ set cap_edge 16.2
 lassign [half_height $tail] below above
 place tail vga_tail $tail 0 $below
 set ibias_bar [expr {[ring_line tail top] + 0.7}]
-foreach j {0 1 3 5 7 9 10} {
-    strap tail $j bottom
-}
-foreach finger {0 9} {
-    tie tail $finger top
-}
-for {set finger 1} {$finger < 9} {incr finger} {
-    riser tail $finger $ibias_bar
-}
-track $ibias_bar [finger_x tail 1] [finger_x tail 8]
-set tail_track [middle tail]
-foreach j {2 4 6 8} {
-    drop tail $j $tail_track
-}
-track $tail_track [expr {-$channel(source)}] [contact_x tail 4]
-track $tail_track [contact_x tail 6] $channel(source)
+set tail_track [pair_row tail bottom top $ibias_bar source]
 
 #------------------------------------------------------------------------------
 # Degeneration
@@ -279,22 +288,7 @@ place load vga_load $load 0 [expr {$pf_bar + 0.7 + $below}]
 set vdd_rail [ring_line load top]
 
 # dummy, M16 on outp, M17 on outn, dummy
-foreach j {0 1 3 5 7 9 10} {
-    strap load $j top
-}
-foreach finger {0 9} {
-    tie load $finger bottom
-}
-for {set finger 1} {$finger < 9} {incr finger} {
-    riser load $finger $pf_bar
-}
-track $pf_bar [finger_x load 1] [finger_x load 8]
-set load_track [middle load]
-foreach j {2 4 6 8} {
-    drop load $j $load_track
-}
-track $load_track [expr {-$channel(out)}] [contact_x load 4]
-track $load_track [contact_x load 6] $channel(out)
+set load_track [pair_row load top bottom $pf_bar out]
 
 # M8 and M9 beside the row, drains outward
 lassign [half_height $cmfb] below above
