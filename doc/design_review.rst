@@ -90,8 +90,8 @@ ff_hot. The cases that failed there are listed below with their fixes.
    * - 11
      - At the 8.8 kΩ point the vga gain rises by 4 dB from 10 to 300 mV, because the triode device sits in weak inversion
      - Serious
-     - Triode device kept in strong inversion at the low-gain end
-     - vgalin bench at both regulated points (row ``vga_expansion``)
+     - Degeneration split into native segments on staggered gates, each in strong inversion where it carries the gain (design note 5). A rise of 0.012 dB at ss_cold, from the ssf, is left open after three attempts
+     - vgalin bench at both regulated points (row ``vga_expansion``, in ``signoff/pending``)
    * - 12
      - At ss_cold the rgc cascode leaves saturation at the regulated amplitude, because its load resistors carry the whole 147 µA
      - Misses amplitude and distortion at ss_cold
