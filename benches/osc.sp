@@ -5,14 +5,15 @@
 
 .param rm     = 8800
 .param q      = 200
-* i0 of 1 uA and a 30 us run, because the ready logic's clock bridge costs
-* about 40% more time steps. At tt and 8.8 kOhm this read 300.86 mV against
-* 300.91 mV from 0.1 uA over 40 us.
-.param i0     = 1u
+* i0 of 3 uA and a 26 us run, because the ready logic's clock bridge and the
+* extracted blocks cost time. At ff_hot on the 35 kOhm branch, the slowest
+* case, this read 297.6 mV with ready up at 14.5 us, against 297.5 mV from
+* 1 uA over 30 us.
+.param i0     = 3u
 .param vset   = 0.3
 .param cpad   = 4p
-.param tstop  = 30u
-.param tkeep  = 26u
+.param tstop  = 26u
+.param tkeep  = 22u
 .csparam tstop = {tstop}
 .csparam tkeep = {tkeep}
 
