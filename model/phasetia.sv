@@ -272,6 +272,7 @@ module phasetia #(
     real zt, phi, growth, slope, lag, dt;
     real quiet  = 0.0;                   // time the hold has stayed balanced, s
     bit  coarse = 1'b0;
+    bit  pinned = 1'b0;
 
     // vctrl at which the drive balances the detector for motional current i,
     // searched near the present vctrl first
@@ -303,11 +304,13 @@ module phasetia #(
         vctrl = v_park;
         forever begin
             // At high q the envelope is many decades slower than the gain
-            // control. The model then takes coarse steps while the gain is at
-            // its top during growth, or while the detector has stayed
-            // balanced, and holds vctrl where the detector balances.
-            coarse = en_int && q >= 1e4 && ((vctrl >= vdd - 1e-3 && vdrive < 0.9 * a_reg)
-                                             || quiet > 2e-6);
+            // control. The model then takes coarse steps while the integrator
+            // is pinned at a rail (at the top during growth), or while the
+            // detector has stayed balanced, and then holds vctrl where the
+            // detector balances.
+            pinned = (vctrl >= vdd - 1e-3 && -kint * hold >= 0.0)
+                     || (vctrl <= 1e-3 && -kint * hold <= 0.0);
+            coarse = en_int && q >= 1e4 && (pinned || quiet > 2e-6);
             dt = coarse ? coarse_ns : step_ns;
             #(dt);
             if (coarse && quiet > 2e-6) vctrl = vctrl_balanced(im, vctrl);
