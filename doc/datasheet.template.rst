@@ -132,6 +132,15 @@ corner, and closed-loop rows run on both resonator branches (Rm of 8.8 and
 5. Electrical characteristics
 =============================
 
+Every figure below comes from CI's ``signoff run`` of the configuration that
+holds its row. In ``signoff/phasetia.toml`` the rgc and the vga are
+simulated from their extracted layouts (capacitance only) and the ssf, agc,
+bias and clkbuf from their schematics with estimated wire loads, which the
+sign-off labels "schematic". The rows of the model bench compare the model
+with its own closed-loop transistor run at the same corner. The last rows
+come from ``signoff/rgc.toml`` and ``signoff/vga.toml``, on each drawn block
+alone.
+
 .. generated:: electrical
 
 6. Real-number model
