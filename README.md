@@ -64,55 +64,64 @@ in the datasheet, `doc/datasheet.rst`.
 
 ## 3. Results
 
-The table below gives the figures of the locked rows. Every figure comes
-from the schematic of the whole circuit (leaf cells netlisted from xschem,
-estimated wire loads in the top level, nothing extracted yet), in the run
-`signoff run signoff/phasetia.toml` of `.ci/run` on a fresh clone, over tt,
-ss_cold and ff_hot, at −40, 27 and 105 °C where a row names temperatures,
-on both resonator branches where a row names them, and over 8 fixed
-mismatch seeds for `amplitude_mismatch`. Rows that miss or are not built
-stand in `signoff/pending` with their figures and reasons.
+The table below gives every row of the sign-off configurations, from the
+run `signoff run` of `.ci/run` on a fresh clone of main. In
+`signoff/phasetia.toml` the rgc and the vga are simulated from their
+extracted layouts (capacitance only) and the other blocks from their
+schematics with estimated wire loads, which the sign-off labels
+"schematic". Rows run over tt, ss_cold and ff_hot, at −40, 27 and 105 °C
+where they name temperatures, on both resonator branches where they name
+them, and over 8 fixed mismatch seeds for `amplitude_mismatch`. The
+typical column is tt at 27 °C. The model rows compare the real-number model
+with the model bench's own closed-loop transistor run. The last two rows
+come from `signoff/rgc.toml` and `signoff/vga.toml`, which end in SIGNOFF
+PASS. The datasheet `doc/datasheet.rst` holds the same table.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Transimpedance at 17.93 MHz, 4 pF per input, maximum gain | at least 97 dBOhm | 97.38 to 101.39 dBOhm, worst at ff_hot temp=105 | met |
-| Amplifier phase at 17.93 MHz over the regulated gain range | at least -15, at most 15 deg | -13.774 to 2.3776 deg, worst at ss_cold temp=105 | met |
-| Input-referred current noise at 17.93 MHz, maximum gain | at most 10 pA/rtHz | 4.3848 to 5.5355 pA/rtHz, worst at ff_hot temp=105 | met |
-| Regulated differential peak amplitude at the drive electrodes | at least 240, at most 360 mV | 289.45 to 305.96 mV, worst at ss_cold rm=8800 | met |
-| Regulated amplitude over mismatch, typical corner | at least 240, at most 360 mV | 267.7 to 320.62 mV, worst at tt rm=35000 sample 6 | met |
-| Whole circuit oscillates at the resonator frequency, typical corner | at least 17.912, at most 17.948 MHz | 17.921 MHz, worst at tt rm=35000 | met |
-| Whole circuit oscillates at the resonator frequency | at least 17.912, at most 17.948 MHz | 17.92 to 17.922 MHz, worst at ss_cold rm=35000 | met |
-| Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch | at most 15 us | 2.3732 to 2.8188 us, worst at ff_hot | met |
-| Gain-control loop phase margin | at least 45 deg | 58.505 to 73.962 deg, worst at ss_cold rm=8800 | met |
-| Phase margin of every common-mode and local feedback loop | at least 45 deg | 50.509 to 99.396 deg, worst at ss_cold | met |
-| Bias output current after fast and slow supply ramps | at least 2 uA | 6.919 to 14.171 uA, worst at ss_cold tramp=1u | met |
-| Supply power while regulating | at most 3.6 mW | 2.6085 to 2.6171 mW, worst at tt rm=35000 | met |
-| Model regulated amplitude against the transistors | at most 10 | not measured | not built yet, in `signoff/pending` |
-| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise | at most -100 | not measured | stretch row, model not built yet |
-| Self-checking logic bench and reset test failures | at most 0 | not measured | not built yet, in `signoff/pending` |
-| Setup and hold slack of the logic at the slow and fast corners | at least 0 | not measured | not built yet, in `signoff/pending` |
-| Routing and DRC violations of the logic | at most 0 | not measured | not built yet, in `signoff/pending` |
+| Parameter | Minimum | Typical | Maximum | Limit | Unit | Run |
+|---|---|---|---|---|---|---|
+| Transimpedance at 17.93 MHz, 4 pF per input, maximum gain | 97.179 | 99.617 | 101.22 | ≥ 97 | dBOhm | ac, schematic |
+| Amplifier phase at 17.93 MHz over the regulated gain range | -14.293 | -6.6173 / -3.3014 | 3.9271 | ≥ -15, ≤ 15 | deg | ac, schematic |
+| Input-referred current noise at 17.93 MHz, maximum gain | 4.3964 | 4.961 | 5.5544 | ≤ 10 | pA/rtHz | noise, schematic |
+| Regulated differential peak amplitude at the drive electrodes | 290.54 | 300.62 / 303.77 | 304.19 | ≥ 240, ≤ 360 | mV | osc, schematic |
+| Regulated amplitude over mismatch, typical corner | 289.93 | none | 321.51 | ≥ 240, ≤ 360 | mV | osc, schematic |
+| Whole circuit oscillates at the resonator frequency, typical corner | 17.921 | 17.921 / 17.923 | 17.923 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
+| Whole circuit oscillates at the resonator frequency | 17.92 | 17.921 / 17.923 | 17.923 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
+| Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch | 2.3732 | 2.3732 | 2.9301 | ≤ 15 | us | startup, schematic |
+| Gain-control loop phase margin | 64.424 | 64.424 / 66.547 | 74.186 | ≥ 45 | deg | agcstep, schematic |
+| Phase margin of every common-mode and local feedback loop | 53.631 | 56.386 / 56.387 / 66.589 / 66.774 / 77.242 / 88.802 | 99.396 | ≥ 45 | deg | loops, schematic |
+| Bias output current after fast and slow supply ramps | 6.919 | 9.9343 / 9.9345 | 14.171 | ≥ 2 | uA | biasstart, schematic |
+| Supply power while regulating | 2.6148 | 2.6148 / 2.6386 | 2.6386 | ≤ 3.6 | mW | osc, schematic |
+| Model regulated amplitude against the transistors | 1.887 | 1.887 / 2.8586 | 7.1959 | ≤ 10 | % | model, schematic |
+| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing) | -122.7 | -122.08 | -121.19 | ≤ -100 | dBc/Hz | model, schematic |
+| Self-checking logic bench and reset test failures | 0 | 0 | 0 | ≤ 0 |  | logicbench, configured |
+| Setup and hold slack of the logic at the slow and fast corners | 0.1038 | 0.1038 | 0.1038 | ≥ 0 | ns | flow, configured |
+| Routing and DRC violations of the logic | 0 | 0 | 0 | ≤ 0 |  | flow, configured |
+| Common-mode swing at the drive pins against the differential amplitude | 0.88387 | 1.0574 / 2.7742 | 4.1572 | ≤ 10 | % | osc, schematic |
+| Duty cycle of clk into 100 fF | 49.409 | 49.694 / 49.767 | 49.882 | ≥ 45, ≤ 55 | % | osc, schematic |
+| amp_ok high at the end of the closed-loop run | 1 | 1 | 1 | ≥ 0.9 | vdd | osc, schematic |
+| ready high at the end of the closed-loop run | 1 | 1 | 1 | ≥ 0.9 | vdd | osc, schematic |
+| Distortion of the rgc output at the regulated amplitude | 0.065721 | 0.065721 / 0.089381 | 0.14828 | ≤ 2 | % | osc, schematic |
+| Regulated amplitude after en is pulsed low and high again | 290.02 | 299.42 | 301.63 | ≥ 240, ≤ 360 | mV | enpulse, schematic |
+| amp_ok high again after the en pulse | 1 | 1 | 1 | ≥ 0.9 | vdd | enpulse, schematic |
+| amp_ok low while en is low | 1.4178e-07 | 1.5828e-06 | 1.5828e-06 | ≤ 0.1 | vdd | enpulse, schematic |
+| clk held low while en is low | 5.5256e-10 | 1.1734e-07 | 7.3132e-05 | ≤ 0.1 | vdd | enpulse, schematic |
+| ready low while en is low (the pulse comes before ready first rises; a fall from high is in the logic bench) | 1.7573e-09 | 2.5956e-09 | 1.9359e-07 | ≤ 0.1 | vdd | enpulse, schematic |
+| Bias output current when bias_ok rises, against its final value | 70.973 | 72.212 / 99.653 | 99.653 | ≥ 60 | % | biasstart, schematic |
+| Highest en_int before bias_ok rises | 0.0065019 | 0.0066859 / 0.012616 | 0.2286 | ≤ 0.3 | V | biasstart, schematic |
+| Detector reading at 240, 300 and 360 mV against the true amplitude | -6.7302 | -4.6692 / -3.2181 / -0.24225 | 6.6736 | ≥ -8, ≤ 8 | % | detector, schematic |
+| Amplitude at which amp_ok rises, against the regulated amplitude | 83.251 | 84.841 | 85.861 | ≥ 80, ≤ 90 | % | detector, schematic |
+| Amplitude at which amp_ok falls, against the regulated amplitude | 72.984 | 76.333 | 78.63 | ≥ 70, ≤ 80 | % | detector, schematic |
+| Rise of the chain gain with amplitude at both regulated points | -0.0096993 | -0.008662 | 0.0086481 | ≤ 0 | dB | vgalin, schematic |
+| Smallest real part of the ssf input impedance up to 300 MHz | 25.332 | 27.365 | 31.083 | ≥ 0 | kOhm | ssfzin, schematic |
+| Pulling at full Q by the loop phase at the regulated gain, model | 0.035286 | 0.050793 / 0.074176 | 0.096652 | ≤ 0.25 | ppm | model, schematic |
+| Regulated amplitude at full Q from the resonator's thermal current, model | 287.19 | 308.09 / 308.1 | 309.94 | ≥ 240, ≤ 360 | mV | model, schematic |
+| Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget | 4.3311 | 4.574 / 5.3039 | 5.5281 | ≤ 7 | pA/rtHz | rgcnoise, layout |
+| Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget | 20.904 | 21.583 | 22.013 | ≥ 20 | dB | vgagain, layout |
 
-The project's own rows, from the same run, are below. They hold the cases
-of the design review (`doc/design_review.rst`) at every corner.
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| Common-mode swing at the drive pins against the differential amplitude | at most 10 % | 0.80863 to 4.3144 %, worst at ss_cold rm=8800 | met |
-| Duty cycle of clk into 100 fF | at least 45, at most 55 % | 49.508 to 49.86 %, worst at ss_cold rm=8800 | met |
-| amp_ok high at the end of the closed-loop run | at least 0.9 vdd | 1 vdd, worst at ff_hot rm=35000 | met |
-| Distortion of the rgc output at the regulated amplitude | at most 2 % | 0.067022 to 0.13676 %, worst at ss_cold rm=8800 | met |
-| Regulated amplitude after en is pulsed low and high again | at least 240, at most 360 mV | 289.49 to 305.54 mV, worst at ss_cold | met |
-| amp_ok high again after the en pulse | at least 0.9 vdd | 1 vdd, worst at tt | met |
-| amp_ok low while en is low | at most 0.1 vdd | 8.1491e-08 to 1.9593e-06 vdd, worst at ss_cold | met |
-| clk held low while en is low | at most 0.1 vdd | 1.1376e-09 to 7.3132e-05 vdd, worst at ff_hot | met |
-| Bias output current when bias_ok rises, against its final value | at least 60 % | 70.973 to 99.653 %, worst at ff_hot tramp=1m | met |
-| Highest en_int before bias_ok rises | at most 0.3 V | 0.0065019 to 0.2286 V, worst at ff_hot tramp=1m | met |
-| Detector reading at 240, 300 and 360 mV against the true amplitude | at least -8, at most 8 % | -6.7302 to 6.6736 %, worst at ff_hot temp=-40 | met |
-| Amplitude at which amp_ok rises, against the regulated amplitude | at least 80, at most 90 % | 83.251 to 85.861 %, worst at ss_cold temp=105 | met |
-| Amplitude at which amp_ok falls, against the regulated amplitude | at least 70, at most 80 % | 72.984 to 78.63 %, worst at ff_hot temp=-40 | met |
-| Rise of the chain gain with amplitude at both regulated points | at most 0 dB | 0.092672 to 0.27144 dB, worst at ff_hot | missed |
-| Smallest real part of the ssf input impedance up to 300 MHz | at least 0 kOhm | 17.623 to 28.233 kOhm, worst at ss_cold | met |
+Rows that are not met stand in `signoff/pending` with their best figures:
+the gain expansion of the chain at ss_cold (+0.009 dB against 0, three
+attempts in `doc/design_notes.rst`), and three misses at the crossings of
+`doc/crossings.rst`, which are outside the sign-off corners.
 
 ## 4. Use
 
@@ -145,4 +154,14 @@ item is on the pending list `signoff/pending`, which CI prints.
 
 `.ci/run` checks the tools, prints the pending list and calls `make test`.
 Its wall time on 8 cores is printed on its last line. The aim is 30 minutes.
-WALLTIME
+The last run, on a fresh clone of main with HOME unset, took 44.9 minutes
+(2693 s) on 8 cores and ended with exit status 0: SIGNOFF OPEN for
+`signoff/phasetia.toml` (34 of 35 rows met, the other one pending, and the
+three planted faults caught), and SIGNOFF PASS for `signoff/rgc.toml` and
+`signoff/vga.toml`. That is over the aim of 30 minutes. The spec check of
+`signoff/phasetia.toml` took 34.6 minutes of it, most of them in the 22 runs
+of the osc bench (6 at the corners, 16 over mismatch) at about 6 minutes
+each with all cores busy, and the faults 9.8 minutes. The osc bench was
+already shortened from 40 to 26 µs with a larger initial current; the clock
+bridge of the ready logic and the extracted rgc and vga make each of its
+runs slower than before.
