@@ -6,7 +6,7 @@ Crossings of corners
 
 The short benches below ran once at each crossing of process, supply,
 temperature and passives that the specification's ranges allow, on the
-extracted layout of rgc and the schematic of the other blocks.
+extracted layout of rgc and vga and the schematic of the other blocks.
 Where a row names temperatures, its bench ran at -40, 27 and 105 °C and the
 table gives the span of its values. The limits are those of the rows that
 the benches serve.
@@ -42,38 +42,38 @@ The figures of each bench follow.
    * - ac (rgc, vga, ssf chain)
      - zt_db
      - at least 97
-     - 95.99 (misses)
-     - 102
-     - 98.34
-     - 100.6
+     - 95.79 (misses)
+     - 101.8
+     - 98.08
+     - 100.4
    * - ac (rgc, vga, ssf chain)
      - phase_deg
      - -15 to 15
-     - -8.495 to -7.044
-     - -6.795 to -3.833
-     - -0.2672 to 1.528
-     - -14.29 to -11.72
+     - -7.591 to -5.499
+     - -6.643 to -2.208
+     - 0.9561 to 3.406
+     - -14.42 to -10.33
    * - loops (local loops)
      - pm_deg
      - at least 45
-     - 68.4 to 135
-     - 46.34 to 87.26
-     - 51.45 to 86.31
-     - 61.37 to 100.1
+     - 70.01 to 135
+     - 49.74 to 87.26
+     - 53.68 to 86.31
+     - 62.91 to 100.1
    * - vgalin (vga)
      - rise_db
      - at most 0
-     - -0.01758
-     - 0.003359 (misses)
-     - -0.005923
-     - -0.005289
+     - -0.0183
+     - 0.0005204 (misses)
+     - -0.006204
+     - -0.01127
    * - ssfzin (ssf)
      - re_min_kohm
      - at least 0
-     - 35.5
-     - 13.74
-     - 13.07
-     - 35.92
+     - 36.69
+     - 21.92
+     - 19.1
+     - 40.1
    * - detector (agc)
      - err_pct
      - -8 to 8
@@ -112,14 +112,14 @@ The figures of each bench follow.
    * - startup (whole circuit)
      - t90_us
      - at most 15
-     - 3.435
-     - 7.906
-     - 2.926
-     - 2.156
+     - 3.49
+     - 7.627
+     - 2.98
+     - 2.212
 
 The figures outside the limits of their rows are listed below. Each
 stands in signoff/pending under a key that starts with crossing.
 
-- zt_db of ac at ff_lowv_hot (95.99)
-- rise_db of vgalin at ss_highv_cold (0.003359)
+- zt_db of ac at ff_lowv_hot (95.79)
+- rise_db of vgalin at ss_highv_cold (0.0005204)
 - err_pct of detector at ff_lowv_hot (-5.085 to 11.26)

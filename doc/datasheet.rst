@@ -477,11 +477,11 @@ figures.
    * - ``phasetia:spec:vga_expansion``
      - chain gain rises +0.0086 dB at ss_cold (vgalin, extracted rgc and vga, sign-off run), from the ssf gain step at the 91.0 dBOhm point at 60 mV; met at tt and ff_hot; three attempts in design note 5
    * - ``crossing:ff_lowv_hot:transimpedance``
-     - zt_db 95.99 dBOhm at fast, 1.62 V, 105 °C (make crossings, extracted rgc, schematic vga), against 97; the vga maximum gain falls with the supply at fast and hot
+     - zt_db 95.79 dBOhm at fast, 1.62 V, 105 °C (make crossings, extracted rgc and vga), against 97; the vga maximum gain falls with the supply at fast and hot
    * - ``crossing:ff_lowv_hot:detector_reading``
      - err_pct up to +11.3% at fast, 1.62 V (make crossings, schematic agc), against ±8%
    * - ``crossing:ss_highv_cold:vga_expansion``
-     - rise_db +0.0034 dB at slow, 1.98 V, -40 °C (make crossings, schematic vga), against 0; the ssf gain step of design note 5
+     - rise_db +0.0005 dB at slow, 1.98 V, -40 °C (make crossings, extracted vga), against 0; the ssf gain step of design note 5
 
 8. Layout
 =========
