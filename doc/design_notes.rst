@@ -322,3 +322,16 @@ stage. The ac bench (extracted rgc and vga) then reads −14.29° at ss_cold
 and 105 °C, and the transimpedance at ff_hot and 105 °C falls from 97.34 to
 97.18 dBΩ. The two rows now trade about 0.11 dB of transimpedance for each
 degree of lead at this knob, so both are close to their limits there.
+
+19. Full-Q model run stalled under the planted replica fault
+============================================================
+
+With the agc replica drawn ten times too wide, the model bench's full-Q run
+at ff_hot was still in fine steps after more than 5 minutes in CI. Cause:
+the integrator's gm/C is read from two amplitudes near 300 mV, where the
+faulty agc is saturated, so it came out negative (−3.7e5 1/s). The model's
+vctrl then ran to a rail and the detector never balanced, so the model never
+took its coarse steps. Fix: at high q the model also takes coarse steps
+while the integrator is pinned at a rail. That run then takes 2.4 s, and the
+clean runs give the same figures as before. The gm/C read is still only
+right near a regulated amplitude of about 300 mV.
