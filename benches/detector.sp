@@ -88,7 +88,9 @@ let good_ramp = (a_reg gt 0) and (ok_before lt 0.2) and (t_rise gt 9u) and (t_fa
 *------------------------------------------------------------------------------
 * Reading in the vamp scale from the replica's dc transfer
 *------------------------------------------------------------------------------
-dc vref 0.15 0.50 0.002
+* 5 mV steps, because at -40 C every point can need gmin stepping, and the
+* transfer is straight enough between them for the interpolation of meas
+dc vref 0.15 0.50 0.005
 meas dc vbal_240 find v(ref) when v(xagc.rep_t) = $h240
 meas dc vbal_300 find v(ref) when v(xagc.rep_t) = $h300
 meas dc vbal_360 find v(ref) when v(xagc.rep_t) = $h360

@@ -8,12 +8,13 @@
 * i0 of 3 uA and a 26 us run, because the ready logic's clock bridge and the
 * extracted blocks cost time. At ff_hot on the 35 kOhm branch, the slowest
 * case, this read 297.6 mV with ready up at 14.5 us, against 297.5 mV from
-* 1 uA over 30 us.
+* 1 uA over 30 us. Mismatch samples stop at 20 us, where the amplitude of a
+* tt sample on 35 kOhm was within 0.2% of its value at 26 us.
 .param i0     = 3u
 .param vset   = 0.3
 .param cpad   = 4p
-.param tstop  = 26u
-.param tkeep  = 22u
+.param tstop  = {MC_MM_SWITCH > 0 ? 20u : 26u}
+.param tkeep  = {tstop - 4u}
 .csparam tstop = {tstop}
 .csparam tkeep = {tkeep}
 

@@ -6,11 +6,12 @@
 * with the parameter rm set there.
 
 .param q      = 200
-.param i0     = 0.1u
+.param i0     = 3u
 .param vset   = 0.3
 .param cpad   = 4p
-.param tstop  = 32u
+.param tstop  = 20u
 .csparam tstop = {tstop}
+.csparam tkeep = {tstop - 5u}
 
 * Supply ramp, en tied to the supply, amplitude reference
 vsup     vdd      0        pwl(0 0 100n {vdd})
@@ -35,7 +36,7 @@ cclk     clk      0        100f
 .control
 set num_threads=1
 save v(drive_p) v(drive_n)
-tran 0.5n $&tstop 24u 0.5n
+tran 0.5n $&tstop $&tkeep 0.5n
 let vd = v(drive_p) - v(drive_n)
 let tfrom = tstop - 1u
 meas tran top    max vd from = $&tfrom to = $&tstop
