@@ -23,8 +23,11 @@ rref     vamp_src vamp     10k
 *------------------------------------------------------------------------------
 * phasetia and its resonator
 *------------------------------------------------------------------------------
-xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk ready
-+        phasetia
+* The analog core alone, every loop closed. The ready logic does not act on
+* the start-up, and its clock bridge would double the run time.
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        vctrl vctrl gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
 
 .model   lame     lame_resonator q={q} rm={rm}
 nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
@@ -35,9 +38,8 @@ cpad_dn  drive_n  0        {cpad}
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
 
-* PLL input and the chip's logic
+* PLL input
 cclk     clk      0        100f
-cready   ready    0        10f
 
 * differential mode of the motional branch
 .ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
@@ -54,7 +56,7 @@ let vd     = v(drive_p) - v(drive_n)
 let vcm    = (v(drive_p) + v(drive_n)) / 2
 let vclk   = v(clk)
 let ok     = v(xdut.amp_ok)
-let ctrl   = v(xdut.vctrl)
+let ctrl   = v(vctrl)
 let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
 let supply = v(vdd)
 set wr_singlescale

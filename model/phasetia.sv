@@ -387,12 +387,25 @@ module phasetia #(
     //--------------------------------------------------------------------------
     // Ready logic
     //--------------------------------------------------------------------------
+    // The logic's inputs are unknown for the first picosecond, and ready is
+    // held low for two, so that the asynchronous clear has an edge at
+    // power-up. A clear that is low from time 0 leaves the flops unknown in
+    // simulation until clk runs, while the real clear holds them reset.
+    logic powered  = 1'b0;
+    logic ready_on = 1'b0;
+    logic ready_logic;
+    initial begin
+        #0.001 powered  = 1'b1;
+        #0.001 ready_on = 1'b1;
+    end
+
     phasetia_ctrl u_ctrl (
         .clk    (clk),
-        .en_int (en_int),
-        .amp_ok (amp_ok),
-        .ready  (ready)
+        .en_int (powered ? en_int : 1'bx),
+        .amp_ok (powered ? amp_ok : 1'bx),
+        .ready  (ready_logic)
     );
+    assign ready = ready_on & ready_logic;
 
     //--------------------------------------------------------------------------
     // Estimates for the model bench

@@ -131,7 +131,7 @@ proc modelbench::run_model {folder name settings} {
             dict set figures $key [number $value "$name: $key"]
         }
     }
-    foreach key {model_vpk model_t90_s model_settle_s model_ppm model_ready_s
+    foreach key {model_vpk model_peak model_t90_s model_settle_s model_ppm model_ready_s
                  model_pn1k_dbc model_pull_ppm model_p_mw model_unknown} {
         if {![dict exists $figures $key]} {
             error "$name: the model printed no $key"
@@ -235,7 +235,9 @@ proc modelbench::main {} {
     print model_t90_us [expr {1e6 * [dict get $short model_t90_s]}]
     print model_ready_us [expr {1e6 * [dict get $short model_ready_s]}]
     print model_unknown [dict get $short model_unknown]
+    print model_peak_mv [expr {1000 * [dict get $short model_peak]}]
     print fullq_vpk_mv [expr {1000 * [dict get $full model_vpk]}]
+    print fullq_peak_mv [expr {1000 * [dict get $full model_peak]}]
     print fullq_t90_ms [expr {1e3 * [dict get $full model_t90_s]}]
     print fullq_settle_ms [expr {1e3 * [dict get $full model_settle_s]}]
     print fullq_ppm [dict get $full model_ppm]

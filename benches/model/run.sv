@@ -41,7 +41,7 @@ module model_run #(
     //--------------------------------------------------------------------------
     real times  [$];
     real values [$];
-    real final_a, sum, t90, settle, stop_ns;
+    real final_a, sum, t90, settle, peak, stop_ns;
     int  count, unknown;
 
     initial begin
@@ -81,12 +81,15 @@ module model_run #(
         final_a = sum / count;
         t90    = 0.0;
         settle = 0.0;
+        peak   = 0.0;
         for (int k = 0; k < times.size(); k++) begin
             if (values[k] < 0.9 * final_a) t90 = times[k];
             if (values[k] < 0.99 * final_a || values[k] > 1.01 * final_a) settle = times[k];
+            if (values[k] > peak) peak = values[k];
         end
 
         $display("model_vpk = %.6g", final_a);
+        $display("model_peak = %.6g", peak);
         $display("model_t90_s = %.6g", (t90 - ten_ns) * 1e-9);
         $display("model_settle_s = %.6g", (settle - ten_ns) * 1e-9);
         $display("model_ppm = %.6g", dut.ppm);
