@@ -24,7 +24,7 @@ set benches {
     ssfzin    "ssf"                 {re_min_kohm {0 {}}}
     detector  "agc"                 {err_pct {-8 8} okrise_pct {80 90} okfall_pct {70 80}}
     biasstart "bias"                {ibias_ua {2 {}} ok_pct {60 {}}}
-    startup   "whole circuit"       {t90_us {{} 15}}
+    startup   "analog core"         {t90_us {{} 15}}
 }
 
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
