@@ -179,6 +179,14 @@ give the model its parameters, the model at Q 200 and at full Q, and its own
 closed-loop transistor run. ``model_agreement`` compares the regulated
 amplitude of the model and of the transistors at Q 200.
 
+At Q 200 the envelope grows within microseconds, faster than the gain
+control can pull ``vctrl`` down from its parked value, so the drive
+overshoots for a few microseconds. At full Q the envelope grows over tens of
+milliseconds, and the gain control follows it, so the resonator is not
+overdriven during start-up.
+
+.. generated:: startup
+
 7. Rows not met
 ===============
 

@@ -217,6 +217,61 @@ proc pending {} {
 }
 
 #------------------------------------------------------------------------------
+# Start-up peaks: printed figures of the startup and model benches
+#------------------------------------------------------------------------------
+
+proc printed {path names} {
+    set figures [dict create]
+    foreach line [split [slurp $path] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
+            && $name in $names && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            fail "$path: no $name"
+        }
+    }
+    return $figures
+}
+
+proc startup_peaks {run} {
+    set spec [file join $run build signoff phasetia spec]
+    set lines {}
+    lappend lines "The table below gives the largest drive amplitude during start-up and the"
+    lappend lines "regulated one, in mV, from the sign-off run's startup bench (transistors,"
+    lappend lines "extracted rgc and vga, Q 200, 8.8 kΩ only) and model bench (model at Q 200"
+    lappend lines "and at full Q)."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    foreach heading {Corner "Rm (kΩ)" "Transistors, Q 200" "Model, Q 200" "Model, full Q"} {
+        lappend lines "   [expr {$heading eq {Corner} ? {*} : { }}] - $heading"
+    }
+    foreach corner {tt ss_cold ff_hot} {
+        foreach rm {8800 35000} {
+            set model [printed [file join $spec model ${corner}_rm_$rm command.log] \
+                {model_peak_mv model_vpk_mv fullq_peak_mv fullq_vpk_mv}]
+            set transistors "not run"
+            if {$rm == 8800} {
+                set startup [printed [file join $spec startup $corner post.log] \
+                    {vpeak_mv vfinal_mv}]
+                set transistors "[format %.0f [dict get $startup vpeak_mv]] /\
+                    [format %.0f [dict get $startup vfinal_mv]]"
+            }
+            lappend lines "   * - $corner"
+            lappend lines "     - [format %g [expr {$rm / 1000.0}]]"
+            lappend lines "     - $transistors"
+            lappend lines "     - [format {%.0f / %.0f} [dict get $model model_peak_mv] [dict get $model model_vpk_mv]]"
+            lappend lines "     - [format {%.1f / %.1f} [dict get $model fullq_peak_mv] [dict get $model fullq_vpk_mv]]"
+        }
+    }
+    return $lines
+}
+
+#------------------------------------------------------------------------------
 # Datasheet
 #------------------------------------------------------------------------------
 
@@ -232,14 +287,16 @@ if {$readme} {
 }
 
 set output {}
-lappend output ".. The tables of sections 5 and 7 are written by scripts/datasheet.tcl"
-lappend output "   (make datasheet) from each configuration's spec/values.csv and from"
-lappend output "   signoff/pending. Edit doc/datasheet.template.rst, not this file."
+lappend output ".. The tables of sections 5, 6 and 7 are written by scripts/datasheet.tcl"
+lappend output "   (make datasheet) from each configuration's spec/values.csv, the logs of"
+lappend output "   the startup and model benches and signoff/pending. Edit"
+lappend output "   doc/datasheet.template.rst, not this file."
 lappend output ""
 foreach line [split [slurp doc/datasheet.template.rst] "\n"] {
     switch -- [string trim $line] {
         ".. generated:: electrical" { lappend output {*}[electrical $configs $run] }
         ".. generated:: pending"    { lappend output {*}[pending] }
+        ".. generated:: startup"    { lappend output {*}[startup_peaks $run] }
         default                     { lappend output $line }
     }
 }
