@@ -38,46 +38,35 @@ C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=pb}
 C {lab_pin.sym} 920 -60 0 1 {name=l12 lab=vdd}
 T {M2: L=0.5 W=4 nf=1
 PMOS reference diode} 990 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 -60 0 0 {name=R1 W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1320 -90 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1320 -30 0 1 {name=l14 lab=vb}
-C {lab_pin.sym} 1300 -60 0 0 {name=l15 lab=vss}
-T {R1: W=0.35 L=140
-gate level 0.3 vdd, output near 1.0 V
-leaves the follower out of triode at ff_hot} 1410 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 -60 0 0 {name=R2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1740 -90 0 1 {name=l16 lab=vb}
-C {lab_pin.sym} 1740 -30 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 1720 -60 0 0 {name=l18 lab=vss}
-T {R2: W=0.35 L=60
-gate level divider} 1830 -100 0 0 0.2 0.2 {}
 T {Super source follower, p side} 0 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 200 0 0 {name=C1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 170 0 1 {name=l19 lab=gp}
 C {lab_pin.sym} 60 230 0 1 {name=l20 lab=inp}
 T {C1: W=17 L=17
 coupling, its high pass lead centres the chain phase} 150 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R3 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 170 0 1 {name=l21 lab=vb}
+C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R3 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 170 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 480 230 0 1 {name=l22 lab=gp}
 C {lab_pin.sym} 460 200 0 0 {name=l23 lab=vss}
-T {R3: W=0.35 L=80
-gate feed, with C1 a high pass near 3.6 MHz
+T {R3: W=0.35 L=90
+gate feed to vss, with C1 a high pass near 3.3 MHz
 whose lead holds the phase at ss_cold after extraction} 570 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R5 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 1 {name=l24 lab=gp}
 C {lab_pin.sym} 900 230 0 1 {name=l25 lab=gpg}
 C {lab_pin.sym} 880 200 0 0 {name=l26 lab=vss}
-T {R5: W=0.35 L=40
+T {R5: W=0.35 L=38
 gate stopper, keeps the input resistance
 positive up to 300 MHz with 4 pF on the pin} 990 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 200 0 0 {name=M3 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 200 0 0 {name=M3 L=0.25 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 170 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 1300 200 0 0 {name=l28 lab=gpg}
 C {lab_pin.sym} 1340 230 0 1 {name=l29 lab=xp}
 C {lab_pin.sym} 1340 200 0 1 {name=l30 lab=outp}
-T {M3: L=0.35 W=40 nf=4
-follower in its own n-well, body on source} 1410 160 0 0 0.2 0.2 {}
+T {M3: L=0.25 W=30 nf=3
+regular-threshold follower in its own n-well, body on source
+its Vsg alone sets the drive common mode 0.3 V above xp
+where the LVT device sat at the edge of triode at ff and 1.62 V} 1410 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 200 0 0 {name=M4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 1720 200 0 0 {name=l32 lab=ibias}
@@ -87,21 +76,22 @@ T {M4: L=1 W=8 nf=2
 follower current, 40 uA, so the diode and shunt
 keep current on the 4 pF peaks at ss_cold
 up to 400 mV of differential drive} 1830 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 200 0 0 {name=M11 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 200 0 0 {name=M11 L=0.2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 170 0 1 {name=l35 lab=xp}
 C {lab_pin.sym} 2140 200 0 0 {name=l36 lab=xp}
 C {lab_pin.sym} 2180 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 2180 200 0 1 {name=l38 lab=vss}
-T {M11: L=0.15 W=10 nf=1
+T {M11: L=0.2 W=10 nf=1
 diode load at xp, sets the local loop gain
 to the 1:4 mirror ratio into M5} 2250 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 460 0 0 {name=M5 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 460 0 0 {name=M5 L=0.2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 430 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 40 460 0 0 {name=l40 lab=xp_i}
 C {lab_pin.sym} 80 490 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 80 460 0 1 {name=l42 lab=vss}
-T {M5: L=0.15 W=40 nf=4
-shunt device closes the local loop} 150 420 0 0 0.2 0.2 {}
+T {M5: L=0.2 W=40 nf=4
+shunt device closes the local loop
+longer than minimum for its output conductance} 150 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 460 0 0 {name=M6 L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 430 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 460 460 0 0 {name=l44 lab=pb}
@@ -115,25 +105,25 @@ C {lab_pin.sym} 60 690 0 1 {name=l47 lab=gn}
 C {lab_pin.sym} 60 750 0 1 {name=l48 lab=inn}
 T {C2: W=17 L=17
 matches C1} 150 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 720 0 0 {name=R4 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 690 0 1 {name=l49 lab=vb}
+C {sky130_fd_pr/res_high_po.sym} 480 720 0 0 {name=R4 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 690 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 480 750 0 1 {name=l50 lab=gn}
 C {lab_pin.sym} 460 720 0 0 {name=l51 lab=vss}
-T {R4: W=0.35 L=80
+T {R4: W=0.35 L=90
 gate feed, as R3} 570 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 720 0 0 {name=R6 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 720 0 0 {name=R6 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 690 0 1 {name=l52 lab=gn}
 C {lab_pin.sym} 900 750 0 1 {name=l53 lab=gng}
 C {lab_pin.sym} 880 720 0 0 {name=l54 lab=vss}
-T {R6: W=0.35 L=40
+T {R6: W=0.35 L=38
 gate stopper} 990 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 720 0 0 {name=M7 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 720 0 0 {name=M7 L=0.25 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 690 0 1 {name=l55 lab=outn}
 C {lab_pin.sym} 1300 720 0 0 {name=l56 lab=gng}
 C {lab_pin.sym} 1340 750 0 1 {name=l57 lab=xn}
 C {lab_pin.sym} 1340 720 0 1 {name=l58 lab=outn}
-T {M7: L=0.35 W=40 nf=4
-follower in its own n-well, body on source} 1410 680 0 0 0.2 0.2 {}
+T {M7: L=0.25 W=30 nf=3
+follower, as M3} 1410 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 720 0 0 {name=M8 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 690 0 1 {name=l59 lab=xn}
 C {lab_pin.sym} 1720 720 0 0 {name=l60 lab=ibias}
@@ -141,20 +131,20 @@ C {lab_pin.sym} 1760 750 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1760 720 0 1 {name=l62 lab=vss}
 T {M8: L=1 W=8 nf=2
 follower current, 40 uA} 1830 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 720 0 0 {name=M12 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 720 0 0 {name=M12 L=0.2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 690 0 1 {name=l63 lab=xn}
 C {lab_pin.sym} 2140 720 0 0 {name=l64 lab=xn}
 C {lab_pin.sym} 2180 750 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2180 720 0 1 {name=l66 lab=vss}
-T {M12: L=0.15 W=10 nf=1
+T {M12: L=0.2 W=10 nf=1
 diode load at xn, sets the local loop gain
 to the 1:4 mirror ratio into M9} 2250 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 980 0 0 {name=M9 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 980 0 0 {name=M9 L=0.2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 950 0 1 {name=l67 lab=outn}
 C {lab_pin.sym} 40 980 0 0 {name=l68 lab=xn_i}
 C {lab_pin.sym} 80 1010 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 80 980 0 1 {name=l70 lab=vss}
-T {M9: L=0.15 W=40 nf=4
+T {M9: L=0.2 W=40 nf=4
 shunt device closes the local loop} 150 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 980 0 0 {name=M10 L=0.5 W=44 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 950 0 1 {name=l71 lab=vdd}
