@@ -335,3 +335,83 @@ took its coarse steps. Fix: at high q the model also takes coarse steps
 while the integrator is pinned at a rail. That run then takes 2.4 s, and the
 clean runs give the same figures as before. The gm/C read is still only
 right near a regulated amplitude of about 300 mV.
+
+20. ssf short of gain at fast, low supply and hot
+=================================================
+
+The ac bench read 95.79 dBΩ at maximum gain at fast, 1.62 V and 105 °C, a
+crossing inside the specification's ranges, against 97 dBΩ. At ff_hot and
+105 °C it read 97.18 dBΩ. A diagnostic ac run at that crossing with
+``vctrl`` at vdd put −0.54 dB of the ssf's −3.05 dB at the gate (the
+coupling high pass and the gate's load on C1) and −2.67 dB between the gate
+and the drive pin. Cause: the LVT follower M3 sat at the edge of triode,
+with 0.26 V across it against a saturation voltage of 0.22 V, and its gm/gds
+was 4.6. A follower loses about gds/gm of its gain whatever its local loop
+does, because the loop holds the current into the drive node and not the
+follower's drain-source voltage. The gate level of 0.3 vdd plus the LVT
+device's Vsg, which runs from 0.29 V at fast and hot to 0.64 V at slow and
+cold, left the drive common mode at 0.78 V, only 0.26 V above ``xp``. The
+shunt M5 at L = 0.15 added 0.37 mS of output conductance.
+
+Fix: M3 and M7 are regular-threshold devices (L = 0.25, W = 30). Their Vsg
+alone sets the drive common mode, so the gate-level divider was removed and
+R3 and R4 return the gates to vss. The drive common mode is then 0.88 V at
+that crossing and 1.13 V at ss_cold, and M3 has 0.32 V across it against
+0.18 V. The shunt and diode devices are at L = 0.2, the gate stoppers at
+L = 38 and the gate feeds at L = 90. The ssf's gain at the crossing is
+−1.02 dB, still short of the plan's −0.5 dB.
+
+Attempt 1 (dropped): a replica gate level, a divider at 0.62 vdd less the
+Vsg of an LVT replica diode, kept the LVT follower in saturation at every
+corner but gave only 96.92 dBΩ at the crossing, because an LVT follower at
+L = 0.35 has a gm/gds near 10 even there. At L = 0.5 it gave 97.49 dBΩ, but
+the phase at ss_cold and 105 °C fell to −15.23° and the ssf loop to 41° at
+tt.
+
+Attempt 2 (dropped): the regular-threshold follower at L = 0.35 and W = 40
+gave 97.76 dBΩ, and its loop had 41° at tt. The local loop and the input
+resistance both turn on the follower's gate capacitance behind the gate
+stopper. A shorter stopper made the input resistance negative, a smaller
+shunt left 42.7° at ss_cold and cost phase, and a capacitor from the drive
+node to ``xp`` made both worse.
+
+Attempt 3 (kept): the shorter follower halves the gate capacitance, and the
+longer shunt and diode add loop margin. The figures below are from the
+schematic ssf with the extracted rgc and vga, before and after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench and corner
+     - Before
+     - After
+   * - zt_db
+     - ac, fast, 1.62 V, 105 °C
+     - 95.79
+     - 97.86
+   * - zt_db
+     - ac, ff_hot, 105 °C
+     - 97.18
+     - 98.50
+   * - phase_deg
+     - ac, ss_cold, 105 °C
+     - −14.29
+     - −12.78
+   * - pm_deg of the ssf loop
+     - loops, ss_cold
+     - 53.6
+     - 49.7
+   * - re_min_kohm
+     - ssfzin, ss_cold
+     - 25.3
+     - 8.9
+   * - rise_db
+     - vgalin, ss_cold
+     - +0.0086
+     - +0.050
+
+The vga_expansion row at ss_cold is further from its limit. The higher ssf
+gain moves the 79.3 dBΩ point to a lower ``vctrl``, where the vga's own gain
+rises 0.10 dB between 200 and 360 mV. The ssf's step at 60 mV is still there
+(+0.019 dB), so the row stays open.
