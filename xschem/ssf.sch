@@ -65,8 +65,8 @@ C {lab_pin.sym} 1340 230 0 1 {name=l29 lab=xp}
 C {lab_pin.sym} 1340 200 0 1 {name=l30 lab=outp}
 T {M3: L=0.25 W=30 nf=3
 regular-threshold follower in its own n-well, body on source
-its Vsg alone sets the drive common mode 0.3 V above xp
-where the LVT device sat at the edge of triode at ff and 1.62 V} 1410 160 0 0 0.2 0.2 {}
+its Vsg alone holds the drive common mode 0.3 V or more above xp
+at ff and 1.62 V, where an LVT follower sat at the edge of triode} 1410 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 200 0 0 {name=M4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 170 0 1 {name=l31 lab=xp}
 C {lab_pin.sym} 1720 200 0 0 {name=l32 lab=ibias}
