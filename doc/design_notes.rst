@@ -360,8 +360,7 @@ that crossing and 1.13 V at ss_cold, and M3 has 0.32 V across it against
 0.18 V. The shunt and diode devices are at L = 0.2, the gate stoppers at
 L = 38 and the gate feeds at L = 90. The ssf's gain at the crossing is
 −1.02 dB, still short of the plan's −0.5 dB, and its output resistance is
-still about 220 Ω per side at tt, because the follower's gm and the local
-loop gain are unchanged.
+still about 220 Ω per side at tt (diagnostic ac run), against 50 Ω.
 
 Attempt 1 (dropped): a replica gate level, a divider at 0.62 vdd less the
 Vsg of an LVT replica diode, kept the LVT follower in saturation at every
