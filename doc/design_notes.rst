@@ -362,8 +362,8 @@ L = 38 and the gate feeds at L = 90. The ssf's gain at the crossing is
 −1.02 dB, still short of the plan's −0.5 dB, and its output resistance is
 still about 220 Ω per side at tt (diagnostic ac run), against 50 Ω.
 
-Attempt 1 (dropped): a replica gate level, a divider at 0.62 vdd less the
-Vsg of an LVT replica diode, kept the LVT follower in saturation at every
+Attempt 1 (dropped): a replica gate level, a divider at 0.65 vdd less the
+Vsg of an LVT replica diode, kept the LVT follower in saturation at the
 corner but gave only 96.92 dBΩ at the crossing, because an LVT follower at
 L = 0.35 has a gm/gds near 10 even there. At L = 0.5 it gave 97.49 dBΩ, but
 the phase at ss_cold and 105 °C fell to −15.23° and the ssf loop to 41° at
