@@ -364,7 +364,7 @@ still about 220 Ω per side at tt (diagnostic ac run), against 50 Ω.
 
 Attempt 1 (dropped): a replica gate level, a divider at 0.65 vdd less the
 Vsg of an LVT replica diode, kept the LVT follower in saturation at the
-corner but gave only 96.92 dBΩ at the crossing, because an LVT follower at
+corners run, but gave only 96.92 dBΩ at the crossing, because an LVT follower at
 L = 0.35 has a gm/gds near 10 even there. At L = 0.5 it gave 97.49 dBΩ, but
 the phase at ss_cold and 105 °C fell to −15.23° and the ssf loop to 41° at
 tt.
