@@ -415,5 +415,5 @@ schematic ssf with the extracted rgc and vga, before and after the change.
 The vga_expansion row at ss_cold is further from its limit, and at slow,
 1.98 V and −40 °C it reads +0.0086 dB (before +0.0005 dB). The higher ssf
 gain moves the regulated points to a lower ``vctrl``. At the 79.3 dBΩ point
-at ss_cold the vga's own gain then rises 0.10 dB between 200 and 360 mV. The ssf's step at 60 mV is still there
-(+0.019 dB), so the row stays open.
+at ss_cold the vga's own gain then rises 0.10 dB between 200 and 360 mV.
+The ssf's step at 60 mV is still there (+0.019 dB), so the row stays open.
