@@ -83,19 +83,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=C1 model=cap_mim_m3_1 W=22 
 C {lab_pin.sym} 1040 570 0 1 {name=l41 lab=hold}
 C {lab_pin.sym} 1040 630 0 1 {name=l42 lab=vss}
 T {hold cap, pole above 3 MHz at 105 C including ripple} 1100 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=M13 L=1 W=8.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 800 0 0 {name=M13 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 800 0 0 {name=l43 lab=ref_t}
 C {lab_pin.sym} 1060 800 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1060 770 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1060 830 0 1 {name=l46 lab=rep_t}
-T {replica density raised by the crest-to-mean ratio, ripple included} 1100 790 0 0 0.2 0.2 {}
+T {M13: L=1 W=16 nf=4, 4 um fingers like M10; density 2.5 times the followers' holds the reading over -40 to 105 C} 1100 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M14 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1000 0 0 {name=l47 lab=ibias}
 C {lab_pin.sym} 1060 1000 0 1 {name=l48 lab=vss}
 C {lab_pin.sym} 1060 970 0 1 {name=l49 lab=rep_t}
 C {lab_pin.sym} 1060 1030 0 1 {name=l50 lab=vss}
 T {replica sink} 1100 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=M15 L=1 W=8.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1200 0 0 {name=M15 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1200 0 0 {name=l51 lab=ref_k}
 C {lab_pin.sym} 1060 1200 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 1060 1170 0 1 {name=l53 lab=vdd}
@@ -122,24 +122,24 @@ C {sky130_fd_pr/res_high_po.sym} 2080 400 0 0 {name=R3 W=0.35 L=6.4 model=res_hi
 C {lab_pin.sym} 2080 370 0 1 {name=l65 lab=ref_lo}
 C {lab_pin.sym} 2080 430 0 1 {name=l66 lab=cm}
 C {lab_pin.sym} 2060 400 0 0 {name=l67 lab=vss}
-T {R3: W=0.35 L=6.4, ref_lo at 79.8% of the shift, falling threshold} 2140 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 600 0 0 {name=R4 W=0.35 L=22.1 model=res_high_po spiceprefix=X mult=1}
+T {R3: W=0.35 L=6.4, ref_lo at 75.8% of the shift, falling threshold} 2140 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 600 0 0 {name=R4 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 570 0 1 {name=l68 lab=ref_t}
 C {lab_pin.sym} 2080 630 0 1 {name=l69 lab=ref_hi}
 C {lab_pin.sym} 2060 600 0 0 {name=l70 lab=vss}
-T {R4: W=0.35 L=22.1, ref_t at vamp/2} 2140 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2080 800 0 0 {name=R5 W=0.35 L=264.3 model=res_high_po spiceprefix=X mult=1}
+T {R4: W=0.35 L=29.2, top of the ladder at ref_t} 2140 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2080 800 0 0 {name=R5 W=0.35 L=347.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 770 0 1 {name=l71 lab=vfb}
 C {lab_pin.sym} 2080 830 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 2060 800 0 0 {name=l73 lab=vss}
-T {R5: W=0.35 L=264.3, vamp/R5 into the chain, about vamp/2 of shift; trimmed 0.9% to centre the reading over -40 to 105 C} 2140 790 0 0 0.2 0.2 {}
+T {R5: W=0.35 L=347.4, vamp/R5 into the chain, about 0.4 vamp of shift; centres the reading over the corners} 2140 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 1000 0 0 {name=R6 W=0.35 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2080 970 0 1 {name=l301 lab=ref_hi}
 C {lab_pin.sym} 2080 1030 0 1 {name=l302 lab=ref_lo}
 C {lab_pin.sym} 2060 1000 0 0 {name=l303 lab=vss}
-T {R6: W=0.35 L=4.8, ref_hi at 83.4% of the shift, rising threshold.
-Taps are placed for the detector gain of 0.7 per side and the comparator lag
-on a 10 mV/us ramp, so amp_ok switches near 85% and 75% of the regulated amplitude} 2140 990 0 0 0.2 0.2 {}
+T {R6: W=0.35 L=4.8, ref_hi at 79.2% of the shift, rising threshold.
+The replica now tracks the detector's gain, so the taps are placed for the comparator lag
+on a 10 mV/us ramp alone, and amp_ok switches near 84% and 76% of the regulated amplitude} 2140 990 0 0 0.2 0.2 {}
 T {vamp to current} 3120 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=M20 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 0 0 0 {name=l74 lab=pb}
@@ -147,13 +147,14 @@ C {lab_pin.sym} 3140 0 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 3140 -30 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 3140 30 0 1 {name=l77 lab=vi_tail}
 T {1 uA tail} 3180 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 200 0 0 {name=M21 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 200 0 0 {name=M21 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 200 0 0 {name=l78 lab=vamp}
 C {lab_pin.sym} 3140 200 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 3140 170 0 1 {name=l80 lab=vi_tail}
 C {lab_pin.sym} 3140 230 0 1 {name=l81 lab=vi_a}
-T {body on vdd lifts the tail above the follower gate} 3180 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 400 0 0 {name=M22 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M21, M22: L=4 W=10, body on vdd lifts the tail, so M22 stays saturated at 1.62 V and 105 C.
+Long L for gain, because the copy of vamp on R5 is only as good as this stage} 3180 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 400 0 0 {name=M22 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 400 0 0 {name=l82 lab=vfb_i}
 C {lab_pin.sym} 3140 400 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 3140 370 0 1 {name=l84 lab=vi_tail}
@@ -175,19 +176,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 1000 0 0 {name=C2 model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 3120 970 0 1 {name=l94 lab=vi_b}
 C {lab_pin.sym} 3120 1030 0 1 {name=l95 lab=vss}
 T {0.2 pF, keeps the follower loop stable} 3180 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 1200 0 0 {name=M25 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3120 1200 0 0 {name=M25 L=1 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 1200 0 0 {name=l96 lab=vi_b}
 C {lab_pin.sym} 3140 1200 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 3140 1170 0 1 {name=l98 lab=pv}
 C {lab_pin.sym} 3140 1230 0 1 {name=l99 lab=vfb}
-T {forces vamp across R5} 3180 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 1400 0 0 {name=M26 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M25: L=1 W=80 nf=4, forces vamp across R5; wide for a low vi_b under M22} 3180 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 1400 0 0 {name=M26 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 1400 0 0 {name=l100 lab=pv}
 C {lab_pin.sym} 3140 1400 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 3140 1370 0 1 {name=l102 lab=vdd}
 C {lab_pin.sym} 3140 1430 0 1 {name=l103 lab=pv}
-T {long L for mirror accuracy} 3180 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 1600 0 0 {name=M27 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M26, M27: L=8 W=8, long L keeps the copy within 0.7% from 1.62 to 1.98 V} 3180 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 1600 0 0 {name=M27 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3100 1600 0 0 {name=l104 lab=pv}
 C {lab_pin.sym} 3140 1600 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 3140 1570 0 1 {name=l106 lab=vdd}
