@@ -335,3 +335,37 @@ took its coarse steps. Fix: at high q the model also takes coarse steps
 while the integrator is pinned at a rail. That run then takes 2.4 s, and the
 clean runs give the same figures as before. The gm/C read is still only
 right near a regulated amplitude of about 300 mV.
+
+20. Detector reading rose with temperature at ff and 1.62 V
+===========================================================
+
+At ff and 1.62 V, a crossing that the specified ranges allow but the
+sign-off corners do not hold, the detector bench read +11.3, +8.7 and +8.1%
+at 240, 300 and 360 mV and 105 °C, against −2.1 to −5.1% at −40 °C. Three
+causes were found. The pair that copies vamp onto R5 (M21, M22, LVT at
+L = 1 µm) has little output resistance, so its stage gain was only 17 to
+30 at tt. At 1.62 V and 105 °C M22 also left saturation (74 mV across it
+against a vdsat of 98 mV), and the copy fell 2.8, 6.8 and 9.3% short of
+vamp at 240, 300 and 360 mV, against 0.9 to 4.6% at tt, ss_cold and ff_hot.
+With a copy within 1% the reading still rose by about 8% at 240 mV and 5.5%
+at 300 mV from −40 to 105 °C at every corner, because the followers' crest deficit grows with
+nkT/q faster than the drop of a replica at 4.8 times their current density.
+The shift mirror M26, M27 added about 1% between 1.62 and 1.98 V through
+its drain voltage.
+
+Fix: M21 and M22 are 4 µm long and M25 is four times wider, so the copy is
+within +0.6 to −1.1% of vamp at every corner and M22 keeps at least 80 mV
+above vdsat. M26 and M27 are 8 µm long, which halves their supply term. The
+replica M13 and its threshold copy M15 are W = 16 µm in four 4 µm fingers,
+2.5 times the followers' density, which flattens the reading over
+temperature. R5 (L = 347.4 µm) centres the reading. The replica now follows
+the detector's gain, so the taps map to amplitude one for one, and a longer
+R4 (L = 29.2 µm) lowers both amp_ok taps by about 4% of the shift.
+
+The detector bench (schematic agc) then reads −2.25 to +2.40% over the
+three amplitudes at −40, 27 and 105 °C, at tt, ss_cold and ff_hot and at
+the crossings ff_lowv_hot, ss_highv_cold, ss_rc_low and ff_rc_high. At
+ff_lowv_hot it reads +0.21 to +2.30%. ``amp_ok`` rises at 81.8 to 86.0% and
+falls at 74.5 to 78.1% of the regulated amplitude, which is 295 to 305 mV at
+a vamp of 0.300 V. No matched device is smaller than before, and the vamp
+pair, the shift mirror and the replica are larger.

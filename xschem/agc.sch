@@ -88,7 +88,7 @@ C {lab_pin.sym} 1020 800 0 0 {name=l43 lab=ref_t}
 C {lab_pin.sym} 1060 800 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1060 770 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1060 830 0 1 {name=l46 lab=rep_t}
-T {M13: L=1 W=16 nf=4, 4 um fingers like M10; density 2.5 times the followers' holds the reading over -40 to 105 C} 1100 790 0 0 0.2 0.2 {}
+T {M13: L=1 W=16 nf=4, 4 um fingers like M10. 2.5 times the followers' density keeps the reading flat over -40 to 105 C} 1100 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M14 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1000 0 0 {name=l47 lab=ibias}
 C {lab_pin.sym} 1060 1000 0 1 {name=l48 lab=vss}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 2080 970 0 1 {name=l301 lab=ref_hi}
 C {lab_pin.sym} 2080 1030 0 1 {name=l302 lab=ref_lo}
 C {lab_pin.sym} 2060 1000 0 0 {name=l303 lab=vss}
 T {R6: W=0.35 L=4.8, ref_hi at 79.2% of the shift, rising threshold.
-The replica now tracks the detector's gain, so the taps are placed for the comparator lag
+The replica tracks the detector's gain, so the taps are placed for the comparator lag
 on a 10 mV/us ramp alone, and amp_ok switches near 84% and 76% of the regulated amplitude} 2140 990 0 0 0.2 0.2 {}
 T {vamp to current} 3120 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3120 0 0 0 {name=M20 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
