@@ -81,8 +81,12 @@ meas tran t_rise when ok_above = 0 rise = 1 from = 9u to = 25u
 meas tran t_fall when ok_above = 0 fall = 1 from = 26u to = 42u
 meas tran a_rise find v(env) at = t_rise
 meas tran a_fall find v(env) at = t_fall
-let okrise_pct = 100 * a_rise * 1000 / a_reg
-let okfall_pct = 100 * a_fall * 1000 / a_reg
+let okrise_pct = 0
+let okfall_pct = 0
+if a_reg > 0
+  let okrise_pct = 100 * a_rise * 1000 / a_reg
+  let okfall_pct = 100 * a_fall * 1000 / a_reg
+end
 let good_ramp = (a_reg gt 0) and (ok_before lt 0.2) and (t_rise gt 9u) and (t_fall gt 26u)
 
 *------------------------------------------------------------------------------
@@ -105,12 +109,17 @@ if vbal_240 > 0.15 and vbal_240 < 0.5 and vbal_360 > 0.15 and vbal_360 < 0.5
 else
   echo "error: reading outside the vamp sweep"
 end
+* Without these lines their rows read as not measured, and the reading
+* above is still printed
+if tran1.a_reg = 0
+  echo "detector: the regulated amplitude lies outside 240 to 360 mV"
+end
 if tran1.good_ramp > 0
   echo "areg_mv = $&tran1.a_reg"
   echo "okrise_pct = $&tran1.okrise_pct"
   echo "okfall_pct = $&tran1.okfall_pct"
 else
-  echo "error: amp_ok did not switch on the ramps"
+  echo "detector: amp_ok did not switch on the ramps"
 end
 echo "det_gain = $&tran1.det_gain"
 echo "ripple_mv = $&tran1.ripple_mv"

@@ -42,59 +42,59 @@ The figures of each bench follow.
    * - ac (rgc, vga, ssf chain)
      - zt_db
      - at least 97
-     - 95.79 (misses)
-     - 101.8
-     - 98.08
-     - 100.4
+     - 97.86
+     - 102.4
+     - 98.85
+     - 101.7
    * - ac (rgc, vga, ssf chain)
      - phase_deg
      - -15 to 15
-     - -7.591 to -5.499
-     - -6.643 to -2.208
-     - 0.9561 to 3.406
-     - -14.42 to -10.33
+     - -4.574 to -1.829
+     - -7.9 to -3.203
+     - -0.2938 to 2.399
+     - -12.67 to -7.797
    * - loops (local loops)
      - pm_deg
      - at least 45
-     - 70.01 to 135
-     - 49.74 to 87.26
-     - 53.68 to 86.31
-     - 62.91 to 100.1
+     - 60.24 to 83.49
+     - 47.97 to 81.93
+     - 51.13 to 80.34
+     - 57.61 to 81.81
    * - vgalin (vga)
      - rise_db
      - at most 0
-     - -0.0183
-     - 0.0005204 (misses)
-     - -0.006204
-     - -0.01127
+     - 0.002714 (misses)
+     - 0.008625 (misses)
+     - -0.008112
+     - 0.07641 (misses)
    * - ssfzin (ssf)
      - re_min_kohm
      - at least 0
-     - 36.69
-     - 21.92
-     - 19.1
-     - 40.1
+     - 19.74
+     - 8.569
+     - 7.415
+     - 24.59
    * - detector (agc)
      - err_pct
      - -8 to 8
-     - -5.085 to 11.26 (misses)
-     - -7.342 to 3.264
-     - -6.365 to 5.366
-     - -6.398 to 6.403
+     - 0.2119 to 2.302
+     - -2.25 to 0.9937
+     - -1.851 to 0.9009
+     - -0.02367 to 2.396
    * - detector (agc)
      - okrise_pct
      - 80 to 90
-     - 83.87 to 84.84
-     - 84.57 to 86.37
-     - 81.58 to 84.1
-     - 85.62 to 87.26
+     - 82.68 to 83.49
+     - 84.53 to 85.08
+     - 81.8 to 82.76
+     - 85.55 to 85.99
    * - detector (agc)
      - okfall_pct
      - 70 to 80
-     - 75.79 to 77.21
-     - 74.59 to 77.9
-     - 72.78 to 76.31
-     - 75.36 to 78.82
+     - 75.27 to 76.53
+     - 75.85 to 77.13
+     - 74.49 to 75.62
+     - 76.71 to 78.05
    * - biasstart (bias)
      - ibias_ua
      - at least 2
@@ -109,17 +109,17 @@ The figures of each bench follow.
      - 77.63 to 97.22
      - 74.85 to 98.67
      - 69.65 to 92.85
-   * - startup (whole circuit)
+   * - startup (analog core)
      - t90_us
      - at most 15
-     - 3.49
-     - 7.627
-     - 2.98
-     - 2.212
+     - 2.818
+     - 8.3
+     - 2.758
+     - 1.988
 
 The figures outside the limits of their rows are listed below. Each
 stands in signoff/pending under a key that starts with crossing.
 
-- zt_db of ac at ff_lowv_hot (95.79)
-- rise_db of vgalin at ss_highv_cold (0.0005204)
-- err_pct of detector at ff_lowv_hot (-5.085 to 11.26)
+- rise_db of vgalin at ff_lowv_hot (0.002714)
+- rise_db of vgalin at ss_highv_cold (0.008625)
+- rise_db of vgalin at ff_rc_high (0.07641)

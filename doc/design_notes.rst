@@ -452,4 +452,47 @@ the crossings ff_lowv_hot, ss_highv_cold, ss_rc_low and ff_rc_high. At
 ff_lowv_hot it reads +0.21 to +2.30%. ``amp_ok`` rises at 81.8 to 86.0% and
 falls at 74.5 to 78.1% of the regulated amplitude, which is 295 to 305 mV at
 a vamp of 0.300 V. No matched device is smaller than before, and the vamp
-pair, the shift mirror and the replica are larger.
+pair, the shift mirror and the replica are larger. With the estimate of note
+13, the vamp pair (pfet_lvt 10 × 4) now has an offset sigma of 2.4 mV, the
+shift mirror (pfet_lvt 8 × 8) 1.9 mV, and the followers against the
+replica (nfet_lvt 40 × 1, 16 × 1) 1.6 mV, against 4.9, 3.9 and 2 mV before.
+
+The planted fault that draws R6 at 8.4 µm for 4.8 µm then moved the reading
+by only −3.4 to −0.8% at tt (detector bench with the fault), inside the
+±8% of ``detector_reading``. It stays in the sign-off as a listed miss. A
+second fault, R6 at 48 µm, reads −24% there and is caught.
+
+22. Closed-loop runs slowed by the ready logic's clock bridge
+=============================================================
+
+CI took 44.9 minutes against an aim of 30, and the runs that carry the
+ready logic took twice as long as those without it. Over the first 3 µs of
+the osc deck at tt (schematic, extracted rgc and vga), ngspice accepted
+12,386 time points and rejected 3,405 with the logic in place, against 8,645
+and 1,397 with the analog core alone, and took 38.5 s against 19.8 s. The
+kit buffers at the logic's inputs cost almost nothing (8,782 and 1,464). The
+cost is the adc_bridge, which queues an event at the time point where clk
+crosses its threshold, twice in each cycle. Its rise and fall delays, the
+delay of d_cosim and KLU in place of Sparse changed the count of time points
+by nothing or by less than 10%. Fix: the start-up bench and the model
+bench's closed loop run the analog core, since the logic does not act on the
+amplitude. The mismatch samples of osc stop at 20 µs, where the amplitude
+of a tt sample on 35 kΩ was 0.13% below its value at 26 µs (runs of the
+sign-off deck without the logic). The model bench's closed loop starts from
+3 µA and stops at 20 µs instead of 0.1 µA and 32 µs. Its amplitude error
+then read 2.7%, 6.4% and 5.9% at tt, ss_cold and ff_hot on 8.8 kΩ (model
+bench, schematic with extracted rgc and vga). The benches are listed
+longest first, so that no long run starts last.
+
+23. Model ready unknown in runs without a clock
+================================================
+
+The model bench's full-Q runs hold clk low, and their ready was unknown
+once en_int and amp_ok rose. Cause: the model's en_int and amp_ok are low
+from time 0 with no edge, so the asynchronous clear of ``phasetia_ctrl``
+never acted in Icarus, and the counter stayed unknown until clk ran. The
+real clear holds the flops reset while it is low. Fix: the model feeds the
+logic unknown inputs for the first picosecond and holds ready low for two,
+which gives the clear its edge. The full-Q run then reads no unknown and no
+ready, and the logic bench still reads 0 failures, and 5 with the planted
+clear-level fault.
