@@ -1,6 +1,7 @@
-.. The tables of sections 5 and 7 are written by scripts/datasheet.tcl
-   (make datasheet) from each configuration's spec/values.csv and from
-   signoff/pending. Edit doc/datasheet.template.rst, not this file.
+.. The tables of sections 5, 6 and 7 are written by scripts/datasheet.tcl
+   (make datasheet) from each configuration's spec/values.csv, the logs of
+   the startup and model benches and signoff/pending. Edit
+   doc/datasheet.template.rst, not this file.
 
 ==================
 phasetia datasheet
@@ -161,37 +162,37 @@ two). The last column names the bench and the netlist that made it.
      - Unit
      - Run
    * - Transimpedance at 17.93 MHz, 4 pF per input, maximum gain
-     - 97.179
-     - 99.617
-     - 101.22
+     - 98.495
+     - 100.55
+     - 101.98
      - ≥ 97
      - dBOhm
      - ac, schematic
    * - Amplifier phase at 17.93 MHz over the regulated gain range
-     - -14.293
-     - -6.6173 / -3.3014
-     - 3.9271
+     - -12.78
+     - -6.4851 / -2.7817
+     - 2.0101
      - ≥ -15, ≤ 15
      - deg
      - ac, schematic
    * - Input-referred current noise at 17.93 MHz, maximum gain
-     - 4.3964
-     - 4.961
-     - 5.5544
+     - 4.3956
+     - 4.9597
+     - 5.552
      - ≤ 10
      - pA/rtHz
      - noise, schematic
    * - Regulated differential peak amplitude at the drive electrodes
-     - 290.54
-     - 300.62 / 303.77
-     - 304.19
+     - 278.65
+     - 294.16 / 296.38
+     - 313.75
      - ≥ 240, ≤ 360
      - mV
      - osc, schematic
    * - Regulated amplitude over mismatch, typical corner
-     - 289.93
+     - 278.32
      - none
-     - 321.51
+     - 314.09
      - ≥ 240, ≤ 360
      - mV
      - osc, schematic
@@ -203,30 +204,30 @@ two). The last column names the bench and the netlist that made it.
      - MHz
      - osc, schematic
    * - Whole circuit oscillates at the resonator frequency
-     - 17.92
+     - 17.919
      - 17.921 / 17.923
-     - 17.923
+     - 17.924
      - ≥ 17.912, ≤ 17.948
      - MHz
      - osc, schematic
    * - Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch
-     - 2.3732
-     - 2.3732
-     - 2.9301
+     - 2.2058
+     - 2.2058
+     - 2.5387
      - ≤ 15
      - us
      - startup, schematic
    * - Gain-control loop phase margin
-     - 64.424
-     - 64.424 / 66.547
-     - 74.186
+     - 64.391
+     - 64.934 / 67.178
+     - 70.316
      - ≥ 45
      - deg
      - agcstep, schematic
    * - Phase margin of every common-mode and local feedback loop
-     - 53.631
-     - 56.386 / 56.387 / 66.589 / 66.774 / 77.242 / 88.802
-     - 99.396
+     - 49.698
+     - 53.475 / 53.478 / 66.843 / 67.032 / 79.96 / 80.916
+     - 84.365
      - ≥ 45
      - deg
      - loops, schematic
@@ -238,23 +239,23 @@ two). The last column names the bench and the netlist that made it.
      - uA
      - biasstart, schematic
    * - Supply power while regulating
-     - 2.6148
-     - 2.6148 / 2.6386
-     - 2.6386
+     - 2.5911
+     - 2.5911 / 2.6147
+     - 2.6147
      - ≤ 3.6
      - mW
      - osc, schematic
    * - Model regulated amplitude against the transistors
-     - 1.887
-     - 1.887 / 2.8586
-     - 7.1959
+     - 1.5465
+     - 1.5465 / 1.6942
+     - 6.9849
      - ≤ 10
      - %
      - model, schematic
    * - Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing)
-     - -122.7
-     - -122.08
-     - -121.19
+     - -121.94
+     - -121.53
+     - -120.97
      - ≤ -100
      - dBc/Hz
      - model, schematic
@@ -280,16 +281,16 @@ two). The last column names the bench and the netlist that made it.
      - 
      - flow, configured
    * - Common-mode swing at the drive pins against the differential amplitude
-     - 0.88387
-     - 1.0574 / 2.7742
-     - 4.1572
+     - 0.37495
+     - 0.37495 / 2.094
+     - 3.6418
      - ≤ 10
      - %
      - osc, schematic
    * - Duty cycle of clk into 100 fF
-     - 49.409
-     - 49.694 / 49.767
-     - 49.882
+     - 49.391
+     - 49.675 / 49.766
+     - 49.879
      - ≥ 45, ≤ 55
      - %
      - osc, schematic
@@ -308,16 +309,16 @@ two). The last column names the bench and the netlist that made it.
      - vdd
      - osc, schematic
    * - Distortion of the rgc output at the regulated amplitude
-     - 0.065721
-     - 0.065721 / 0.089381
-     - 0.14828
+     - 0.054728
+     - 0.054728 / 0.078805
+     - 0.13192
      - ≤ 2
      - %
      - osc, schematic
    * - Regulated amplitude after en is pulsed low and high again
-     - 290.02
-     - 299.42
-     - 301.63
+     - 278.12
+     - 292.94
+     - 312.19
      - ≥ 240, ≤ 360
      - mV
      - enpulse, schematic
@@ -329,15 +330,15 @@ two). The last column names the bench and the netlist that made it.
      - vdd
      - enpulse, schematic
    * - amp_ok low while en is low
-     - 1.4178e-07
-     - 1.5828e-06
-     - 1.5828e-06
+     - 3.4544e-09
+     - 1.5996e-06
+     - 1.5996e-06
      - ≤ 0.1
      - vdd
      - enpulse, schematic
    * - clk held low while en is low
-     - 5.5256e-10
-     - 1.1734e-07
+     - 6.254e-10
+     - 1.1736e-07
      - 7.3132e-05
      - ≤ 0.1
      - vdd
@@ -364,51 +365,51 @@ two). The last column names the bench and the netlist that made it.
      - V
      - biasstart, schematic
    * - Detector reading at 240, 300 and 360 mV against the true amplitude
-     - -6.7302
-     - -4.6692 / -3.2181 / -0.24225
-     - 6.6736
+     - -1.5323
+     - -0.95608 / -0.3123 / 0.72303
+     - 1.7533
      - ≥ -8, ≤ 8
      - %
      - detector, schematic
    * - Amplitude at which amp_ok rises, against the regulated amplitude
-     - 83.251
-     - 84.841
-     - 85.861
+     - 83.287
+     - 83.983
+     - 84.558
      - ≥ 80, ≤ 90
      - %
      - detector, schematic
    * - Amplitude at which amp_ok falls, against the regulated amplitude
-     - 72.984
-     - 76.333
-     - 78.63
+     - 74.461
+     - 76.348
+     - 77.961
      - ≥ 70, ≤ 80
      - %
      - detector, schematic
    * - Rise of the chain gain with amplitude at both regulated points
-     - -0.0096993
-     - -0.008662
-     - 0.0086481
+     - -0.015337
+     - -0.0029906
+     - 0.048381
      - ≤ 0
      - dB
      - vgalin, schematic
    * - Smallest real part of the ssf input impedance up to 300 MHz
-     - 25.332
-     - 27.365
-     - 31.083
+     - 8.8588
+     - 13.983
+     - 19.301
      - ≥ 0
      - kOhm
      - ssfzin, schematic
    * - Pulling at full Q by the loop phase at the regulated gain, model
-     - 0.035286
-     - 0.050793 / 0.074176
-     - 0.096652
+     - 0.020364
+     - 0.047232 / 0.073454
+     - 0.10624
      - ≤ 0.25
      - ppm
      - model, schematic
    * - Regulated amplitude at full Q from the resonator's thermal current, model
-     - 287.19
-     - 308.09 / 308.1
-     - 309.94
+     - 295.49
+     - 299.79 / 299.8
+     - 299.8
      - ≥ 240, ≤ 360
      - mV
      - model, schematic
@@ -463,6 +464,56 @@ give the model its parameters, the model at Q 200 and at full Q, and its own
 closed-loop transistor run. ``model_agreement`` compares the regulated
 amplitude of the model and of the transistors at Q 200.
 
+At Q 200 the envelope grows within microseconds, faster than the gain
+control can pull ``vctrl`` down from its parked value, so the drive
+overshoots for a few microseconds. At full Q the envelope grows over tens of
+milliseconds, and the gain control follows it, so the resonator is not
+overdriven during start-up.
+
+The table below gives the largest drive amplitude during start-up and the
+regulated one, in mV, from the sign-off run's startup bench (transistors,
+extracted rgc and vga, Q 200, 8.8 kΩ only) and model bench (model at Q 200
+and at full Q).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rm (kΩ)
+     - Transistors, Q 200
+     - Model, Q 200
+     - Model, full Q
+   * - tt
+     - 8.8
+     - 839 / 294
+     - 862 / 300
+     - 300.8 / 299.8
+   * - tt
+     - 35
+     - not run
+     - 997 / 300
+     - 300.0 / 299.8
+   * - ss_cold
+     - 8.8
+     - 692 / 279
+     - 615 / 295
+     - 296.7 / 295.5
+   * - ss_cold
+     - 35
+     - not run
+     - 760 / 295
+     - 295.7 / 295.5
+   * - ff_hot
+     - 8.8
+     - 866 / 314
+     - 1014 / 298
+     - 298.5 / 297.7
+   * - ff_hot
+     - 35
+     - not run
+     - 1089 / 298
+     - 297.8 / 297.7
+
 7. Rows not met
 ===============
 
@@ -475,13 +526,15 @@ figures.
    * - Item
      - Reason and best figure
    * - ``phasetia:spec:vga_expansion``
-     - chain gain rises +0.0086 dB at ss_cold (vgalin, extracted rgc and vga, sign-off run), from the ssf gain step at the 91.0 dBOhm point at 60 mV; met at tt and ff_hot; three attempts in design note 5
-   * - ``crossing:ff_lowv_hot:transimpedance``
-     - zt_db 95.79 dBOhm at fast, 1.62 V, 105 °C (make crossings, extracted rgc and vga), against 97; the vga maximum gain falls with the supply at fast and hot
-   * - ``crossing:ff_lowv_hot:detector_reading``
-     - err_pct up to +11.3% at fast, 1.62 V (make crossings, schematic agc), against ±8%
+     - chain gain rises +0.048 dB at ss_cold (vgalin, extracted rgc and vga, sign-off run), from the vga at the 79.3 dBOhm point, where the ssf of design note 20 puts the regulated points at a lower vctrl; met at tt and ff_hot; three attempts in design note 5
+   * - ``phasetia:faults:agc_tap_resistor``
+     - R6 drawn 8.4 um for 4.8 um moves the detector reading by only -3.4 to -0.8% at tt (detector bench with the fault), inside the +-8% of detector_reading, so no row catches it since the detector of design note 21; agc_tap_decade is caught
+   * - ``crossing:ff_lowv_hot:vga_expansion``
+     - rise_db +0.0027 dB at fast, 1.62 V, 105 °C (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20
    * - ``crossing:ss_highv_cold:vga_expansion``
-     - rise_db +0.0005 dB at slow, 1.98 V, -40 °C (make crossings, extracted vga), against 0; the ssf gain step of design note 5
+     - rise_db +0.0086 dB at slow, 1.98 V, -40 °C (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20
+   * - ``crossing:ff_rc_high:vga_expansion``
+     - rise_db +0.076 dB at fast, 1.98 V, 105 °C, res and cap high (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20
 
 8. Layout
 =========

@@ -481,8 +481,7 @@ of a tt sample on 35 kΩ was 0.13% below its value at 26 µs (runs of the
 sign-off deck without the logic). The model bench's closed loop starts from
 3 µA and stops at 20 µs instead of 0.1 µA and 32 µs. Its amplitude error
 then read 2.7%, 6.4% and 5.9% at tt, ss_cold and ff_hot on 8.8 kΩ (model
-bench, schematic with extracted rgc and vga). The benches are listed
-longest first, so that no long run starts last.
+bench, schematic with extracted rgc and vga).
 
 23. Model ready unknown in runs without a clock
 ================================================

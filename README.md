@@ -79,49 +79,51 @@ PASS. The datasheet `doc/datasheet.rst` holds the same table.
 
 | Parameter | Minimum | Typical | Maximum | Limit | Unit | Run |
 |---|---|---|---|---|---|---|
-| Transimpedance at 17.93 MHz, 4 pF per input, maximum gain | 97.179 | 99.617 | 101.22 | ≥ 97 | dBOhm | ac, schematic |
-| Amplifier phase at 17.93 MHz over the regulated gain range | -14.293 | -6.6173 / -3.3014 | 3.9271 | ≥ -15, ≤ 15 | deg | ac, schematic |
-| Input-referred current noise at 17.93 MHz, maximum gain | 4.3964 | 4.961 | 5.5544 | ≤ 10 | pA/rtHz | noise, schematic |
-| Regulated differential peak amplitude at the drive electrodes | 290.54 | 300.62 / 303.77 | 304.19 | ≥ 240, ≤ 360 | mV | osc, schematic |
-| Regulated amplitude over mismatch, typical corner | 289.93 | none | 321.51 | ≥ 240, ≤ 360 | mV | osc, schematic |
+| Transimpedance at 17.93 MHz, 4 pF per input, maximum gain | 98.495 | 100.55 | 101.98 | ≥ 97 | dBOhm | ac, schematic |
+| Amplifier phase at 17.93 MHz over the regulated gain range | -12.78 | -6.4851 / -2.7817 | 2.0101 | ≥ -15, ≤ 15 | deg | ac, schematic |
+| Input-referred current noise at 17.93 MHz, maximum gain | 4.3956 | 4.9597 | 5.552 | ≤ 10 | pA/rtHz | noise, schematic |
+| Regulated differential peak amplitude at the drive electrodes | 278.65 | 294.16 / 296.38 | 313.75 | ≥ 240, ≤ 360 | mV | osc, schematic |
+| Regulated amplitude over mismatch, typical corner | 278.32 | none | 314.09 | ≥ 240, ≤ 360 | mV | osc, schematic |
 | Whole circuit oscillates at the resonator frequency, typical corner | 17.921 | 17.921 / 17.923 | 17.923 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
-| Whole circuit oscillates at the resonator frequency | 17.92 | 17.921 / 17.923 | 17.923 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
-| Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch | 2.3732 | 2.3732 | 2.9301 | ≤ 15 | us | startup, schematic |
-| Gain-control loop phase margin | 64.424 | 64.424 / 66.547 | 74.186 | ≥ 45 | deg | agcstep, schematic |
-| Phase margin of every common-mode and local feedback loop | 53.631 | 56.386 / 56.387 / 66.589 / 66.774 / 77.242 / 88.802 | 99.396 | ≥ 45 | deg | loops, schematic |
+| Whole circuit oscillates at the resonator frequency | 17.919 | 17.921 / 17.923 | 17.924 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
+| Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch | 2.2058 | 2.2058 | 2.5387 | ≤ 15 | us | startup, schematic |
+| Gain-control loop phase margin | 64.391 | 64.934 / 67.178 | 70.316 | ≥ 45 | deg | agcstep, schematic |
+| Phase margin of every common-mode and local feedback loop | 49.698 | 53.475 / 53.478 / 66.843 / 67.032 / 79.96 / 80.916 | 84.365 | ≥ 45 | deg | loops, schematic |
 | Bias output current after fast and slow supply ramps | 6.919 | 9.9343 / 9.9345 | 14.171 | ≥ 2 | uA | biasstart, schematic |
-| Supply power while regulating | 2.6148 | 2.6148 / 2.6386 | 2.6386 | ≤ 3.6 | mW | osc, schematic |
-| Model regulated amplitude against the transistors | 1.887 | 1.887 / 2.8586 | 7.1959 | ≤ 10 | % | model, schematic |
-| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing) | -122.7 | -122.08 | -121.19 | ≤ -100 | dBc/Hz | model, schematic |
+| Supply power while regulating | 2.5911 | 2.5911 / 2.6147 | 2.6147 | ≤ 3.6 | mW | osc, schematic |
+| Model regulated amplitude against the transistors | 1.5465 | 1.5465 / 1.6942 | 6.9849 | ≤ 10 | % | model, schematic |
+| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing) | -121.94 | -121.53 | -120.97 | ≤ -100 | dBc/Hz | model, schematic |
 | Self-checking logic bench and reset test failures | 0 | 0 | 0 | ≤ 0 |  | logicbench, configured |
 | Setup and hold slack of the logic at the slow and fast corners | 0.1038 | 0.1038 | 0.1038 | ≥ 0 | ns | flow, configured |
 | Routing and DRC violations of the logic | 0 | 0 | 0 | ≤ 0 |  | flow, configured |
-| Common-mode swing at the drive pins against the differential amplitude | 0.88387 | 1.0574 / 2.7742 | 4.1572 | ≤ 10 | % | osc, schematic |
-| Duty cycle of clk into 100 fF | 49.409 | 49.694 / 49.767 | 49.882 | ≥ 45, ≤ 55 | % | osc, schematic |
+| Common-mode swing at the drive pins against the differential amplitude | 0.37495 | 0.37495 / 2.094 | 3.6418 | ≤ 10 | % | osc, schematic |
+| Duty cycle of clk into 100 fF | 49.391 | 49.675 / 49.766 | 49.879 | ≥ 45, ≤ 55 | % | osc, schematic |
 | amp_ok high at the end of the closed-loop run | 1 | 1 | 1 | ≥ 0.9 | vdd | osc, schematic |
 | ready high at the end of the closed-loop run | 1 | 1 | 1 | ≥ 0.9 | vdd | osc, schematic |
-| Distortion of the rgc output at the regulated amplitude | 0.065721 | 0.065721 / 0.089381 | 0.14828 | ≤ 2 | % | osc, schematic |
-| Regulated amplitude after en is pulsed low and high again | 290.02 | 299.42 | 301.63 | ≥ 240, ≤ 360 | mV | enpulse, schematic |
+| Distortion of the rgc output at the regulated amplitude | 0.054728 | 0.054728 / 0.078805 | 0.13192 | ≤ 2 | % | osc, schematic |
+| Regulated amplitude after en is pulsed low and high again | 278.12 | 292.94 | 312.19 | ≥ 240, ≤ 360 | mV | enpulse, schematic |
 | amp_ok high again after the en pulse | 1 | 1 | 1 | ≥ 0.9 | vdd | enpulse, schematic |
-| amp_ok low while en is low | 1.4178e-07 | 1.5828e-06 | 1.5828e-06 | ≤ 0.1 | vdd | enpulse, schematic |
-| clk held low while en is low | 5.5256e-10 | 1.1734e-07 | 7.3132e-05 | ≤ 0.1 | vdd | enpulse, schematic |
+| amp_ok low while en is low | 3.4544e-09 | 1.5996e-06 | 1.5996e-06 | ≤ 0.1 | vdd | enpulse, schematic |
+| clk held low while en is low | 6.254e-10 | 1.1736e-07 | 7.3132e-05 | ≤ 0.1 | vdd | enpulse, schematic |
 | ready low while en is low (the pulse comes before ready first rises; a fall from high is in the logic bench) | 1.7573e-09 | 2.5956e-09 | 1.9359e-07 | ≤ 0.1 | vdd | enpulse, schematic |
 | Bias output current when bias_ok rises, against its final value | 70.973 | 72.212 / 99.653 | 99.653 | ≥ 60 | % | biasstart, schematic |
 | Highest en_int before bias_ok rises | 0.0065019 | 0.0066859 / 0.012616 | 0.2286 | ≤ 0.3 | V | biasstart, schematic |
-| Detector reading at 240, 300 and 360 mV against the true amplitude | -6.7302 | -4.6692 / -3.2181 / -0.24225 | 6.6736 | ≥ -8, ≤ 8 | % | detector, schematic |
-| Amplitude at which amp_ok rises, against the regulated amplitude | 83.251 | 84.841 | 85.861 | ≥ 80, ≤ 90 | % | detector, schematic |
-| Amplitude at which amp_ok falls, against the regulated amplitude | 72.984 | 76.333 | 78.63 | ≥ 70, ≤ 80 | % | detector, schematic |
-| Rise of the chain gain with amplitude at both regulated points | -0.0096993 | -0.008662 | 0.0086481 | ≤ 0 | dB | vgalin, schematic |
-| Smallest real part of the ssf input impedance up to 300 MHz | 25.332 | 27.365 | 31.083 | ≥ 0 | kOhm | ssfzin, schematic |
-| Pulling at full Q by the loop phase at the regulated gain, model | 0.035286 | 0.050793 / 0.074176 | 0.096652 | ≤ 0.25 | ppm | model, schematic |
-| Regulated amplitude at full Q from the resonator's thermal current, model | 287.19 | 308.09 / 308.1 | 309.94 | ≥ 240, ≤ 360 | mV | model, schematic |
+| Detector reading at 240, 300 and 360 mV against the true amplitude | -1.5323 | -0.95608 / -0.3123 / 0.72303 | 1.7533 | ≥ -8, ≤ 8 | % | detector, schematic |
+| Amplitude at which amp_ok rises, against the regulated amplitude | 83.287 | 83.983 | 84.558 | ≥ 80, ≤ 90 | % | detector, schematic |
+| Amplitude at which amp_ok falls, against the regulated amplitude | 74.461 | 76.348 | 77.961 | ≥ 70, ≤ 80 | % | detector, schematic |
+| Rise of the chain gain with amplitude at both regulated points | -0.015337 | -0.0029906 | 0.048381 | ≤ 0 | dB | vgalin, schematic |
+| Smallest real part of the ssf input impedance up to 300 MHz | 8.8588 | 13.983 | 19.301 | ≥ 0 | kOhm | ssfzin, schematic |
+| Pulling at full Q by the loop phase at the regulated gain, model | 0.020364 | 0.047232 / 0.073454 | 0.10624 | ≤ 0.25 | ppm | model, schematic |
+| Regulated amplitude at full Q from the resonator's thermal current, model | 295.49 | 299.79 / 299.8 | 299.8 | ≥ 240, ≤ 360 | mV | model, schematic |
 | Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget | 4.3311 | 4.574 / 5.3039 | 5.5281 | ≤ 7 | pA/rtHz | rgcnoise, layout |
 | Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget | 20.904 | 21.583 | 22.013 | ≥ 20 | dB | vgagain, layout |
 
 Rows that are not met stand in `signoff/pending` with their best figures:
-the gain expansion of the chain at ss_cold (+0.009 dB against 0, three
-attempts in `doc/design_notes.rst`), and three misses at the crossings of
-`doc/crossings.rst`, which are outside the sign-off corners.
+the gain expansion of the chain at ss_cold (+0.048 dB against 0, three
+attempts in `doc/design_notes.rst`), the same row at three crossings of
+`doc/crossings.rst`, which are outside the sign-off corners, and the planted
+fault `agc_tap_resistor`, which the more accurate detector no longer shows
+(design note 21).
 
 ## 4. Use
 
@@ -153,15 +155,15 @@ item is on the pending list `signoff/pending`, which CI prints.
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, prints the pending list and calls `make test`.
-Its wall time on 8 cores is printed on its last line. The aim is 30 minutes.
-The last run, on a fresh clone of main with HOME unset, took 44.9 minutes
-(2693 s) on 8 cores and ended with exit status 0: SIGNOFF OPEN for
-`signoff/phasetia.toml` (34 of 35 rows met, the other one pending, and the
-three planted faults caught), and SIGNOFF PASS for `signoff/rgc.toml` and
-`signoff/vga.toml`. That is over the aim of 30 minutes. The spec check of
-`signoff/phasetia.toml` took 34.6 minutes of it, most of them in the 22 runs
-of the osc bench (6 at the corners, 16 over mismatch) at about 6 minutes
-each with all cores busy, and the faults 9.8 minutes. The osc bench was
-already shortened from 40 to 26 µs with a larger initial current; the clock
-bridge of the ready logic and the extracted rgc and vga make each of its
-runs slower than before.
+Its last line prints its wall time on 8 cores against the aim of 30 minutes.
+The last run, on a fresh clone of main with HOME unset, took 41.8 minutes
+(2508 s) and ended with exit status 0: SIGNOFF OPEN for
+`signoff/phasetia.toml` (34 of 35 rows met and the other one pending, and 3
+of its 4 planted faults caught, the fourth pending), and SIGNOFF PASS for
+`signoff/rgc.toml` and `signoff/vga.toml`. That is over the aim of 30
+minutes. The spec check of `signoff/phasetia.toml` took 33.2 minutes of it
+and the faults 8.0 minutes. Most of the time goes to the 22 runs of the osc
+bench (6 at the corners, 16 over mismatch), whose clock bridge to the ready
+logic doubles the number of time steps (design note 22). The benches that
+do not need the ready logic run the analog core, and the mismatch samples
+stop at 20 µs.
