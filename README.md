@@ -156,13 +156,13 @@ item is on the pending list `signoff/pending`, which CI prints.
 
 `.ci/run` checks the tools, prints the pending list and calls `make test`.
 Its last line prints its wall time on 8 cores against the aim of 30 minutes.
-The last run, on a fresh clone of main with HOME unset, took 41.8 minutes
-(2508 s) and ended with exit status 0: SIGNOFF OPEN for
+The last run, on a fresh clone of main with HOME unset, took 40.2 minutes
+(2409 s) and ended with exit status 0: SIGNOFF OPEN for
 `signoff/phasetia.toml` (34 of 35 rows met and the other one pending, and 3
 of its 4 planted faults caught, the fourth pending), and SIGNOFF PASS for
 `signoff/rgc.toml` and `signoff/vga.toml`. That is over the aim of 30
-minutes. The spec check of `signoff/phasetia.toml` took 33.2 minutes of it
-and the faults 8.0 minutes. Most of the time goes to the 22 runs of the osc
+minutes. The spec check of `signoff/phasetia.toml` took 32.5 minutes of it
+and the faults 7.1 minutes. Most of the time goes to the 22 runs of the osc
 bench (6 at the corners, 16 over mismatch), whose clock bridge to the ready
 logic doubles the number of time steps (design note 22). The benches that
 do not need the ready logic run the analog core, and the mismatch samples
