@@ -109,8 +109,8 @@ if vbal_240 > 0.15 and vbal_240 < 0.5 and vbal_360 > 0.15 and vbal_360 < 0.5
 else
   echo "error: reading outside the vamp sweep"
 end
-* Without these lines their rows read as not measured, and the reading
-* above is still printed
+* Where amp_ok cannot be read, its figures are left out, so that its rows
+* read as not measured while the reading above still counts
 if tran1.a_reg = 0
   echo "detector: the regulated amplitude lies outside 240 to 360 mV"
 end
