@@ -10,7 +10,7 @@ NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model ctrl logicbench flow sim crossings datasheet plots test tcltest signoff resonator clean
+.PHONY: all netlists model ctrl logicbench flow sim crossings datasheet plots defaults biasspread test tcltest signoff resonator clean
 
 all: netlists model ctrl layout
 
@@ -90,6 +90,17 @@ datasheet:
 
 plots: all
 	tclsh scripts/plots.tcl $(RUN)
+
+# bias current over every process, passives, supply and temperature
+# combination, written to doc/bias_spread.rst (outside CI)
+biasspread: all
+	tclsh scripts/biasspread.tcl
+
+# built-in parameters of the model, from the model bench at tt on 35 kOhm
+defaults: all
+	signoff sim signoff/phasetia.toml model --corner tt --at rm=35000 --out build/defaults
+	tclsh scripts/modeldefaults.tcl build/defaults/spec/model/tt_rm_35000.0/model_params.txt \
+	    the model bench at tt on the 35 kOhm branch
 
 test: tcltest resonator signoff
 

@@ -16,10 +16,12 @@
 .csparam tstop = {tstop}
 .csparam tfrom = {tstop - twin}
 
-* tones on a 50 kHz grid, so the window holds whole periods of each; the
-* crossover falls near 100 kHz on the 8.8 kOhm branch at ss_cold
-.param f1 = 50k   f2 = 100k  f3 = 200k  f4 = 400k
-.param f5 = 700k  f6 = 1meg  f7 = 1.5meg f8 = 2.2meg
+* Tones on odd multiples of 50 kHz, so the window holds whole periods of
+* each and no sum or difference of two tones (the detector's second-order
+* products) lands on a third. The crossover falls near 100 kHz on the
+* 8.8 kOhm branch at ss_cold.
+.param f1 = 50k   f2 = 150k  f3 = 250k   f4 = 450k
+.param f5 = 750k  f6 = 1.05meg f7 = 1.55meg f8 = 2.15meg
 .csparam f1 = {f1} f2 = {f2} f3 = {f3} f4 = {f4}
 .csparam f5 = {f5} f6 = {f6} f7 = {f7} f8 = {f8}
 

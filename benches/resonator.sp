@@ -77,7 +77,33 @@ vgdn     gdn 0   0
 vgsp     gsp 0   0
 vgsn     gsn 0   0
 
+*------------------------------------------------------------------------------
+* rm at the reference displacement with rnl of both signs, driven at f0
+*------------------------------------------------------------------------------
+* Each drive gives the reference displacement if rm has changed by rnl, and
+* the charge starts at that steady state.
+.param rnl_rise = 0.3
+.param rnl_fall = -0.3
+.csparam rnl_rise = {rnl_rise}
+.csparam rnl_fall = {rnl_fall}
+.model res_rise  lame_resonator q={qlow} rm={rmb} cf=0 rnl={rnl_rise}
+.model res_fall  lame_resonator q={qlow} rm={rmb} cf=0 rnl={rnl_fall}
+
+nh_rise  hdp hdn hsp hsn hxp hxn res_rise
+vhdp     hdp 0   sin(0  {0.05*(1+rnl_rise)} {f0})
+vhdn     hdn 0   sin(0 {-0.05*(1+rnl_rise)} {f0})
+vhsp     hsp 0   0
+vhsn     hsn 0   0
+
+nk_fall  kdp kdn ksp ksn kxp kxn res_fall
+vkdp     kdp 0   sin(0  {0.05*(1+rnl_fall)} {f0})
+vkdn     kdn 0   sin(0 {-0.05*(1+rnl_fall)} {f0})
+vksp     ksp 0   0
+vksn     ksn 0   0
+
 .ic v(cxp)={vc0}           v(cxn)={-vc0}
+.ic v(hxp)={-vref_l}       v(hxn)={vref_l}
+.ic v(kxp)={-vref_l}       v(kxn)={vref_l}
 .ic v(dxp)={-vref_l}       v(dxn)={vref_l}
 .ic v(exp)={-vref_l*small} v(exn)={vref_l*small}
 .ic v(fxp)={vref_h}        v(fxn)={-vref_h}
@@ -170,6 +196,48 @@ else
   print i_motional_0p1us_ua i_motional_error_pct
   if abs(i_motional_error_pct) > 5
     echo "i_motional_check = fail"
+    let failed_checks = failed_checks + 1
+  end
+end
+
+* free ringing frequency against the damped branch's, which the fixed
+* 0.05 ns step shortens by (w0 h)^2/12, 2.6 ppm
+let ring = -1
+meas tran ring trig i(vcsp) val=0 rise=5 targ i(vcsp) val=0 rise=25
+if ring < 0
+  echo "ring_frequency = failed"
+  let failed_checks = failed_checks + 1
+else
+  let ring_error_ppm = (20/ring/(17.93e6*sqrt(1-1/(4*200^2)))-1)*1e6
+  print ring_error_ppm
+  if abs(ring_error_ppm) > 3
+    echo "ring_check = fail"
+    let failed_checks = failed_checks + 1
+  end
+end
+
+* rm at the reference displacement, from the power into each branch
+let p_rise = v(hdp)*i(vhsp)
+let q_rise = i(vhsp)*i(vhsp)
+let p_fall = v(kdp)*i(vksp)
+let q_fall = i(vksp)*i(vksp)
+let rise_p = 0
+let rise_q = 0
+let fall_p = 0
+let fall_q = 0
+meas tran rise_p integ p_rise from=16u to=26.0372u
+meas tran rise_q integ q_rise from=16u to=26.0372u
+meas tran fall_p integ p_fall from=16u to=26.0372u
+meas tran fall_q integ q_fall from=16u to=26.0372u
+if rise_q = 0 or fall_q = 0
+  echo "rm_rnl = failed"
+  let failed_checks = failed_checks + 1
+else
+  let rm_rise_ratio = 2*abs(rise_p)/rise_q/8.8e3
+  let rm_fall_ratio = 2*abs(fall_p)/fall_q/8.8e3
+  print rm_rise_ratio rm_fall_ratio
+  if abs(rm_rise_ratio-(1+rnl_rise)) > 0.01 or abs(rm_fall_ratio-(1+rnl_fall)) > 0.01
+    echo "rm_rnl_check = fail"
     let failed_checks = failed_checks + 1
   end
 end

@@ -153,21 +153,25 @@ the envelope of the motional current,
 
 .. code-block:: text
 
-   2 lm d(im)/dt = (zt(vctrl) cos(phi(vctrl)) - rm - rin - rout) im,   lm = q rm / w0
+   2 lm d(im)/dt = (Re zl(vctrl) - rm) im,   lm = q rm / w0
 
-with the drive amplitude ``(zt - rout) im``, a detector table with its pole,
-the integrator's gm/C, the ``amp_ok`` thresholds, the bias start time and the
-output clipping. The clock runs at ``f0 (1 + phi / (2 q) + kappa x^2)``, which
-carries the pulling by the loop phase and the resonator's hardening. At high
-Q the model takes coarse steps while only the envelope moves, so full-Q
-start-up (tens of milliseconds) and gain-control settling run in seconds.
-The ready logic ``rtl/phasetia_ctrl.sv`` is instantiated inside, so ``ready``
-behaves as on silicon.
+where ``zl`` is the loop impedance that the amplifier, with the pads, the
+electrode and the feedthrough capacitance, presents to the motional branch.
+The drive amplitude is ``(zt - rout) im``, and the model holds a detector
+table with its pole, the integrator's gm/C, the ``amp_ok`` thresholds, the
+bias start time, the clock threshold and the output clipping. The clock runs
+at ``f0 (1 + Im zl / (2 q rm) + kappa x^2)``, which carries the pulling by
+the loop and the resonator's hardening. At high Q the model takes coarse
+steps while only the envelope moves, so full-Q start-up (tens of
+milliseconds) and gain-control settling run in seconds. The ready logic
+``rtl/phasetia_ctrl.sv`` is instantiated inside, so ``ready`` behaves as on
+silicon.
 
 A chip team compiles the model with the logic, for example
-``iverilog -g2012 model/phasetia.sv rtl/phasetia_ctrl.sv top.sv``. Without a
-parameter file the model uses the tables of the model bench at tt
-(schematic). The parameter ``params`` names a file written by the model bench
+``iverilog -g2012 -I model model/phasetia.sv rtl/phasetia_ctrl.sv top.sv``.
+Without a parameter file the model uses the tables of the model bench at tt
+on the 35 kΩ branch, which ``make defaults`` writes into
+``model/phasetia_defaults.svh``. The parameter ``params`` names a file written by the model bench
 (``model_params.txt`` in its run folder) to take the tables of another corner.
 The model's phase-noise figure is Leeson's expression with the amplifier's
 input-referred noise from .noise at the operating gain, the resonator's own
@@ -177,7 +181,15 @@ noise analysis.
 The model bench runs, at each corner and branch, the block simulations that
 give the model its parameters, the model at Q 200 and at full Q, and its own
 closed-loop transistor run. ``model_agreement`` compares the regulated
-amplitude of the model and of the transistors at Q 200.
+amplitude of the model and of the transistors at Q 200, and
+``model_frequency`` their frequency. At Q 200 the loop pulls the frequency
+by about 44 ppm per degree, so the transistors' frequency is read over a
+window whose time steps stay under 0.05 ns, where the trapezoidal rule
+shortens the period by under 3 ppm (with the 0.5 ns steps of the rest of
+the run it would be 264 ppm). The full-Q figures are read 95 ms after the
+envelope reaches 90%, six times the resonator's time constant 2Q/w0, and
+the bench prints the time after which the frequency stays within 0.01 ppm
+of its final value.
 
 At Q 200 the envelope grows within microseconds, faster than the gain
 control can pull ``vctrl`` down from its parked value, so the drive

@@ -418,7 +418,7 @@ The vga_expansion row at ss_cold is further from its limit, and at slow,
 gain moves the regulated points to a lower ``vctrl``. At the 79.3 dBΩ point
 at ss_cold the vga's own gain then rises 0.10 dB between 200 and 360 mV.
 The ssf's step at 60 mV is still there (+0.019 dB), so the row stays open.
-=======
+
 21. Detector reading rose with temperature at ff and 1.62 V
 ===========================================================
 

@@ -21,13 +21,16 @@ module lame_resonator(drive_p, drive_n, sense_p, sense_n, xp, xn);
   parameter real rm    = 35e3    from (0:inf);
   parameter real c0    = 30e-15  from [0:inf);
   parameter real cf    = 10e-15  from [0:inf);
-  // kappa is df/f0 and rnl the relative rise of rm, both at the reference
+  // kappa is df/f0 and rnl the relative change of rm, both at the reference
   // displacement, which is the charge of 100 mV across 8.8 kOhm at resonance.
+  // rm follows the square of the displacement's amplitude, so a sinusoid
+  // sees rm*(1 + rnl) at the reference exactly; rnl may be negative, and rm
+  // must stay positive over the amplitudes that a bench reaches.
   parameter real kappa = 0.56e-6;
-  parameter real rnl   = 0       from [0:inf);
+  parameter real rnl   = 0;
 
   real w0, lm, cm, rhalf, qref;
-  real ip, in, xrp, xrn;
+  real ip, in, xrp, xrn, arp, arn;
 
   analog begin
     w0    = 2*`M_PI*f0;
@@ -47,6 +50,10 @@ module lame_resonator(drive_p, drive_n, sense_p, sense_n, xp, xn);
     xrp = cm*V(xp)/qref;
     xrn = cm*V(xn)/qref;
 
+    // squared amplitude of the displacement, from charge and current
+    arp = xrp*xrp + (ip/(w0*qref))*(ip/(w0*qref));
+    arn = xrn*xrn + (in/(w0*qref))*(in/(w0*qref));
+
     I(mp) <+ ip - cm*ddt(V(xp));
     I(mn) <+ in - cm*ddt(V(xn));
 
@@ -58,9 +65,9 @@ module lame_resonator(drive_p, drive_n, sense_p, sense_n, xp, xn);
 
     // KVL of each half is held at its charge node, so the current (mp, mn) is
     // zero at the operating point and .ic sets the charge alone.
-    I(xp) <+ (rhalf*(1 + rnl*xrp*xrp)*ip + ddt(lm/2*ip)
+    I(xp) <+ (rhalf*(1 + rnl*arp)*ip + ddt(lm/2*ip)
               + V(xp)/2*(1 + 8.0/3.0*kappa*xrp*xrp) - V(drive_p, sense_p))/rhalf;
-    I(xn) <+ (rhalf*(1 + rnl*xrn*xrn)*in + ddt(lm/2*in)
+    I(xn) <+ (rhalf*(1 + rnl*arn)*in + ddt(lm/2*in)
               + V(xn)/2*(1 + 8.0/3.0*kappa*xrn*xrn) - V(drive_n, sense_n))/rhalf;
 
     //--------------------------------------------------------------------------

@@ -1,20 +1,25 @@
 //==============================================================================
 // phasetia.sv   Real-number model of the sustaining amplifier
 //==============================================================================
-// The loop is modelled by its envelope. The motional current im (peak) of a
-// series resonator with inductance lm = q rm / w0 grows or decays as
+// The loop is modelled by its envelope. The amplifier, with the pads, the
+// electrode and feedthrough capacitance, presents the loop impedance zl to
+// the motional branch (the drive-to-sense voltage per unit of motional
+// current). The motional current im (peak) of a series resonator with
+// inductance lm = q rm / w0 grows or decays as
 //
-//     2 lm d(im)/dt = (zt(vctrl) cos(phi(vctrl)) - rm - rin - rout) im
+//     2 lm d(im)/dt = (Re zl(vctrl) - rm) im
 //
 // and the drive amplitude is vdrive = (zt - rout) im. The detector's hold
 // follows vdrive through its table and pole, the integrator moves vctrl by
-// -kint (hold - rep(vamp)), and the clock runs at
+// -kint (hold - rep(vamp)), and the branch's reactance balances Im zl, so
+// the clock runs at
 //
-//     f = f0 (1 + phi / (2 q) + kappa x^2)
+//     f = f0 (1 + Im zl / (2 q rm) + kappa x^2)
 //
 // with x the displacement against the resonator's reference. Every table and
-// constant below is replaced by the model bench's block runs at its corner;
-// the values written here are those of the typical corner.
+// constant is replaced by the model bench's block runs at its corner; the
+// built-in values come from phasetia_defaults.svh, which the model bench's
+// generator writes from its run at the typical corner.
 
 `timescale 1ns/1ps
 
@@ -51,62 +56,85 @@ module phasetia #(
     //--------------------------------------------------------------------------
     localparam int NMAX = 64;
 
-    real vdd      = 1.8;                 // supply, V
-    real rin      = 95.0;                // differential input resistance, Ohm
-    real rout     = 445.0;               // differential output resistance, Ohm
-    real t_bias   = 68e-9;               // en to bias_ok, s
-    real v_park   = 1.285;               // vctrl while en_int is low, V
-    real tau_det  = 9.1e-9;              // detector hold pole, s
-    real kint     = 1.055e6;             // integrator gm / C, 1/s
-    real krep     = 0.418;               // replica slope against vamp, V/V
-    real ok_rise  = 0.882;               // amp_ok thresholds against the
-    real ok_fall  = 0.746;               //   regulated amplitude
-    real a_clk    = 0.02;                // clkbuf threshold, V peak
-    real a_max    = 1.014;               // largest drive amplitude, V peak
-    real in_op    = 5.59e-12;            // input noise at operating gain, A/rtHz
-    real idd      = 1.47e-3;             // supply current, A
+    real vdd;                            // supply, V
+    real rin;                            // differential input resistance, Ohm
+    real rout;                           // differential output resistance, Ohm
+    real t_bias;                         // en to bias_ok, s
+    real v_park;                         // vctrl while en_int is low, V
+    real tau_det;                        // detector hold pole, s
+    real kint;                           // integrator gm / C, 1/s
+    real krep;                           // replica slope against vamp, V/V
+    real ok_rise;                        // amp_ok thresholds against the
+    real ok_fall;                        //   regulated amplitude
+    real a_clk;                          // clkbuf threshold, V peak
+    real a_max;                          // largest drive amplitude, V peak
+    real in_op;                          // input noise at operating gain, A/rtHz
+    real idd;                            // supply current, A
 
     int  n_zt     = 0;
     real zt_v   [NMAX];                  // vctrl, V
     real zt_db  [NMAX];                  // transimpedance, dBOhm
     real zt_deg [NMAX];                  // phase, deg
 
+    int  n_loop   = 0;
+    real loop_v  [NMAX];                 // vctrl, V
+    real loop_re [NMAX];                 // loop impedance, Ohm
+    real loop_im [NMAX];
+
     int  n_hold   = 0;
     real hold_a [NMAX];                  // drive amplitude, V peak
     real hold_v [NMAX];                  // hold less replica at vamp = 0.3 V, V
 
+    `include "phasetia_defaults.svh"
+
     //--------------------------------------------------------------------------
     // Tables
     //--------------------------------------------------------------------------
-    localparam int ZT_DB  = 0;
-    localparam int ZT_DEG = 1;
-    localparam int HOLD   = 2;
+    localparam int ZT_DB   = 0;
+    localparam int ZT_DEG  = 1;
+    localparam int HOLD    = 2;
+    localparam int LOOP_RE = 3;
+    localparam int LOOP_IM = 4;
+
+    function automatic real grid(input int which, input int k);
+        case (which)
+            HOLD:             return hold_a[k];
+            LOOP_RE, LOOP_IM: return loop_v[k];
+            default:          return zt_v[k];
+        endcase
+    endfunction
+
+    function automatic real column(input int which, input int k);
+        case (which)
+            ZT_DB:   return zt_db[k];
+            ZT_DEG:  return zt_deg[k];
+            HOLD:    return hold_v[k];
+            LOOP_RE: return loop_re[k];
+            default: return loop_im[k];
+        endcase
+    endfunction
 
     function automatic real lookup(input int which, input real x);
         int  n, k;
-        real x0, x1, y0, y1;
-        n = (which == HOLD) ? n_hold : n_zt;
+        real x0, x1;
+        case (which)
+            HOLD:             n = n_hold;
+            LOOP_RE, LOOP_IM: n = n_loop;
+            default:          n = n_zt;
+        endcase
         if (n == 0) return 0.0;
         for (k = 1; k < n - 1; k++)
-            if (x <= ((which == HOLD) ? hold_a[k] : zt_v[k])) break;
+            if (x <= grid(which, k)) break;
         if (n == 1) k = 1;
-        x0 = (which == HOLD) ? hold_a[k - 1] : zt_v[k - 1];
-        x1 = (which == HOLD) ? hold_a[k]     : zt_v[k];
-        case (which)
-            ZT_DB:   begin y0 = zt_db[k - 1];  y1 = zt_db[k];  end
-            ZT_DEG:  begin y0 = zt_deg[k - 1]; y1 = zt_deg[k]; end
-            default: begin y0 = hold_v[k - 1]; y1 = hold_v[k]; end
-        endcase
+        x0 = grid(which, k - 1);
+        x1 = grid(which, k);
         // straight beyond either end
-        return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+        return column(which, k - 1)
+               + (column(which, k) - column(which, k - 1)) * (x - x0) / (x1 - x0);
     endfunction
 
     function automatic real zt_ohm(input real v);
         return 10.0 ** (lookup(ZT_DB, v) / 20.0);
-    endfunction
-
-    function automatic real phi_rad(input real v);
-        return lookup(ZT_DEG, v) * PI / 180.0;
     endfunction
 
     // hold less replica: detector table plus the replica's move with vamp
@@ -138,6 +166,7 @@ module phasetia #(
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "phasetia model: cannot open %s", path);
         n_zt   = 0;
+        n_loop = 0;
         n_hold = 0;
         while (!$feof(fd)) begin
             count = $fscanf(fd, "%s", name);
@@ -147,6 +176,11 @@ module phasetia #(
                 if (count != 3 || n_zt == NMAX) $fatal(1, "phasetia model: bad zt line in %s", path);
                 zt_v[n_zt] = a; zt_db[n_zt] = b; zt_deg[n_zt] = c;
                 n_zt++;
+            end else if (name == "loop") begin
+                count = $fscanf(fd, "%f %f %f", a, b, c);
+                if (count != 3 || n_loop == NMAX) $fatal(1, "phasetia model: bad loop line in %s", path);
+                loop_v[n_loop] = a; loop_re[n_loop] = b; loop_im[n_loop] = c;
+                n_loop++;
             end else if (name == "hold") begin
                 count = $fscanf(fd, "%f %f", a, b);
                 if (count != 2 || n_hold == NMAX) $fatal(1, "phasetia model: bad hold line in %s", path);
@@ -173,65 +207,14 @@ module phasetia #(
             end
         end
         $fclose(fd);
-        if (n_zt < 2 || n_hold < 2) $fatal(1, "phasetia model: %s lacks the zt or hold table", path);
-    endtask
-
-    // tables of the model bench at tt, schematic
-    task automatic typical_tables();
-        n_zt = 37;
-        zt_v[0] = 0; zt_db[0] = 73.2574; zt_deg[0] = -2.62046;
-        zt_v[1] = 0.05; zt_db[1] = 73.2574; zt_deg[1] = -2.62046;
-        zt_v[2] = 0.1; zt_db[2] = 73.2574; zt_deg[2] = -2.62046;
-        zt_v[3] = 0.15; zt_db[3] = 73.2574; zt_deg[3] = -2.62045;
-        zt_v[4] = 0.2; zt_db[4] = 73.2574; zt_deg[4] = -2.62044;
-        zt_v[5] = 0.25; zt_db[5] = 73.2641; zt_deg[5] = -2.70691;
-        zt_v[6] = 0.3; zt_db[6] = 73.2641; zt_deg[6] = -2.70664;
-        zt_v[7] = 0.35; zt_db[7] = 73.2575; zt_deg[7] = -2.61924;
-        zt_v[8] = 0.4; zt_db[8] = 73.2575; zt_deg[8] = -2.61708;
-        zt_v[9] = 0.45; zt_db[9] = 73.2643; zt_deg[9] = -2.6991;
-        zt_v[10] = 0.5; zt_db[10] = 73.2647; zt_deg[10] = -2.6906;
-        zt_v[11] = 0.55; zt_db[11] = 73.2777; zt_deg[11] = -2.68325;
-        zt_v[12] = 0.6; zt_db[12] = 73.5762; zt_deg[12] = -2.75752;
-        zt_v[13] = 0.65; zt_db[13] = 75.1989; zt_deg[13] = -3.62;
-        zt_v[14] = 0.7; zt_db[14] = 77.4124; zt_deg[14] = -4.56533;
-        zt_v[15] = 0.75; zt_db[15] = 79.1982; zt_deg[15] = -5.14875;
-        zt_v[16] = 0.8; zt_db[16] = 81.338; zt_deg[16] = -5.73204;
-        zt_v[17] = 0.85; zt_db[17] = 86.159; zt_deg[17] = -6.75581;
-        zt_v[18] = 0.9; zt_db[18] = 92.1408; zt_deg[18] = -7.54182;
-        zt_v[19] = 0.95; zt_db[19] = 96.9948; zt_deg[19] = -7.98458;
-        zt_v[20] = 1; zt_db[20] = 98.6512; zt_deg[20] = -8.12238;
-        zt_v[21] = 1.05; zt_db[21] = 99.1939; zt_deg[21] = -8.16757;
-        zt_v[22] = 1.1; zt_db[22] = 99.4251; zt_deg[22] = -8.18691;
-        zt_v[23] = 1.15; zt_db[23] = 99.5368; zt_deg[23] = -8.19627;
-        zt_v[24] = 1.2; zt_db[24] = 99.5956; zt_deg[24] = -8.20122;
-        zt_v[25] = 1.25; zt_db[25] = 99.6304; zt_deg[25] = -8.20414;
-        zt_v[26] = 1.3; zt_db[26] = 99.6596; zt_deg[26] = -8.29305;
-        zt_v[27] = 1.35; zt_db[27] = 99.6694; zt_deg[27] = -8.20742;
-        zt_v[28] = 1.4; zt_db[28] = 99.688; zt_deg[28] = -8.29546;
-        zt_v[29] = 1.45; zt_db[29] = 99.6912; zt_deg[29] = -8.20925;
-        zt_v[30] = 1.5; zt_db[30] = 99.6989; zt_deg[30] = -8.2099;
-        zt_v[31] = 1.55; zt_db[31] = 99.7053; zt_deg[31] = -8.21043;
-        zt_v[32] = 1.6; zt_db[32] = 99.7102; zt_deg[32] = -8.21085;
-        zt_v[33] = 1.65; zt_db[33] = 99.7136; zt_deg[33] = -8.21114;
-        zt_v[34] = 1.7; zt_db[34] = 99.7157; zt_deg[34] = -8.21131;
-        zt_v[35] = 1.75; zt_db[35] = 99.7234; zt_deg[35] = -8.29842;
-        zt_v[36] = 1.8; zt_db[36] = 99.7178; zt_deg[36] = -8.21149;
-        n_hold = 9;
-        hold_a[0] = 0; hold_v[0] = -0.0809483;
-        hold_a[1] = 0.1; hold_v[1] = -0.0678261;
-        hold_a[2] = 0.2; hold_v[2] = -0.0383103;
-        hold_a[3] = 0.25; hold_v[3] = -0.0211695;
-        hold_a[4] = 0.3; hold_v[4] = -0.003296;
-        hold_a[5] = 0.35; hold_v[5] = 0.0151404;
-        hold_a[6] = 0.4; hold_v[6] = 0.0340051;
-        hold_a[7] = 0.5; hold_v[7] = 0.0726061;
-        hold_a[8] = 0.6; hold_v[8] = 0.112128;
+        if (n_zt < 2 || n_loop < 2 || n_hold < 2)
+            $fatal(1, "phasetia model: %s lacks the zt, loop or hold table", path);
     endtask
 
     initial begin
         string path;
         path = params;
-        typical_tables();
+        typical_params();
         if (path.len() > 0) read_params(path);
         lm   = q * rm / W0;
         qref = 0.1 / 8.8e3 / W0 * $sqrt(8.8e3 / rm);
@@ -269,7 +252,7 @@ module phasetia #(
     real ppm    = 0.0;                   // frequency offset from f0
     real vamp_seen = -1.0;
     real hold_rise, hold_fall;           // amp_ok thresholds on the hold
-    real zt, phi, growth, slope, lag, dt;
+    real zt, loop_r, loop_x, growth, slope, lag, dt;
     real quiet  = 0.0;                   // time the hold has stayed balanced, s
     bit  coarse = 1'b0;
     bit  pinned = 1'b0;
@@ -316,14 +299,18 @@ module phasetia #(
             if (coarse && quiet > 2e-6) vctrl = vctrl_balanced(im, vctrl);
 
             // loop gain at the present vctrl, none while disabled
-            zt  = en_int ? zt_ohm(vctrl) : 0.0;
-            phi = en_int ? phi_rad(vctrl) : 0.0;
+            zt     = en_int ? zt_ohm(vctrl) : 0.0;
+            loop_r = en_int ? lookup(LOOP_RE, vctrl) : 0.0;
+            loop_x = en_int ? lookup(LOOP_IM, vctrl) : 0.0;
 
             // the output stage clips at a_max, which caps the loop gain
-            if ((zt - rout) * im > a_max) zt = a_max / im + rout;
+            if ((zt - rout) * im > a_max) begin
+                loop_r = loop_r * (a_max / im) / (zt - rout);
+                zt     = a_max / im + rout;
+            end
 
             // envelope of the motional current, exact over one step
-            growth = (zt * $cos(phi) - rm - rin - rout) / (2.0 * lm);
+            growth = (loop_r - rm) / (2.0 * lm);
             im     = im * $exp(growth * dt * 1e-9);
             vdrive = en_int ? (zt - rout) * im : 0.0;
 
@@ -357,8 +344,8 @@ module phasetia #(
             else if (hold < hold_fall)
                 amp_ok = 1'b0;
 
-            // pulling by the loop phase and hardening by the displacement
-            ppm  = 1e6 * (phi / (2.0 * q) + KAPPA * (im / W0 / qref) ** 2);
+            // pulling by the loop reactance and hardening by the displacement
+            ppm  = 1e6 * (loop_x / (2.0 * q * rm) + KAPPA * (im / W0 / qref) ** 2);
             freq = F0 * (1.0 + ppm * 1e-6);
         end
     end
@@ -422,9 +409,9 @@ module phasetia #(
         return 10.0 * $log10(noise / (2.0 * i_rms * i_rms) * (1.0 + corner * corner));
     endfunction
 
-    // pulling by the loop phase at the present gain, for any q
+    // pulling by the loop reactance at the present gain, for any q
     function automatic real pulling_ppm(input real q_full);
-        return 1e6 * phi_rad(vctrl) / (2.0 * q_full);
+        return 1e6 * lookup(LOOP_IM, vctrl) / (2.0 * q_full * rm);
     endfunction
 
     function automatic real power_mw();

@@ -190,12 +190,39 @@ proc figures::agcstep {} {
 }
 
 #------------------------------------------------------------------------------
+# supply: clock phase and amplitude modulation per mV of ripple
+#------------------------------------------------------------------------------
+
+proc figures::supply {} {
+    set data [waveform::read [file join [run_folder] supply.dat] {time vd vclk ctrl supply}]
+    lassign [logged ripple] ripple slow fast
+    lassign [logged window] start stop
+    set t [dict get $data time]
+    set level [expr {0.5 * [measure::mean [lindex [measure::window $t [dict get $data supply] $start $stop] 1]]}]
+    set frequencies [list $slow $fast]
+    set phases [measure::edge_modulation $t [dict get $data vclk] $level $start $stop $frequencies]
+    set depths [measure::envelope_modulation $t [dict get $data vd] $start $stop $frequencies]
+    set worst_phase 0.0
+    set worst_depth 0.0
+    foreach frequency $frequencies phase $phases depth $depths {
+        set phase_ps [expr {1e12 * $phase / (1e3 * $ripple)}]
+        set depth_pct [expr {100.0 * $depth / (1e3 * $ripple)}]
+        puts [format "ripple_tone %.6g %.6g %.6g" $frequency $phase_ps $depth_pct]
+        set worst_phase [expr {max($worst_phase, $phase_ps)}]
+        set worst_depth [expr {max($worst_depth, $depth_pct)}]
+    }
+    print ripple_ps_mv $worst_phase
+    print ripple_pct_mv $worst_depth
+    print vpk_mv [expr {1e3 * [measure::amplitude $t [dict get $data vd] $start $stop]}]
+}
+
+#------------------------------------------------------------------------------
 # Entry
 #------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {ac osc startup enpulse agcstep}} {
+    if {$bench ni {ac osc startup enpulse agcstep supply}} {
         puts stderr "figures.tcl: unknown bench '$bench'"
         exit 2
     }

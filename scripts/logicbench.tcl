@@ -33,7 +33,7 @@ if {[catch {
     set folder [run_folder $root]
     set image  [file join $folder logicbench.vvp]
     file delete $image
-    exec iverilog -g2012 -s logicbench -o $image {*}[source_files $root $model] 2>@1
+    exec iverilog -g2012 -s logicbench -I [file join $root model] -o $image {*}[source_files $root $model] 2>@1
 } message]} {
     puts $message
     puts "logicbench.tcl: the bench did not compile"

@@ -236,16 +236,97 @@ proc measure::settling {t v fraction tstart tstop final} {
 }
 
 #------------------------------------------------------------------------------
+# Modulation by supply ripple
+#------------------------------------------------------------------------------
+
+# Samples of a series inside tstart..tstop, with both ends interpolated, so
+# the span is exactly the window. The series must reach beyond both ends.
+proc measure::clip {times values tstart tstop} {
+    if {[llength $times] < 2 || [lindex $times 0] > $tstart || [lindex $times end] < $tstop} {
+        error "series does not reach beyond the window $tstart to $tstop"
+    }
+    set clipped_times {}
+    set clipped_values {}
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            foreach edge [list $tstart $tstop] {
+                if {$previous_time < $edge && $time >= $edge} {
+                    set fraction [expr {($edge - $previous_time) / ($time - $previous_time)}]
+                    set at [expr {$previous_value + $fraction * ($value - $previous_value)}]
+                    if {$time > $edge} {
+                        lappend clipped_times $edge
+                        lappend clipped_values $at
+                    }
+                }
+            }
+        }
+        if {$time >= $tstart && $time <= $tstop} {
+            lappend clipped_times $time
+            lappend clipped_values $value
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [list $clipped_times $clipped_values]
+}
+
+proc measure::magnitudes {amplitudes} {
+    set result {}
+    foreach amplitude $amplitudes {
+        lappend result [expr {hypot([lindex $amplitude 0], [lindex $amplitude 1])}]
+    }
+    return $result
+}
+
+# Peak deviation in seconds of the rising edges of a clock from an even
+# grid, at each frequency, over the window
+proc measure::edge_modulation {t v level tstart tstop frequencies} {
+    set edges [rising $t $v $level]
+    if {[llength $edges] < 3} {
+        error "clock has [llength $edges] rising edges through $level"
+    }
+    set first [lindex $edges 0]
+    set period [expr {([lindex $edges end] - $first) / ([llength $edges] - 1)}]
+    set deviations {}
+    set index 0
+    foreach edge $edges {
+        lappend deviations [expr {$edge - $first - $index * $period}]
+        incr index
+    }
+    lassign [clip $edges $deviations $tstart $tstop] times values
+    return [magnitudes [tones $times $values $frequencies $tstart $tstop]]
+}
+
+# Peak amplitude modulation of a sinusoid at each frequency over the window,
+# against its mean amplitude there
+proc measure::envelope_modulation {t v tstart tstop frequencies} {
+    set times {}
+    set amplitudes {}
+    foreach point [envelope $t $v [lindex $t 0] [lindex $t end]] {
+        lappend times [lindex $point 0]
+        lappend amplitudes [lindex $point 1]
+    }
+    lassign [clip $times $amplitudes $tstart $tstop] times values
+    set mean [mean $values]
+    set result {}
+    foreach magnitude [magnitudes [tones $times $values $frequencies $tstart $tstop]] {
+        lappend result [expr {$magnitude / $mean}]
+    }
+    return $result
+}
+
+#------------------------------------------------------------------------------
 # Loop gain by injection
 #------------------------------------------------------------------------------
 
 # Complex amplitudes of tones in v over the window, which must hold a whole
 # number of periods of every tone. A slow drift of the operating point is
-# fitted as a straight line together with the tones, by a few rounds of
-# fitting the line to what the tones leave and the tones to what the line
-# leaves, because over a finite window a ramp and a tone are not orthogonal.
+# fitted as a straight line together with the tones. Over whole periods the
+# tones are orthogonal to each other and to a constant, but not to a ramp
+# (a tone of one period correlates 0.78 with it), so the ramp's share of
+# each tone is taken out exactly rather than by rounds of refitting.
 proc measure::tones {t v frequencies tstart tstop} {
-    variable pi
     lassign [window $t $v $tstart $tstop] times values
     set span [expr {[lindex $times end] - [lindex $times 0]}]
     set count [llength $times]
@@ -259,37 +340,61 @@ proc measure::tones {t v frequencies tstart tstop} {
         }
     }
 
-    set line {0.0 0.0}
-    set amplitudes {}
-    for {set round 0} {$round < 4} {incr round} {
-        # tones from the signal less the line
-        lassign $line offset slope
-        set residual {}
-        foreach time $times value $values {
-            lappend residual [expr {$value - $offset - $slope * $time}]
-        }
-        set amplitudes {}
-        foreach frequency $frequencies {
-            lappend amplitudes [project $times $residual $frequency $span]
-        }
+    # Projections of the signal and of the ramp on each tone, both less
+    # their means, so that a window a sample short of whole periods does not
+    # leak the operating point into the tones
+    set ones [lrepeat $count 1.0]
+    set centre [expr {[lindex [integrals $times $times $ones] 0] / $span}]
+    set level [expr {[lindex [integrals $times $values $ones] 0] / $span}]
+    set ramp {}
+    set centred {}
+    foreach time $times value $values {
+        lappend ramp [expr {$time - $centre}]
+        lappend centred [expr {$value - $level}]
+    }
+    set values $centred
+    set signal_on_ramp [lindex [integrals $times $values $ramp] 0]
+    set ramp_on_ramp [lindex [integrals $times $ramp $ramp] 0]
+    set signal_on_tones {}
+    set ramp_on_tones {}
+    foreach frequency $frequencies {
+        lappend signal_on_tones [project $times $values $frequency $span]
+        lappend ramp_on_tones [project $times $ramp $frequency $span]
+    }
 
-        # line from the signal less the tones
-        set sum_t 0.0; set sum_v 0.0; set sum_tt 0.0; set sum_tv 0.0
-        foreach time $times value $values {
-            foreach frequency $frequencies amplitude $amplitudes {
-                lassign $amplitude re im
-                set angle [expr {2.0 * $pi * $frequency * $time}]
-                set value [expr {$value - $re * cos($angle) + $im * sin($angle)}]
-            }
-            set sum_t [expr {$sum_t + $time}]
-            set sum_v [expr {$sum_v + $value}]
-            set sum_tt [expr {$sum_tt + $time * $time}]
-            set sum_tv [expr {$sum_tv + $time * $value}]
+    # slope, with each tone's share of the ramp removed
+    set numerator $signal_on_ramp
+    set denominator $ramp_on_ramp
+    foreach signal $signal_on_tones ramp $ramp_on_tones {
+        foreach part {0 1} {
+            set numerator [expr {$numerator - 0.5 * $span * [lindex $signal $part] * [lindex $ramp $part]}]
+            set denominator [expr {$denominator - 0.5 * $span * [lindex $ramp $part] ** 2}]
         }
-        set slope [expr {($count * $sum_tv - $sum_t * $sum_v) / ($count * $sum_tt - $sum_t * $sum_t)}]
-        set line [list [expr {($sum_v - $slope * $sum_t) / $count}] $slope]
+    }
+    set slope [expr {$numerator / $denominator}]
+
+    set amplitudes {}
+    foreach signal $signal_on_tones ramp $ramp_on_tones {
+        lappend amplitudes [list \
+            [expr {[lindex $signal 0] - $slope * [lindex $ramp 0]}] \
+            [expr {[lindex $signal 1] - $slope * [lindex $ramp 1]}]]
     }
     return $amplitudes
+}
+
+# Trapezoidal integral of the product of two sampled series
+proc measure::integrals {times first second} {
+    set sum 0.0
+    set previous_time ""
+    foreach time $times a $first b $second {
+        set product [expr {$a * $b}]
+        if {$previous_time ne ""} {
+            set sum [expr {$sum + 0.5 * ($time - $previous_time) * ($product + $previous_product)}]
+        }
+        set previous_time $time
+        set previous_product $product
+    }
+    return [list $sum]
 }
 
 # Trapezoidal projection on exp(-j w t), valid for uneven time steps

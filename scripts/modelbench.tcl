@@ -6,10 +6,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts figures.tcl]
 source [file join $root scripts files.tcl]
+source [file join $root scripts modeldefaults.tcl]
 
 namespace eval modelbench {
     variable root
     variable q_full 889539.0
+    variable f0 17.93e6
+    # 2Q/w0 at full Q is 15.8 ms, and the full-Q run goes on six times that
+    # past t90, so the motional current and the frequency have settled
+    variable after_ns 95e6
+    variable step_limit 0.05e-9
 }
 set modelbench::root $root
 
@@ -110,7 +116,7 @@ proc modelbench::params {text log} {
 proc modelbench::run_model {folder name settings} {
     variable root
     set binary [file join $folder $name.vvp]
-    set command [list iverilog -g2012 -o $binary]
+    set command [list iverilog -g2012 -I [file join $root model] -o $binary]
     foreach {key value} $settings {
         lappend command -P model_run.$key=$value
     }
@@ -131,8 +137,8 @@ proc modelbench::run_model {folder name settings} {
             dict set figures $key [number $value "$name: $key"]
         }
     }
-    foreach key {model_vpk model_peak model_t90_s model_settle_s model_ppm model_ready_s
-                 model_pn1k_dbc model_pull_ppm model_p_mw model_unknown} {
+    foreach key {model_vpk model_peak model_t90_s model_settle_s model_ppm model_fsettle_s
+                 model_stop_s model_ready_s model_pn1k_dbc model_pull_ppm model_p_mw model_unknown} {
         if {![dict exists $figures $key]} {
             error "$name: the model printed no $key"
         }
@@ -177,12 +183,13 @@ proc modelbench::main {} {
     set agc   [read_log [file join $folder agc.log]]
     set closed [read_log $closed_log]
     set values [dict merge [params $chain chain.log] [params $agc agc.log]]
-    foreach key {vdd idd rin rout in_op a_max t_bias v_park kint tau_det krep} {
+    foreach key {vdd idd rin rout in_op a_max a_clk t_bias v_park kint tau_det krep} {
         if {![dict exists $values $key]} {
             error "block runs gave no $key"
         }
     }
     set gains [lines [file join $folder chain.log] zt 3]
+    set loops [lines [file join $folder chain.log] loop 3]
     set holds [lines [file join $folder agc.log] hold 2]
     lassign [lindex [lines [file join $folder agc.log] ok_amplitudes 2] 0] a_rise a_fall
     set tran_vpk [lindex [lines $closed_log closed_vpk 1] 0 0]
@@ -213,10 +220,16 @@ proc modelbench::main {} {
     foreach gain $gains {
         puts $channel [format "zt %.6g %.6g %.6g" {*}$gain]
     }
+    foreach loop $loops {
+        puts $channel [format "loop %.6g %.6g %.6g" {*}$loop]
+    }
     foreach hold $holds {
         puts $channel [format "hold %.6g %.6g" {*}$hold]
     }
     close $channel
+    lassign [defaults::difference \
+        [defaults::read_svh [file join $modelbench::root model phasetia_defaults.svh]] \
+        [defaults::read_params $path]] defaults_pct defaults_worst
 
     # model at Q 200 against the transistors, then at full Q
     set short [run_model $folder model_q200 [list rm $rm q 200.0 i0 0.1e-6 \
@@ -224,12 +237,36 @@ proc modelbench::main {} {
     # growth from the thermal current takes 20 to 200 ms, so the run stops
     # 20 ms after the envelope reaches 90% of its regulated value
     set full [run_model $folder model_qfull [list rm $rm q $modelbench::q_full \
-        i0 3e-12 tstop_ns 500e6 after_ns 20e6 sample_ns 5000.0 coarse_ns 5000.0 \
-        clock_on 0 params \"$path\"]]
+        i0 3e-12 tstop_ns 600e6 after_ns $modelbench::after_ns sample_ns 5000.0 \
+        coarse_ns 5000.0 clock_on 0 params \"$path\"]]
+
+    # a frequency still moving at the end of the run has no settling time
+    if {[dict get $full model_fsettle_s] > [dict get $full model_stop_s] - 1e-3} {
+        error "model_qfull: the frequency is still moving 1 ms before the end of the run"
+    }
+
+    # transistor frequency over the fine-step window of the closed loop
+    lassign [lindex [lines $closed_log window 2] 0] fine_start fine_stop
+    set closed_wave [waveform::read [file join $folder closed.dat] {time vd}]
+    set times [dict get $closed_wave time]
+    lassign [measure::window $times [dict get $closed_wave vd] $fine_start $fine_stop] window_times
+    set largest 0.0
+    foreach earlier [lrange $window_times 0 end-1] later [lrange $window_times 1 end] {
+        set largest [expr {max($largest, $later - $earlier)}]
+    }
+    if {$largest > $modelbench::step_limit} {
+        error "closed.log: a time step of $largest s in the frequency window, over $modelbench::step_limit s"
+    }
+    set tran_f [measure::frequency $times [dict get $closed_wave vd] $fine_start $fine_stop]
+    set tran_ppm [expr {1e6 * ($tran_f / $modelbench::f0 - 1.0)}]
 
     # figures
     print tran_vpk_mv [expr {1000 * $tran_vpk}]
     print tran_drift_pct [expr {100 * ($tran_vpk - $tran_early) / $tran_vpk}]
+    print tran_ppm $tran_ppm
+    print tran_step_ns [expr {1e9 * $largest}]
+    print model_q200_ppm [dict get $short model_ppm]
+    print freq_gap_ppm [expr {abs([dict get $short model_ppm] - $tran_ppm)}]
     print model_vpk_mv [expr {1000 * [dict get $short model_vpk]}]
     print amp_err_pct [expr {100 * abs([dict get $short model_vpk] - $tran_vpk) / $tran_vpk}]
     print model_t90_us [expr {1e6 * [dict get $short model_t90_s]}]
@@ -241,9 +278,12 @@ proc modelbench::main {} {
     print fullq_t90_ms [expr {1e3 * [dict get $full model_t90_s]}]
     print fullq_settle_ms [expr {1e3 * [dict get $full model_settle_s]}]
     print fullq_ppm [dict get $full model_ppm]
+    print fullq_fsettle_ms [expr {1e3 * [dict get $full model_fsettle_s]}]
     print pull_ppm [expr {abs([dict get $full model_pull_ppm])}]
     print pn1k_dbc [dict get $full model_pn1k_dbc]
     print model_p_mw [dict get $short model_p_mw]
+    puts "note: largest difference of the built-in defaults in $defaults_worst"
+    print defaults_pct $defaults_pct
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -305,7 +305,8 @@ proc injection {loop frequencies sign stop step} {
     return [list $t $a $b]
 }
 
-set tones {100e3 200e3 300e3 400e3 500e3 700e3 900e3 1.2e6 1.6e6}
+# the bench's tones, odd multiples of 50 kHz
+set tones {50e3 150e3 250e3 450e3 750e3 1.05e6 1.55e6 2.15e6}
 
 test margin-sixty {a synthetic loop with a 60 degree margin reads 60 +/- 2} -body {
     set loop [agc_loop 450e3 3e6 60.0]
@@ -334,5 +335,66 @@ test margin-no-crossing {a loop that stays above unity over the tones fails} -bo
     lassign [injection $loop $tones 1 20e-6 2e-9] t a b
     measure::margin [measure::loop_gain $t $a $b $tones 0 20e-6]
 } -returnCodes error -match glob -result {*does not cross unity*}
+
+#------------------------------------------------------------------------------
+# Modulation by supply ripple
+#------------------------------------------------------------------------------
+
+# A 17.93 MHz clock with smooth edges that move by slow_s at 100 kHz and
+# fast_s at 1 MHz, and a drive whose amplitude moves by slow_depth and fast_depth
+proc modulated {slow_s fast_s slow_depth fast_depth stop step} {
+    global pi
+    set period [expr {1.0 / 17.93e6}]
+    set t {}; set clock {}; set drive {}
+    for {set time 0.0} {$time < $stop + 0.5 * $step} {set time [expr {$time + $step}]} {
+        set shift [expr {$slow_s * sin(2.0 * $pi * 100e3 * $time) + $fast_s * sin(2.0 * $pi * 1e6 * $time)}]
+        set phase [expr {2.0 * $pi * ($time - $shift) / $period}]
+        set depth [expr {1.0 + $slow_depth * cos(2.0 * $pi * 100e3 * $time) + $fast_depth * sin(2.0 * $pi * 1e6 * $time)}]
+        lappend t $time
+        lappend clock [expr {0.9 + 0.9 * tanh(4.0 * sin($phase))}]
+        lappend drive [expr {0.3 * $depth * sin(2.0 * $pi * 17.93e6 * $time)}]
+    }
+    return [list $t $clock $drive]
+}
+
+test ripple-edges {10 and 2 ps of edge shift read within 0.3 ps} -body {
+    lassign [modulated 10e-12 2e-12 0 0 12e-6 0.1e-9] t clock drive
+    lassign [measure::edge_modulation $t $clock 0.9 1e-6 11e-6 {100e3 1e6}] slow fast
+    list [near $slow 10e-12 0.3e-12] [near $fast 2e-12 0.3e-12]
+} -result {1 1}
+
+test ripple-edges-swapped {the same shifts on the other tones read swapped} -body {
+    lassign [modulated 2e-12 10e-12 0 0 12e-6 0.1e-9] t clock drive
+    lassign [measure::edge_modulation $t $clock 0.9 1e-6 11e-6 {100e3 1e6}] slow fast
+    list [near $slow 2e-12 0.3e-12] [near $fast 10e-12 0.3e-12]
+} -result {1 1}
+
+test ripple-depth {1 and 0.2 percent of amplitude modulation read within 0.03} -body {
+    lassign [modulated 0 0 0.01 0.002 12e-6 0.5e-9] t clock drive
+    lassign [measure::envelope_modulation $t $drive 1e-6 11e-6 {100e3 1e6}] slow fast
+    list [near $slow 0.01 0.0003] [near $fast 0.002 0.0003]
+} -result {1 1}
+
+test ripple-depth-swapped {the same depths on the other tones read swapped} -body {
+    lassign [modulated 0 0 0.002 0.01 12e-6 0.5e-9] t clock drive
+    lassign [measure::envelope_modulation $t $drive 1e-6 11e-6 {100e3 1e6}] slow fast
+    list [near $slow 0.002 0.0003] [near $fast 0.01 0.0003]
+} -result {1 1}
+
+test ripple-short-run {a run that ends inside the window fails} -body {
+    lassign [modulated 10e-12 0 0 0 8e-6 0.1e-9] t clock drive
+    measure::edge_modulation $t $clock 0.9 1e-6 11e-6 {100e3 1e6}
+} -returnCodes error -match glob -result {*does not reach beyond*}
+
+test ripple-stuck-clock {a clock without edges fails} -body {
+    lassign [modulated 0 0 0 0 12e-6 0.1e-9] t clock drive
+    set flat [lrepeat [llength $t] 0.0]
+    measure::edge_modulation $t $flat 0.9 1e-6 11e-6 {100e3 1e6}
+} -returnCodes error -match glob -result {*rising edges*}
+
+test ripple-window-periods {a window that is no whole number of periods fails} -body {
+    lassign [modulated 10e-12 0 0 0 12e-6 0.1e-9] t clock drive
+    measure::edge_modulation $t $clock 0.9 1e-6 10.5e-6 {100e3 1e6}
+} -returnCodes error -match glob -result {*no whole number of periods*}
 
 cleanupTests

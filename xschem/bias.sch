@@ -65,7 +65,7 @@ C {lab_pin.sym} 1700 20 0 1 {name=l40 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 1700 80 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 50 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {R1: W=0.69 L=13.0
-sets Iref = 10 uA, gm of M1 = 1.5/R1 at K=4} 1640 95 0 0 0.2 0.2 {}
+sets Iref = 10 uA, gm of M1 = 1/R1 at K=4} 1640 95 0 0 0.2 0.2 {}
 T {Start-up} 0 250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l43 sig_type=std_logic lab=enb}

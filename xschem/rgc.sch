@@ -30,7 +30,7 @@ C {lab_pin.sym} 460 -60 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 500 -30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 500 -60 0 1 {name=l15 lab=vss}
 T {M5: L=2 W=24 nf=2
-long input sink 13x, low gm for low noise} 570 -100 0 0 0.2 0.2 {}
+long input sink 12x, low gm for low noise} 570 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=M6 L=2 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=l16 lab=inn}
 C {lab_pin.sym} 880 -60 0 0 {name=l17 lab=ibias}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 2560 200 0 0 {name=l73 lab=pb}
 C {lab_pin.sym} 2600 230 0 1 {name=l74 lab=outp}
 C {lab_pin.sym} 2600 200 0 1 {name=l75 lab=vdd}
 T {M13: L=0.5 W=14 nf=2
-5x M12, about 40 uA, so R1 drops 0.2 V less
+5x M12, 26 to 56 uA over the corners, so R1 drops 0.2 V less
 and M1/M2 keep their margin at the crest at 1.62 V} 2670 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 200 0 0 {name=R5 W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 170 0 1 {name=l76 lab=gbp}

@@ -9,6 +9,7 @@
 .param f0   = 17.93e6
 .param cpad = 4p
 .param c0   = 30f
+.param cf   = 10f
 .csparam zt_op = {zt_op}
 .csparam rm_load = {rm_load}
 
@@ -26,7 +27,13 @@ rref     vamp_src vamp     10k
 *------------------------------------------------------------------------------
 iin      sense_n  sense_p  dc 0 ac 1
 iout     drive_n  drive_p  dc 0 ac 0
+* in place of the motional branch, for the loop impedance
+imot_p   drive_p  sense_p  dc 0 ac 0
+imot_n   sense_n  drive_n  dc 0 ac 0
 itran    sense_n  sense_p  dc 0 sin(0 0 17.93e6)
+* input growing in time, v(grow) amperes per second
+vgrow    grow     0        0
+bgrow    sense_n  sense_p  i = v(grow) * time * sin(2 * pi * 17.93e6 * time)
 rload    drive_p  drive_n  1e12
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
@@ -36,6 +43,8 @@ cpad_dp  drive_p  0        {cpad}
 cpad_dn  drive_n  0        {cpad}
 c0_dp    drive_p  0        {c0}
 c0_dn    drive_n  0        {c0}
+cf_p     drive_p  sense_p  {cf}
+cf_n     drive_n  sense_n  {cf}
 cclk     clk      0        100f
 
 *------------------------------------------------------------------------------
@@ -70,6 +79,24 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let zt = real(db(v(drive_p) - v(drive_n)))
   let phase = real(180 / pi * cph(v(drive_p) - v(drive_n)))
   echo "zt $&setting $&zt $&phase"
+  set zt_now = "$&zt"
+  destroy
+
+  * the loop impedance that the motional branch sees: Re sets growth, Im
+  * sets the frequency
+  alter iin ac = 0
+  alter imot_p ac = 1
+  alter imot_n ac = 1
+  ac lin 1 17.93e6 17.93e6
+  let setting = $supply * $step / 36
+  let loop = v(drive_p) - v(drive_n) - v(sense_p) + v(sense_n)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  echo "loop $&setting $&loop_re $&loop_im"
+  alter iin ac = 1
+  alter imot_p ac = 0
+  alter imot_n ac = 0
+  let zt = $zt_now
   let rising = ($step gt 0) and ($found eq 0) and ($zt_previous lt zt_op) and (zt ge zt_op)
   if rising
     let control = $previous + (setting - $previous) * (zt_op - $zt_previous) / (zt - $zt_previous)
@@ -113,6 +140,26 @@ if $found = 1
   meas tran bottom min vd from = 1.5u to = 2u
   let a_max = (top - bottom) / 2
   echo "param a_max $&a_max"
+  destroy
+
+  * clock threshold: the input current grows 1 uA per us at full gain, and
+  * the drive amplitude is read over the cycle before clk first toggles
+  alter @itran[sin] = [ 0 0 17.93e6 ]
+  alter vgrow dc = 1
+  tran 0.5n 3u
+  let half = $supply / 2
+  let t_clk = -1
+  meas tran t_clk when v(clk) = $&half cross=1
+  if t_clk > 0.1u
+    let vd = v(drive_p) - v(drive_n)
+    let t_before = t_clk - 1 / 17.93e6
+    meas tran top max vd from = $&t_before to = $&t_clk
+    meas tran bottom min vd from = $&t_before to = $&t_clk
+    let a_clk = (top - bottom) / 2
+    echo "param a_clk $&a_clk"
+  else
+    echo "error: clk toggles before the drive has grown, or never"
+  end
 else
   echo "error: chain transimpedance never reaches the operating point"
 end

@@ -33,6 +33,15 @@ cpad_sn  sense_n  0        {cpad}
 cclk     clk      0        100f
 .ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
 
+* Step control for the frequency window: a 3.3 GHz tone on an isolated RC
+* keeps every time step of the last 0.7 us under 0.05 ns, where the
+* trapezoidal rule shortens the period by under 3 ppm (resonator bench).
+* Elsewhere steps of 0.5 ns shorten it by about 264 ppm.
+vstep    step_src  0         sin(0 1 3.3g {tstop - 0.7u})
+rstep    step_src  step_rc   1k
+cstep    step_rc   0         1p
+.csparam tfine = {tstop - 0.6u}
+
 .control
 set num_threads=1
 save v(drive_p) v(drive_n)
@@ -49,4 +58,8 @@ meas tran top_early    max vd from = $&tfrom to = $&tto
 meas tran bottom_early min vd from = $&tfrom to = $&tto
 let vpk_early = (top_early - bottom_early) / 2
 echo "closed_vpk_early $&vpk_early"
+echo "window $&tfine $&tstop"
+set wr_singlescale
+set wr_vecnames
+wrdata closed.dat vd
 .endc

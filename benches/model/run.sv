@@ -41,7 +41,8 @@ module model_run #(
     //--------------------------------------------------------------------------
     real times  [$];
     real values [$];
-    real final_a, sum, t90, settle, peak, stop_ns;
+    real ppms   [$];
+    real final_a, sum, t90, settle, fsettle, peak, stop_ns;
     int  count, unknown;
 
     initial begin
@@ -54,6 +55,7 @@ module model_run #(
             #(sample_ns);
             times.push_back($realtime);
             values.push_back(vdrive);
+            ppms.push_back(dut.ppm);
             if ($isunknown(ready) || $isunknown(clk)) unknown++;
             if (after_ns > 0.0 && stop_ns == tstop_ns && dut.a_reg > 0.0
                 && vdrive > 0.9 * dut.a_reg)
@@ -81,10 +83,12 @@ module model_run #(
         final_a = sum / count;
         t90    = 0.0;
         settle = 0.0;
+        fsettle = 0.0;
         peak   = 0.0;
         for (int k = 0; k < times.size(); k++) begin
             if (values[k] < 0.9 * final_a) t90 = times[k];
             if (values[k] < 0.99 * final_a || values[k] > 1.01 * final_a) settle = times[k];
+            if (ppms[k] - dut.ppm > 0.01 || dut.ppm - ppms[k] > 0.01) fsettle = times[k];
             if (values[k] > peak) peak = values[k];
         end
 
@@ -93,6 +97,9 @@ module model_run #(
         $display("model_t90_s = %.6g", (t90 - ten_ns) * 1e-9);
         $display("model_settle_s = %.6g", (settle - ten_ns) * 1e-9);
         $display("model_ppm = %.6g", dut.ppm);
+        // last time the frequency lay 0.01 ppm or more from its final value
+        $display("model_fsettle_s = %.6g", (fsettle - ten_ns) * 1e-9);
+        $display("model_stop_s = %.6g", (stop_ns - ten_ns) * 1e-9);
         $display("model_ready_s = %.6g", ready_at < 0.0 ? -1.0 : (ready_at - ten_ns) * 1e-9);
         $display("model_pn1k_dbc = %.6g", dut.pn_dbc(1000.0));
         $display("model_pull_ppm = %.6g", dut.pulling_ppm(889539.0));
