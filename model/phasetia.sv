@@ -9,7 +9,8 @@
 //
 //     2 lm d(im)/dt = (Re zl(vctrl) - rm) im
 //
-// and the drive amplitude is vdrive = (zt - rout) im. The detector's hold
+// and the drive amplitude is vdrive = |zd| im, zd being the drive voltage
+// per unit of motional current in the same measurement. The detector's hold
 // follows vdrive through its table and pole, the integrator moves vctrl by
 // -kint (hold - rep(vamp)), and the branch's reactance balances Im zl, so
 // the clock runs at
@@ -71,10 +72,10 @@ module phasetia #(
     real in_op;                          // input noise at operating gain, A/rtHz
     real idd;                            // supply current, A
 
-    int  n_zt     = 0;
-    real zt_v   [NMAX];                  // vctrl, V
-    real zt_db  [NMAX];                  // transimpedance, dBOhm
-    real zt_deg [NMAX];                  // phase, deg
+    int  n_drive  = 0;
+    real drive_v   [NMAX];               // vctrl, V
+    real drive_db  [NMAX];               // drive per motional current, dBOhm
+    real drive_deg [NMAX];               // its phase, deg
 
     int  n_loop   = 0;
     real loop_v  [NMAX];                 // vctrl, V
@@ -90,8 +91,8 @@ module phasetia #(
     //--------------------------------------------------------------------------
     // Tables
     //--------------------------------------------------------------------------
-    localparam int ZT_DB   = 0;
-    localparam int ZT_DEG  = 1;
+    localparam int DRIVE_DB  = 0;
+    localparam int DRIVE_DEG = 1;
     localparam int HOLD    = 2;
     localparam int LOOP_RE = 3;
     localparam int LOOP_IM = 4;
@@ -100,14 +101,14 @@ module phasetia #(
         case (which)
             HOLD:             return hold_a[k];
             LOOP_RE, LOOP_IM: return loop_v[k];
-            default:          return zt_v[k];
+            default:          return drive_v[k];
         endcase
     endfunction
 
     function automatic real column(input int which, input int k);
         case (which)
-            ZT_DB:   return zt_db[k];
-            ZT_DEG:  return zt_deg[k];
+            DRIVE_DB:  return drive_db[k];
+            DRIVE_DEG: return drive_deg[k];
             HOLD:    return hold_v[k];
             LOOP_RE: return loop_re[k];
             default: return loop_im[k];
@@ -120,7 +121,7 @@ module phasetia #(
         case (which)
             HOLD:             n = n_hold;
             LOOP_RE, LOOP_IM: n = n_loop;
-            default:          n = n_zt;
+            default:          n = n_drive;
         endcase
         if (n == 0) return 0.0;
         for (k = 1; k < n - 1; k++)
@@ -133,8 +134,8 @@ module phasetia #(
                + (column(which, k) - column(which, k - 1)) * (x - x0) / (x1 - x0);
     endfunction
 
-    function automatic real zt_ohm(input real v);
-        return 10.0 ** (lookup(ZT_DB, v) / 20.0);
+    function automatic real drive_ohm(input real v);
+        return 10.0 ** (lookup(DRIVE_DB, v) / 20.0);
     endfunction
 
     // hold less replica: detector table plus the replica's move with vamp
@@ -157,7 +158,8 @@ module phasetia #(
     endfunction
 
     //--------------------------------------------------------------------------
-    // Parameter file: "name value", "zt VCTRL DB DEG", "hold AMPLITUDE VOLTS"
+    // Parameter file: "name value", "drive VCTRL DB DEG", "loop VCTRL RE IM",
+    // "hold AMPLITUDE VOLTS"
     //--------------------------------------------------------------------------
     task automatic read_params(input string path);
         int    fd, count;
@@ -165,17 +167,17 @@ module phasetia #(
         real   a, b, c;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "phasetia model: cannot open %s", path);
-        n_zt   = 0;
+        n_drive = 0;
         n_loop = 0;
         n_hold = 0;
         while (!$feof(fd)) begin
             count = $fscanf(fd, "%s", name);
             if (count != 1) break;
-            if (name == "zt") begin
+            if (name == "drive") begin
                 count = $fscanf(fd, "%f %f %f", a, b, c);
-                if (count != 3 || n_zt == NMAX) $fatal(1, "phasetia model: bad zt line in %s", path);
-                zt_v[n_zt] = a; zt_db[n_zt] = b; zt_deg[n_zt] = c;
-                n_zt++;
+                if (count != 3 || n_drive == NMAX) $fatal(1, "phasetia model: bad drive line in %s", path);
+                drive_v[n_drive] = a; drive_db[n_drive] = b; drive_deg[n_drive] = c;
+                n_drive++;
             end else if (name == "loop") begin
                 count = $fscanf(fd, "%f %f %f", a, b, c);
                 if (count != 3 || n_loop == NMAX) $fatal(1, "phasetia model: bad loop line in %s", path);
@@ -207,8 +209,8 @@ module phasetia #(
             end
         end
         $fclose(fd);
-        if (n_zt < 2 || n_loop < 2 || n_hold < 2)
-            $fatal(1, "phasetia model: %s lacks the zt, loop or hold table", path);
+        if (n_drive < 2 || n_loop < 2 || n_hold < 2)
+            $fatal(1, "phasetia model: %s lacks the drive, loop or hold table", path);
     endtask
 
     initial begin
@@ -252,7 +254,7 @@ module phasetia #(
     real ppm    = 0.0;                   // frequency offset from f0
     real vamp_seen = -1.0;
     real hold_rise, hold_fall;           // amp_ok thresholds on the hold
-    real zt, loop_r, loop_x, growth, slope, lag, dt;
+    real zd, loop_r, loop_x, growth, slope, lag, dt;
     real quiet  = 0.0;                   // time the hold has stayed balanced, s
     bit  coarse = 1'b0;
     bit  pinned = 1'b0;
@@ -266,15 +268,15 @@ module phasetia #(
         high  = guess + 0.02;
         steps = 12;
         if (low < 0.0 || high > vdd
-            || detector((zt_ohm(low) - rout) * i, vamp) > 0.0
-            || detector((zt_ohm(high) - rout) * i, vamp) < 0.0) begin
+            || detector(drive_ohm(low) * i, vamp) > 0.0
+            || detector(drive_ohm(high) * i, vamp) < 0.0) begin
             low   = 0.0;
             high  = vdd;
             steps = 30;
         end
         for (int k = 0; k < steps; k++) begin
             middle = (low + high) / 2.0;
-            if (detector((zt_ohm(middle) - rout) * i, vamp) > 0.0) high = middle;
+            if (detector(drive_ohm(middle) * i, vamp) > 0.0) high = middle;
             else low = middle;
         end
         return (low + high) / 2.0;
@@ -299,20 +301,20 @@ module phasetia #(
             if (coarse && quiet > 2e-6) vctrl = vctrl_balanced(im, vctrl);
 
             // loop gain at the present vctrl, none while disabled
-            zt     = en_int ? zt_ohm(vctrl) : 0.0;
+            zd     = en_int ? drive_ohm(vctrl) : 0.0;
             loop_r = en_int ? lookup(LOOP_RE, vctrl) : 0.0;
             loop_x = en_int ? lookup(LOOP_IM, vctrl) : 0.0;
 
             // the output stage clips at a_max, which caps the loop gain
-            if ((zt - rout) * im > a_max) begin
-                loop_r = loop_r * (a_max / im) / (zt - rout);
-                zt     = a_max / im + rout;
+            if (zd * im > a_max) begin
+                loop_r = loop_r * (a_max / im) / zd;
+                zd     = a_max / im;
             end
 
             // envelope of the motional current, exact over one step
             growth = (loop_r - rm) / (2.0 * lm);
             im     = im * $exp(growth * dt * 1e-9);
-            vdrive = en_int ? (zt - rout) * im : 0.0;
+            vdrive = en_int ? zd * im : 0.0;
 
             // detector pole
             lag  = 1.0 - $exp(-dt * 1e-9 / tau_det);
@@ -403,7 +405,7 @@ module phasetia #(
     function automatic real pn_dbc(input real offset);
         real q_loaded, i_rms, noise, corner;
         q_loaded = q * rm / (rm + rin + rout);
-        i_rms    = vdrive / (zt_ohm(vctrl) - rout) / $sqrt(2.0);
+        i_rms    = vdrive / drive_ohm(vctrl) / $sqrt(2.0);
         noise    = in_op * in_op + 4.0 * KT / rm;
         corner   = F0 / (2.0 * q_loaded * offset);
         return 10.0 * $log10(noise / (2.0 * i_rms * i_rms) * (1.0 + corner * corner));

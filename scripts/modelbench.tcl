@@ -163,9 +163,7 @@ proc modelbench::main {} {
     puts $channel "osdi [file join $modelbench::root build lame_resonator.osdi]"
     close $channel
 
-    # the operating point holds Zt at rm plus about 400 Ohm of port resistance
-    set zt_op [format %.4f [expr {20.0 * log10($rm + 400.0)}]]
-    write_deck $folder chain  chain.sp  [list zt_op $zt_op rm_load $rm]
+    write_deck $folder chain  chain.sp  [list rm_load $rm]
     write_deck $folder closed closed.sp [list rm $rm]
 
     # closed loop beside the two block runs, one thread each; the agc is fed
@@ -188,7 +186,7 @@ proc modelbench::main {} {
             error "block runs gave no $key"
         }
     }
-    set gains [lines [file join $folder chain.log] zt 3]
+    set drives [lines [file join $folder chain.log] drive 3]
     set loops [lines [file join $folder chain.log] loop 3]
     set holds [lines [file join $folder agc.log] hold 2]
     lassign [lindex [lines [file join $folder agc.log] ok_amplitudes 2] 0] a_rise a_fall
@@ -217,8 +215,8 @@ proc modelbench::main {} {
     dict for {key value} $values {
         puts $channel [format "%-8s %.8g" $key $value]
     }
-    foreach gain $gains {
-        puts $channel [format "zt %.6g %.6g %.6g" {*}$gain]
+    foreach drive $drives {
+        puts $channel [format "drive %.6g %.6g %.6g" {*}$drive]
     }
     foreach loop $loops {
         puts $channel [format "loop %.6g %.6g %.6g" {*}$loop]

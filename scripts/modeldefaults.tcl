@@ -10,9 +10,9 @@ namespace eval defaults {
     variable scalars {vdd idd rin rout in_op a_max a_clk t_bias v_park kint tau_det krep ok_rise ok_fall}
     # each table: its file key, then its count variable and column arrays
     variable tables {
-        zt   {n_zt   {zt_v zt_db zt_deg}}
-        loop {n_loop {loop_v loop_re loop_im}}
-        hold {n_hold {hold_a hold_v}}
+        drive {n_drive {drive_v drive_db drive_deg}}
+        loop  {n_loop  {loop_v loop_re loop_im}}
+        hold  {n_hold  {hold_a hold_v}}
     }
 }
 
@@ -27,7 +27,7 @@ proc defaults::number {text where} {
     return $text
 }
 
-# model_params.txt of the model bench: "name value", "zt V DB DEG",
+# model_params.txt of the model bench: "name value", "drive V DB DEG",
 # "loop V RE IM", "hold A V"
 proc defaults::read_params {path} {
     variable scalars
@@ -125,7 +125,7 @@ proc defaults::check {parameters path} {
 # Largest difference, in percent
 #------------------------------------------------------------------------------
 
-# Scalars against their own value, transimpedance as a linear ratio, and
+# Scalars against their own value, the drive table as a linear ratio, and
 # every other column against its largest magnitude, because phases and the
 # detector table pass through zero.
 proc defaults::difference {built measured} {
@@ -156,7 +156,7 @@ proc defaults::difference {built measured} {
                 set scale [expr {max($scale, abs($value))}]
             }
             foreach x $a y $b {
-                if {$column eq "zt_db"} {
+                if {$column eq "drive_db"} {
                     set change [expr {100.0 * abs(pow(10.0, ($x - $y) / 20.0) - 1.0)}]
                 } else {
                     set change [expr {100.0 * abs($x - $y) / ($scale > 0.0 ? $scale : 1.0)}]

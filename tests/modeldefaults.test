@@ -34,11 +34,11 @@ test scalar-change {a 1 percent change of kint reads 1 percent in kint} -body {
     list [near $worst 1.0 1e-6] $name
 } -result {1 kint}
 
-test transimpedance-ratio {0.5 dB of transimpedance reads as 5.9 percent} -body {
-    set changed [dict replace $params zt_db {73.5 99.7}]
+test drive-ratio {0.5 dB of drive gain reads as 5.9 percent} -body {
+    set changed [dict replace $params drive_db {73.5 99.7}]
     lassign [defaults::difference [written $changed] $params] worst name
     list [near $worst 5.925 0.01] $name
-} -result {1 zt_db}
+} -result {1 drive_db}
 
 test worst-either-order {the larger of two changes wins in either order} -body {
     set first [dict replace $params rin 97.85 krep 0.4242]

@@ -3,14 +3,12 @@
 * chain.sp   Gain, phase, port resistances and noise of the chain
 *==============================================================================
 * Included by scripts/modelbench.tcl after the corner's header and cells,
-* with the parameters zt_op (dBOhm at the operating point) and rm_load (the
-* branch's motional resistance) set there.
+* with the parameter rm_load (the branch's motional resistance) set there.
 
 .param f0   = 17.93e6
 .param cpad = 4p
 .param c0   = 30f
 .param cf   = 10f
-.csparam zt_op = {zt_op}
 .csparam rm_load = {rm_load}
 
 *------------------------------------------------------------------------------
@@ -67,46 +65,42 @@ let drive_cm = (v(drive_p) + v(drive_n)) / 2
 echo "drive_cm $&drive_cm"
 destroy
 
-* gain and phase against vctrl
+* Against vctrl, with a current in place of the motional branch: the loop
+* impedance that the branch sees (Re sets growth, Im the frequency) and the
+* drive voltage per unit of motional current. The operating point is where
+* Re of the loop impedance rises through the branch's rm.
+alter iin ac = 0
+alter imot_p ac = 1
+alter imot_n ac = 1
 set found = 0
 set previous = 0
-set zt_previous = 0
+set re_previous = 0
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
   let setting = $supply * $step / 36
   alter vctl dc = $&setting
   ac lin 1 17.93e6 17.93e6
   let setting = $supply * $step / 36
-  let zt = real(db(v(drive_p) - v(drive_n)))
-  let phase = real(180 / pi * cph(v(drive_p) - v(drive_n)))
-  echo "zt $&setting $&zt $&phase"
-  set zt_now = "$&zt"
-  destroy
-
-  * the loop impedance that the motional branch sees: Re sets growth, Im
-  * sets the frequency
-  alter iin ac = 0
-  alter imot_p ac = 1
-  alter imot_n ac = 1
-  ac lin 1 17.93e6 17.93e6
-  let setting = $supply * $step / 36
-  let loop = v(drive_p) - v(drive_n) - v(sense_p) + v(sense_n)
+  let drive = v(drive_p) - v(drive_n)
+  let loop = drive - v(sense_p) + v(sense_n)
   let loop_re = real(loop)
   let loop_im = imag(loop)
+  let drive_db = real(db(drive))
+  let drive_deg = real(180 / pi * cph(drive))
   echo "loop $&setting $&loop_re $&loop_im"
-  alter iin ac = 1
-  alter imot_p ac = 0
-  alter imot_n ac = 0
-  let zt = $zt_now
-  let rising = ($step gt 0) and ($found eq 0) and ($zt_previous lt zt_op) and (zt ge zt_op)
+  echo "drive $&setting $&drive_db $&drive_deg"
+  let rising = ($step gt 0) and ($found eq 0) and ($re_previous lt rm_load) and (loop_re ge rm_load)
   if rising
-    let control = $previous + (setting - $previous) * (zt_op - $zt_previous) / (zt - $zt_previous)
+    let control = $previous + (setting - $previous) * (rm_load - $re_previous) / (loop_re - $re_previous)
     set control = "$&control"
     set found = 1
   end
   set previous = "$&setting"
-  set zt_previous = "$&zt"
+  set re_previous = "$&loop_re"
   destroy
 end
+alter iin ac = 1
+alter imot_p ac = 0
+alter imot_n ac = 0
 
 * port resistances at the operating point, then noise there
 if $found = 1
@@ -161,6 +155,6 @@ if $found = 1
     echo "error: clk toggles before the drive has grown, or never"
   end
 else
-  echo "error: chain transimpedance never reaches the operating point"
+  echo "error: the loop impedance never reaches the branch's rm"
 end
 .endc
