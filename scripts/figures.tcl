@@ -141,13 +141,12 @@ proc figures::startup {} {
     lassign [closed_loop [file join [run_folder] startup.dat] 3e-6] data t start stop supply
     set drive [dict get $data vd]
     print t90_us [expr {1e6 * [measure::settling $t $drive 0.9 [lindex $t 0] $stop 3e-6]}]
+    print settle_us [expr {1e6 * [measure::band_settling $t $drive 0.1 [lindex $t 0] $stop 3e-6]}]
+    set ratio [measure::peak_ratio $t $drive [lindex $t 0] $stop 3e-6]
     set final [measure::amplitude $t $drive $start $stop]
-    set peak 0.0
-    foreach point [measure::envelope $t $drive [lindex $t 0] $stop] {
-        set peak [expr {max($peak, [lindex $point 1])}]
-    }
+    print peak_ratio $ratio
     print vfinal_mv [expr {1e3 * $final}]
-    print vpeak_mv [expr {1e3 * $peak}]
+    print vpeak_mv [expr {1e3 * $ratio * $final}]
 }
 
 #------------------------------------------------------------------------------
@@ -156,8 +155,15 @@ proc figures::startup {} {
 
 proc figures::enpulse {} {
     lassign [closed_loop [file join [run_folder] enpulse.dat] 2e-6] data t start stop supply
-    print vpk_mv [expr {1e3 * [measure::amplitude $t [dict get $data vd] $start $stop]}]
+    lassign [logged restart] restart
+    if {$restart >= $start} {
+        error "restart at $restart s leaves no settled window before $start s"
+    }
+    set drive [dict get $data vd]
+    print vpk_mv [expr {1e3 * [measure::amplitude $t $drive $start $stop]}]
     print amp_ok_frac [expr {[lindex [dict get $data ok] end] / $supply}]
+    print restart_peak_ratio [measure::peak_ratio $t $drive $restart $stop 2e-6]
+    print restart_settle_us [expr {1e6 * ([measure::band_settling $t $drive 0.1 $restart $stop 2e-6] - $restart)}]
 }
 
 #------------------------------------------------------------------------------

@@ -235,6 +235,56 @@ proc measure::settling {t v fraction tstart tstop final} {
     return $settled
 }
 
+# Mean envelope over the last `final` seconds of the window
+proc measure::final_amplitude {points tstop final} {
+    set tail {}
+    foreach point $points {
+        if {[lindex $point 0] >= $tstop - $final} {
+            lappend tail [lindex $point 1]
+        }
+    }
+    if {[llength $tail] < 3} {
+        error "fewer than three cycles in the last $final s"
+    }
+    return [mean $tail]
+}
+
+# Time after which the envelope stays within fraction of its final value
+# on both sides
+proc measure::band_settling {t v fraction tstart tstop final} {
+    set points [envelope $t $v $tstart $tstop]
+    set target [final_amplitude $points $tstop $final]
+    set low [expr {(1.0 - $fraction) * $target}]
+    set high [expr {(1.0 + $fraction) * $target}]
+    set settled ""
+    foreach point $points {
+        lassign $point time amplitude
+        if {$amplitude < $low || $amplitude > $high} {
+            set settled ""
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    if {$settled eq "" || $settled > $tstop - $final} {
+        error "envelope does not settle within $low to $high before the final window"
+    }
+    return $settled
+}
+
+# Largest envelope from tstart on, against the final value
+proc measure::peak_ratio {t v tstart tstop final} {
+    set points [envelope $t $v $tstart $tstop]
+    set target [final_amplitude $points $tstop $final]
+    if {$target <= 0} {
+        error "final amplitude $target is not positive"
+    }
+    set peak 0.0
+    foreach point $points {
+        set peak [expr {max($peak, [lindex $point 1])}]
+    }
+    return [expr {$peak / $target}]
+}
+
 #------------------------------------------------------------------------------
 # Loop gain by injection
 #------------------------------------------------------------------------------

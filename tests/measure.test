@@ -254,6 +254,44 @@ test settling-dip {a late dip below 90 percent moves t90 past it} -body {
     expr {$t90 > 3.0e-6 && $t90 < 3.3e-6}
 } -result 1
 
+# Start-up with an overshoot: a step to 0.6, then the final 0.3
+test peak-ratio-known {an overshoot to twice the final amplitude reads 2.0} -body {
+    lassign [synthetic {{2e-6 0.6 10e6} {5e-6 0.3 10e6}} 0.0 1e-9] t v
+    near [measure::peak_ratio $t $v 0 7e-6 2e-6] 2.0 0.02
+} -result 1
+
+test peak-ratio-monotonic {an envelope that only grows reads 1.0} -body {
+    lassign [growing 1e-6 20e-6 1e-9] t v
+    near [measure::peak_ratio $t $v 0 20e-6 2e-6] 1.0 0.01
+} -result 1
+
+test band-settling-growth {a growing envelope settles where it reaches 90 percent} -body {
+    lassign [growing 2e-6 30e-6 1e-9] t v
+    near [measure::band_settling $t $v 0.1 0 30e-6 2e-6] [expr {2e-6 * log(10.0)}] 0.15e-6
+} -result 1
+
+test band-settling-overshoot-first {an overshoot above 110 percent ends the band late} -body {
+    lassign [synthetic {{1e-6 0.2 10e6} {2e-6 0.4 10e6} {5e-6 0.3 10e6}} 0.0 1e-9] t v
+    set settled [measure::band_settling $t $v 0.1 0 8e-6 2e-6]
+    expr {$settled > 3.0e-6 && $settled < 3.2e-6}
+} -result 1
+
+test band-settling-overshoot-last {a sag below 90 percent after the overshoot ends it later} -body {
+    lassign [synthetic {{2e-6 0.4 10e6} {2e-6 0.2 10e6} {5e-6 0.3 10e6}} 0.0 1e-9] t v
+    set settled [measure::band_settling $t $v 0.1 0 9e-6 2e-6]
+    expr {$settled > 4.0e-6 && $settled < 4.2e-6}
+} -result 1
+
+test band-settling-never {an envelope that leaves the band in the final window fails} -body {
+    lassign [synthetic {{3e-6 0.3 10e6} {1e-6 0.4 10e6} {1e-6 0.3 10e6}} 0.0 1e-9] t v
+    measure::band_settling $t $v 0.1 0 5e-6 2e-6
+} -returnCodes error -match glob -result {*does not settle*}
+
+test peak-ratio-short {a run without three cycles in its final window fails} -body {
+    lassign [synthetic {{2e-6 0.3 10e6}} 0.0 1e-9] t v
+    measure::peak_ratio $t $v 0 2e-6 0.2e-6
+} -returnCodes error -match glob -result {*fewer than three cycles*}
+
 #------------------------------------------------------------------------------
 # Loop margin by injection
 #------------------------------------------------------------------------------
