@@ -9,9 +9,10 @@
 .param cpad   = 4p
 * start near the regulated motional current, so the loop settles early
 .param i0     = {0.8*vset/rm}
-.param toff   = 8u
-.param ton    = 11u
-.param tstop  = 26u
+* ready rises 256 cycles (14.3 us) after amp_ok, so en falls at 18 us
+.param toff   = 18u
+.param ton    = 20u
+.param tstop  = 27u
 .csparam toff  = {toff}
 .csparam ton   = {ton}
 .csparam tstop = {tstop}
@@ -76,16 +77,25 @@ else
   print okoff_frac clkoff_frac vctrl_off_v
 end
 
-* ready while en is low, and high again at the end
+* ready while en is low, judged only after a rise before the pulse
 let readyoff = -1
+let readyon  = -1
 meas tran readyoff max v(ready) from=$&tlate to=$&ton
-if readyoff < 0
+meas tran readyon find v(ready) at=$&toff
+if readyoff < 0 or readyon < 0
   echo "enpulse: ready while en is low not measured"
 else
-  let readyoff_frac = readyoff / vend
-  let ready_frac    = v(ready)[length(v(ready)) - 1] / vend
-  print readyoff_frac ready_frac
+  if readyon < 0.9 * vend
+    echo "enpulse: ready had not risen when en fell"
+  else
+    let readyoff_frac = readyoff / vend
+    let ready_frac    = v(ready)[length(v(ready)) - 1] / vend
+    print readyoff_frac ready_frac
+  end
 end
+
+* restart window for the figures script
+echo "restart $&ton $&tstop"
 
 let vd     = v(drive_p) - v(drive_n)
 let vcm    = (v(drive_p) + v(drive_n)) / 2

@@ -53,10 +53,23 @@ cready   ready    0        10f
 btimer   0        timer    i = {1u} * (1 - v(ready) / {vdd})
 ctimer   timer    0        1p
 
+* First rise of amp_ok, and the first drive crest at 73.6% of vset, the lowest
+* amplitude at which amp_ok may rise (80% of a regulated amplitude 8% below
+* vset). Each flag charges once and stops its timer, 1 V for each microsecond.
+bokflag  0        okflag   i = {10m} * u(v(xdut.amp_ok) - {vdd/2}) * u(1 - v(okflag))
+cokflag  okflag   0        1p
+bokclock 0        okclock  i = {1u} * u(0.5 - v(okflag))
+cokclock okclock  0        1p
+bamflag  0        amflag   i = {10m} * u(abs(v(drive_p) - v(drive_n)) - {0.736*vset}) * u(1 - v(amflag))
+camflag  amflag   0        1p
+bamclock 0        amclock  i = {1u} * u(0.5 - v(amflag))
+camclock amclock  0        1p
+
 * Differential mode of the motional branch. The supply starts at zero, so the
 * electrodes' bias leaves no charge on the branch at the first time point.
 .ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
 .ic v(timer)=0
+.ic v(okflag)=0 v(okclock)=0 v(amflag)=0 v(amclock)=0
 
 .include $ROOT/spice/phasetia.spice
 
@@ -87,6 +100,18 @@ if ready_frac > 0.5
   print t_ready_us
 else
   echo "osc: ready did not rise"
+end
+
+* amp_ok first rise against the drive first reaching its threshold
+let okflag_end = v(okflag)[length(v(okflag)) - 1]
+let amflag_end = v(amflag)[length(v(amflag)) - 1]
+if okflag_end > 0.5 and amflag_end > 0.5
+  let t_amp_ok_us  = v(okclock)[length(v(okclock)) - 1]
+  let t_amp_reached_us = v(amclock)[length(v(amclock)) - 1]
+  let ok_after_us  = t_amp_ok_us - t_amp_reached_us
+  print t_amp_ok_us t_amp_reached_us ok_after_us
+else
+  echo "osc: amp_ok or the drive never reached its threshold"
 end
 
 * waveforms for the figures script
