@@ -207,11 +207,13 @@ proc tie {name i side} {
                 [expr {$x + 0.085}] [ring_line $name $side]
 }
 
-# gate to a bar through an m1 riser
-proc riser {name i y} {
+# Gate to a bar through an m1 riser. Where two bars are stacked, every
+# riser goes on to the far bar, so both halves carry the same m1.
+proc riser {name i y {reach ""}} {
     set x [finger_x $name $i]
     lassign [span $name pads] low high
-    draw metal1 [expr {$x - 0.13}] [expr {($low + $high) / 2.0}] [expr {$x + 0.13}] $y
+    set end [expr {$reach eq "" ? $y : $reach}]
+    draw metal1 [expr {$x - 0.13}] [expr {($low + $high) / 2.0}] [expr {$x + 0.13}] $end
     via via1 $x $y
 }
 

@@ -12,15 +12,15 @@ source [file join [file dirname [info script]] devices.tcl]
 set mirror [device rgc_mirror sky130_fd_pr__nfet_01v8 \
     {w 2 l 2 nf 2 botc 0 viagb 100} ndiff]
 set sink [device rgc_sink sky130_fd_pr__nfet_01v8 \
-    {w 12 l 2 nf 6 topc 0 viagt 100} ndiff]
+    {w 6 l 2 nf 10 topc 0 viagt 100} ndiff]
 set booster [device rgc_booster sky130_fd_pr__nfet_01v8_lvt \
     {w 8 l 0.5 nf 18 botc 0 viagb 100} ndiff]
 set cascode [device rgc_cascode sky130_fd_pr__nfet_03v3_nvt \
     {w 5 l 0.5 nf 2 botc 0 guard 0} mvndiff]
 set pfet [device rgc_pfet sky130_fd_pr__pfet_01v8 \
-    {w 7 l 0.5 nf 4 topc 0 viagt 100} pdiff]
+    {w 3.5 l 0.5 nf 10 topc 0 viagt 100} pdiff]
 set pdiode [device rgc_pdiode sky130_fd_pr__pfet_01v8 \
-    {w 2.8 l 0.5 nf 1 topc 0 viagt 100} pdiff]
+    {w 1.4 l 0.5 nf 1 topc 0 viagt 100} pdiff]
 
 set load [passive rgc_load sky130_fd_pr__res_high_po_1p41 \
     {w 1.41 l 20.5 guard 0} {xpolycontact ppolyres}]
@@ -60,8 +60,11 @@ set ibias_bar [expr {[ring_line mirror top] + 0.7}]
 lassign [half_height $sink] below above
 place sink rgc_sink $sink 0 [expr {$ibias_bar + 0.7 + $below}]
 
+# The sinks are short, so the rows above are lifted to leave the side
+# columns room for R3 over R5 over C1.
+set sink_space 1.8
 lassign [half_height $booster] below above
-place booster rgc_booster $booster 0 [expr {[ring_line sink top] + 0.6 + $below}]
+place booster rgc_booster $booster 0 [expr {[ring_line sink top] + $sink_space + $below}]
 set bar(booster,p) [expr {[ring_line booster top] + 0.6}]
 set bar(booster,n) [expr {$bar(booster,p) + 0.8}]
 
@@ -79,15 +82,21 @@ for {set island 0} {$island < 10} {incr island} {
 }
 set bar(cascode,p) [expr {[lindex $cascode_ring 3] + 0.6}]
 set bar(cascode,n) [expr {$bar(cascode,p) + 0.8}]
-set pb_bar [expr {$bar(cascode,n) + 0.8}]
 
-# M13 and M14 near their trunks, M12 between them
+# The pb bar is kept well clear of the n cascode bar, which it would
+# otherwise load more than the p bar is loaded by the cascode ring.
+set pb_space 2.6
+set pb_bar [expr {$bar(cascode,n) + $pb_space}]
+
+# M13 and M14 in one row on the centre line, M12 as two halves beside it
 lassign [half_height $pfet] below above
-place pfet_p rgc_pfet $pfet -10.5 [expr {$pb_bar + 0.7 + $below}]
-place pfet_n rgc_pfet $pfet 10.5 [expr {$pb_bar + 0.7 + $below}]
-set vdd_rail [ring_line pfet_p top]
+place pfet rgc_pfet $pfet 0 [expr {$pb_bar + 0.7 + $below}]
+set vdd_rail [ring_line pfet top]
+set diode_x [expr {[ring_line pfet right] + 0.6 - [lindex [dict get $pdiode ring] 0]}]
 lassign [half_height $pdiode] below above
-place pdiode rgc_pdiode $pdiode 0 [expr {$vdd_rail - $above}]
+foreach side {p n} sign {-1 1} {
+    place pdiode_$side rgc_pdiode $pdiode [expr {$sign * $diode_x}] [expr {$vdd_rail - $above}]
+}
 
 # trunks, innermost first
 set edge [expr {$cascode_ring_half + 1.0}]
@@ -112,17 +121,19 @@ drop mirror 2 [middle mirror]
 track [middle mirror] [contact_x mirror 2] 0
 via via2 0 [middle mirror]
 
-# dummy, M5, M6, dummy
-foreach j {0 1 3 5 6} {
+# dummy, M5, M6, M6, M5, dummy in units of two fingers on one drain
+# (drain contact of each unit; the pmos row repeats the order)
+set unit_drains {p 2 n 4 n 6 p 8}
+foreach j {0 1 3 5 7 9 10} {
     strap sink $j top
 }
-foreach finger {1 2 3 4} {
+for {set finger 1} {$finger < 9} {incr finger} {
     riser sink $finger $ibias_bar
 }
-foreach finger {0 5} {
+foreach finger {0 9} {
     tie sink $finger bottom
 }
-track $ibias_bar [finger_x sink 1] [finger_x sink 4]
+track $ibias_bar [finger_x sink 1] [finger_x sink 8]
 
 #------------------------------------------------------------------------------
 # Boosters
@@ -151,7 +162,7 @@ for {set finger 0} {$finger < 18} {incr finger} {
     if {$side eq "x"} {
         tie booster $finger top
     } else {
-        riser booster $finger $bar(booster,$side)
+        riser booster $finger $bar(booster,$side) $bar(booster,n)
         lappend booster_gates($side) [finger_x booster $finger]
     }
 }
@@ -167,10 +178,12 @@ set cascode_fingers {x x p p n n n n p p n n p p p p n n x x}
 
 # Each output track lies beside its own input. Coupling from outp to inp
 # leaves the phase nearly as it is, while coupling to outn or inn adds lag.
-foreach side {p n} offset {1.5 -1.5} {
+# The p tracks lie below the n tracks here and above them in the booster
+# and sink rows, which evens out the totals of the pairs.
+foreach side {p n} offset {-1.5 1.5} {
     set cascode_drain_track($side) [expr {[middle cascode0] + $offset}]
 }
-foreach side {p n} offset {0.5 -0.5} {
+foreach side {p n} offset {-0.5 0.5} {
     set cascode_source_track($side) [expr {[middle cascode0] + $offset}]
 }
 for {set island 0} {$island < 10} {incr island} {
@@ -193,7 +206,7 @@ for {set island 0} {$island < 10} {incr island} {
     lappend cascode_drains($side) [contact_x $name 1]
     foreach finger {0 1} {
         set gate [lindex $cascode_fingers [expr {2 * $island + $finger}]]
-        riser $name $finger $bar(cascode,$gate)
+        riser $name $finger $bar(cascode,$gate) $bar(cascode,n)
         lappend cascode_gates($gate) [finger_x $name $finger]
     }
 }
@@ -202,34 +215,35 @@ for {set island 0} {$island < 10} {incr island} {
 # PMOS sources
 #------------------------------------------------------------------------------
 
-# M13 and M14, dummies on vdd
-foreach name {pfet_p pfet_n} {
-    foreach j {0 1 3 4} {
-        strap $name $j top
-    }
-    foreach finger {1 2} {
-        riser $name $finger $pb_bar
-    }
-    foreach finger {0 3} {
-        tie $name $finger bottom
-    }
+# dummy, M13, M14, M14, M13, dummy, with the drains of the sinks
+foreach j {0 1 3 5 7 9 10} {
+    strap pfet $j top
+}
+for {set finger 1} {$finger < 9} {incr finger} {
+    riser pfet $finger $pb_bar
+}
+foreach finger {0 9} {
+    tie pfet $finger bottom
 }
 
-# M12, drain to gate on m1
-strap pdiode 1 top
-riser pdiode 0 $pb_bar
-lassign [span pdiode diff] low high
-lassign [span pdiode pads] pad_low pad_high
-draw metal1 [expr {[contact_x pdiode 0] - 0.115}] [expr {($pad_low + $pad_high) / 2.0}] \
-            [expr {[finger_x pdiode 0] - 0.05}] $low
-track $pb_bar [finger_x pfet_p 1] [finger_x pfet_n 2]
+# M12 halves, source outside, drain to gate on m1
+foreach side {p n} source {0 1} drain {1 0} sign {-1 1} {
+    set name pdiode_$side
+    strap $name $source top
+    riser $name 0 $pb_bar
+    lassign [span $name diff] low high
+    lassign [span $name pads] pad_low pad_high
+    draw metal1 [expr {[contact_x $name $drain] - 0.115 * $sign}] [expr {($pad_low + $pad_high) / 2.0}] \
+                [expr {[finger_x $name 0] - 0.05 * $sign}] $low
+}
+track $pb_bar [finger_x pdiode_p 0] [finger_x pdiode_n 0]
 trunk 0 [expr {[middle mirror] - 0.2}] [expr {$pb_bar + 0.2}]
 via via2 0 $pb_bar
 
 # one n-well for the three
-lassign [get pdiode ring] u1 v1 u2 v2
-draw nwell [ring_line pfet_p right] [expr {$v1 - 0.3}] \
-           [ring_line pfet_n left] [expr {$v2 + 0.3}]
+lassign [get pdiode_p ring] u1 v1 u2 v2
+draw nwell $u1 [expr {[ring_line pfet bottom] - 0.3}] \
+           [lindex [get pdiode_n ring] 2] [expr {$v2 + 0.3}]
 
 #------------------------------------------------------------------------------
 # Supply rails
@@ -265,17 +279,21 @@ proc resistor {name cell geometry x top orientation} {
     list [expr {$y + ($v2 + $y2) / 2.0}] [expr {$y + ($y1 + $v1) / 2.0}]
 }
 
-foreach side {p n} sign {-1 1} contact {2 4} orientation {{} h} {
-    set top_row pfet_$side
+foreach side {p n} sign {-1 1} orientation {{} h} {
     set in_x    [expr {$sign * $trunk_x(in)}]
     set out_x   [expr {$sign * $trunk_x(out)}]
     set boost_x [expr {$sign * $trunk_x(boost)}]
     set beyond  [expr {0.2 * $sign}]
 
     # inputs: sink drain, booster gates, cascode sources
-    set in_low [middle sink]
-    drop sink $contact $in_low
-    track $in_low [contact_x sink $contact] [expr {$in_x + $beyond}]
+    # each drain track runs on to the mirror image of its partner's far end
+    set in_low [expr {[middle sink] - $sign}]
+    foreach {drain j} $unit_drains {
+        if {$drain eq $side} {
+            drop sink $j $in_low
+        }
+    }
+    track $in_low [contact_x sink [expr {$sign < 0 ? 8 : 2}]] [expr {$in_x + $beyond}]
     set in_mid $bar(booster,$side)
     track $in_mid [reach $sign $booster_gates($side)] [expr {$in_x + $beyond}]
     set in_high $cascode_source_track($side)
@@ -283,7 +301,7 @@ foreach side {p n} sign {-1 1} contact {2 4} orientation {{} h} {
     foreach y [list $in_low $in_mid $in_high] {
         via via2 $in_x $y
     }
-    trunk $in_x [expr {$in_low - 0.25}] [expr {$in_high + 0.25}]
+    lappend trunk_ends(in) $in_low $in_high
     set trunk_span(in$side) [list $in_x $in_low $in_high]
 
     # outputs: cascode drains, M13 or M14 drain, load resistor
@@ -295,13 +313,17 @@ foreach side {p n} sign {-1 1} contact {2 4} orientation {{} h} {
     track $out_low $load_x [expr {$out_x - $beyond}]
     set out_mid $cascode_drain_track($side)
     track $out_mid [reach $sign $cascode_drains($side)] [expr {$out_x + $beyond}]
-    set out_high [middle $top_row]
-    drop $top_row 2 $out_high
-    track $out_high [contact_x $top_row 2] [expr {$out_x + $beyond}]
+    set out_high [expr {[middle pfet] - 0.8 * $sign}]
+    foreach {drain j} $unit_drains {
+        if {$drain eq $side} {
+            drop pfet $j $out_high
+        }
+    }
+    track $out_high [contact_x pfet [expr {$sign < 0 ? 8 : 2}]] [expr {$out_x + $beyond}]
     foreach y [list $out_low $out_mid $out_high] {
         via via2 $out_x $y
     }
-    trunk $out_x [expr {$out_low - 0.25}] [expr {$out_high + 0.25}]
+    lappend trunk_ends(out) $out_low $out_high
     set trunk_span(out$side) [list $out_x $out_low $out_high]
 
     # booster drains, booster load, lead-lag resistor and its capacitor
@@ -315,22 +337,21 @@ foreach side {p n} sign {-1 1} contact {2 4} orientation {{} h} {
         via via2 $boost_x $y
     }
     via via1 $column_x $boost_high
-    trunk $boost_x [expr {$boost_low - 0.25}] [expr {$boost_high + 0.25}]
+    lappend trunk_ends(boost) $boost_low $boost_high
     set trunk_span(boost$side) [list $boost_x $boost_low $boost_high]
 
-    # R5 or R6 just below, its capacitor at the foot of the column
-    lassign [dict get $boost_load xpolycontact] x1 y1 x2 y2
-    lassign [dict get $boost_load ppolyres] u1 v1 u2 v2
-    set lead_top [expr {$boost_high - ($v1 - $y1) / 2.0 - 1.0}]
-    lassign [resistor lead_$side rgc_lead $lead $column_x $lead_top $orientation] \
-        lead_high lead_low
-    draw metal1 [expr {$column_x - 0.125}] $lead_high [expr {$column_x + 0.125}] $boost_high
-
-    # zp on m4 into the top plate, bottom plate to the vss rail on m3
+    # Capacitor at the foot of the column, R5 or R6 just above it. The m3
+    # pad under the lower head must clear the bottom plate by 1.34 um.
     lassign [dict get $cap metal3] x1 y1 x2 y2
     set cap_x [expr {$sign * ($trunk_x(boost) + 0.75 - $x1)}]
     set cap_y [expr {$vss_rail + 1.0 - $y1}]
     place cap_$side rgc_cap {nf 0 pitch 0} $cap_x $cap_y $orientation
+    lassign [dict get $lead xpolycontact] a1 b1 a2 b2
+    lassign [dict get $lead ppolyres] c1 d1 c2 d2
+    set lead_top [expr {$cap_y + $y2 + 1.7 + $b2 - ($b1 + $d1) / 2.0}]
+    lassign [resistor lead_$side rgc_lead $lead $column_x $lead_top $orientation] \
+        lead_high lead_low
+    draw metal1 [expr {$column_x - 0.125}] $lead_high [expr {$column_x + 0.125}] $boost_high
     foreach kind {via1 via2 via3} {
         via $kind $column_x $lead_low
     }
@@ -348,6 +369,15 @@ foreach side {p n} sign {-1 1} contact {2 4} orientation {{} h} {
     set gate_bar $bar(cascode,$side)
     track $gate_bar [reach $sign $cascode_gates($side)] \
         [expr {$sign * ($cascode_ring_half + 0.5)}]
+}
+
+# Each trunk spans the ends of both halves, so partners have equal lengths
+foreach net {in out boost} {
+    set ends [lsort -real $trunk_ends($net)]
+    foreach sign {-1 1} {
+        trunk [expr {$sign * $trunk_x($net)}] [expr {[lindex $ends 0] - 0.25}] \
+              [expr {[lindex $ends end] + 0.25}]
+    }
 }
 
 #------------------------------------------------------------------------------
