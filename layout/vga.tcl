@@ -46,7 +46,7 @@ set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-set island [device vga_island $nlvt {w 6 l 0.2 nf 2 guard 0} ndiff]
+set island [device vga_island $nlvt {w 3 l 0.2 nf 2 guard 0} ndiff]
 set tail   [device vga_tail $nfet {w 15 l 1 nf 10 botc 0 viagb 100} ndiff]
 set load   [device vga_load $plvt {w 7 l 1 nf 10 topc 0 viagt 100} pdiff]
 set cmfb   [device vga_cmfb $plvt {w 6 l 1 nf 1 topc 0 viagt 100} pdiff]
@@ -102,7 +102,7 @@ set island_pad(low) [expr {($v1 + $v2) / 2.0}]
 lassign [extent polycont 0 500] u1 v1 u2 v2
 set island_pad(high) [expr {($v1 + $v2) / 2.0}]
 lassign [extent ndiff] u1 v1 u2 v2
-set pair_half_width [expr {2.5 * $island_pitch + $u2 + 0.6}]
+set pair_half_width [expr {4.5 * $island_pitch + $u2 + 0.6}]
 lassign [extent poly] u1 v1 u2 v2
 set pair_half_height [expr {$v2 + 0.6}]
 guard vga_pair_ring [expr {2 * $pair_half_width}] [expr {2 * $pair_half_height}] \
@@ -127,13 +127,15 @@ foreach net $spine_nets {
 foreach net {out source gate} offset {11.0 13.0 14.0} {
     set channel($net) $offset
 }
-set vss_spine [expr {[lindex [dict get $tail ring] 2] + 0.7}]
+set vss_spine [expr {max([lindex [dict get $tail ring] 2], $pair_half_width) + 0.7}]
 set column_edge 15.2
 set cap_edge 16.2
 
-# A row of dummy, pair, dummy: sources strapped to one rail, dummies tied to
-# the other, gates to a bar, and the drains of each half to the middle track
-# and out to its channel on either side.
+# A row of dummy, p, n, n, p, dummy in units of two fingers on one drain:
+# sources strapped to one rail, dummies tied to the other, gates to a bar.
+# The drains of each half go to a track of their own, which runs out to the
+# channel on its side and on to the mirror image of the other track's far
+# end. Returns the p and n track heights.
 proc pair_row {row strap_side tie_side bar key} {
     global channel
     foreach j {0 1 3 5 7 9 10} {
@@ -146,19 +148,19 @@ proc pair_row {row strap_side tie_side bar key} {
         riser $row $finger $bar
     }
     track $bar [finger_x $row 1] [finger_x $row 8]
-    set row_track [middle $row]
-    foreach j {2 4 6 8} {
-        drop $row $j $row_track
+    set tracks [dict create p [expr {[middle $row] + 1.0}] n [expr {[middle $row] - 1.0}]]
+    foreach {side j} {p 2 n 4 n 6 p 8} {
+        drop $row $j [dict get $tracks $side]
     }
-    track $row_track [expr {-$channel($key)}] [contact_x $row 4]
-    track $row_track [contact_x $row 6] $channel($key)
-    return $row_track
+    track [dict get $tracks p] [expr {-$channel($key)}] [contact_x $row 8]
+    track [dict get $tracks n] [contact_x $row 2] $channel($key)
+    return $tracks
 }
 
 #------------------------------------------------------------------------------
 # Tail sinks M5 and M6
 #------------------------------------------------------------------------------
-# dummy, M5 on sp, M6 on sn, dummy
+# dummy, M5 on sp, M6 on sn, M6, M5, dummy
 
 lassign [half_height $tail] below above
 place tail vga_tail $tail 0 $below
@@ -213,15 +215,15 @@ set cursor [expr {[get r5 y] + $y2 + 0.7}]
 # Input pair
 #------------------------------------------------------------------------------
 # Islands left to right: x a dummy on vss, p for M1 and M4, n for M2 and M3,
-# in the order A B B A about the centre line.
+# in the order A B B A B A A B, so that the n half is the p half mirrored.
 
-set islands {x p n n p x}
+set islands {x p n n p n p p n x}
 set bar(p,low) $cursor
 set bar(n,low) [expr {$cursor + 0.8}]
 set pair_y [expr {$bar(n,low) + 0.7 + $pair_half_height}]
-for {set index 0} {$index < 6} {incr index} {
+for {set index 0} {$index < 10} {incr index} {
     place island$index vga_island $island \
-        [expr {($index - 2.5) * $island_pitch}] $pair_y
+        [expr {($index - 4.5) * $island_pitch}] $pair_y
 }
 place pair_ring vga_pair_ring {nf 0 pitch 0} 0 $pair_y
 set pair_top [expr {$pair_y + $pair_half_height}]
@@ -229,11 +231,10 @@ set pair_bottom [expr {$pair_y - $pair_half_height}]
 set bar(p,high) [expr {$pair_top + 0.7}]
 set bar(n,high) [expr {$pair_top + 1.5}]
 
-foreach side {p n} offset {0.5 -0.5} {
+foreach side {p n} offset {0.3 -0.3} {
     set pair_source($side) [expr {$pair_y + $offset}]
     set pair_drain($side) [expr {$pair_y + 3 * $offset}]
 }
-set pair_dummy [expr {$pair_y + 2.5}]
 
 proc island_gate {name finger level y} {
     global island_pad
@@ -243,15 +244,13 @@ proc island_gate {name finger level y} {
     via via1 $x $y
 }
 
-for {set index 0} {$index < 6} {incr index} {
+for {set index 0} {$index < 10} {incr index} {
     set name island$index
     set side [lindex $islands $index]
     if {$side eq "x"} {
-        foreach j {0 1 2} {
-            drop $name $j $pair_dummy
-        }
-        draw metal1 [contact_x $name 0] [expr {$pair_dummy - 0.13}] \
-                    [contact_x $name 2] [expr {$pair_dummy + 0.13}]
+        set ring_x [expr {$index == 0 ? -$pair_half_width : $pair_half_width}]
+        draw metal1 [expr {min($ring_x, [contact_x $name 0])}] [expr {$pair_y - 0.13}] \
+                    [expr {max($ring_x, [contact_x $name 2])}] [expr {$pair_y + 0.13}]
 
         # gate pads alone are under the minimum m1 area
         foreach finger {0 1} level {low high} edge [list $pair_bottom $pair_top] sign {-1 1} {
@@ -272,25 +271,22 @@ for {set index 0} {$index < 6} {incr index} {
     island_gate $name 1 high $bar($side,high)
     lappend pair_gates($side) [finger_x $name 0] [finger_x $name 1]
 }
-track $pair_dummy [expr {-$pair_half_width}] $pair_half_width
-foreach x [list [expr {-$pair_half_width}] $pair_half_width] {
-    via via1 $x $pair_dummy
-}
 
 #------------------------------------------------------------------------------
 # Loads M16 and M17, common-mode devices M8 and M9
 #------------------------------------------------------------------------------
 
-set pg_bar [expr {$bar(n,high) + 0.8}]
+# The gap above the pair keeps the height that the side columns need
+set pg_bar [expr {$bar(n,high) + 3.8}]
 set pf_bar [expr {$pg_bar + 0.8}]
 lassign [half_height $load] below above
 place load vga_load $load 0 [expr {$pf_bar + 0.7 + $below}]
 set vdd_rail [ring_line load top]
 
-# dummy, M16 on outp, M17 on outn, dummy
+# dummy, M16 on outp, M17 on outn, M17, M16, dummy
 set load_track [pair_row load top bottom $pf_bar out]
 
-# M8 and M9 beside the row, drains outward
+# M8 and M9 beside the row, drains outward on the load track of their half
 lassign [half_height $cmfb] below above
 set cmfb_x [expr {[ring_line load right] + 0.8 + [lindex [dict get $cmfb ring] 2]}]
 foreach side {p n} sign {-1 1} drain {0 1} supply {1 0} {
@@ -298,9 +294,9 @@ foreach side {p n} sign {-1 1} drain {0 1} supply {1 0} {
     place $name vga_cmfb $cmfb [expr {$sign * $cmfb_x}] [expr {$vdd_rail - $above}]
     strap $name $supply top
     riser $name 0 $pg_bar
-    set cmfb_track [expr {[middle $name] + 1.0}]
-    drop $name $drain $cmfb_track
-    track $cmfb_track [contact_x $name $drain] [expr {$sign * $channel(out)}]
+    set cmfb_track($side) [dict get $load_track $side]
+    drop $name $drain $cmfb_track($side)
+    track $cmfb_track($side) [contact_x $name $drain] [expr {$sign * $channel(out)}]
 }
 track $pg_bar [expr {-$cmfb_x}] $cmfb_x
 
@@ -445,22 +441,20 @@ foreach side {p n} sign {-1 1} {
     set gate_x [expr {$sign * $channel(gate)}]
 
     # output: R6 or R7, pair drains, M8 or M9, load drains
-    set ys [list $sense_stub($side) $pair_drain($side) $cmfb_track $load_track]
+    set ys [list $sense_stub($side) $pair_drain($side) $cmfb_track($side)]
     foreach y $ys {
         via via2 $out_x $y
     }
     track $pair_drain($side) [reach $sign $pair_drains($side)] [expr {$out_x + 0.2 * $sign}]
-    set ys [lsort -real $ys]
-    trunk $out_x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}]
-    set trunk_span(out$side) [list $out_x [lindex $ys 0] [lindex $ys end]]
+    lappend trunk_ends(out) {*}$ys
 
     # source: tails, degeneration, R5, pair sources
-    set ys [concat $tail_track $source_stubs($side) $pair_source($side)]
+    set ys [concat [dict get $tail_track $side] $source_stubs($side) $pair_source($side)]
     foreach y $ys {
         via via2 $source_x $y
     }
     track $pair_source($side) [reach $sign $pair_sources($side)] [expr {$source_x + 0.2 * $sign}]
-    trunk $source_x [expr {$tail_track - 0.25}] [expr {$pair_source($side) + 0.25}]
+    lappend trunk_ends(source) [dict get $tail_track $side] $pair_source($side)
 
     # gate: R3 or R4, both pair gate bars, C1 or C2
     foreach y [list $bias_stub($side) $bar($side,low) $bar($side,high)] {
@@ -469,7 +463,17 @@ foreach side {p n} sign {-1 1} {
     foreach level {low high} {
         track $bar($side,$level) [reach $sign $pair_gates($side)] [expr {$gate_x + 0.2 * $sign}]
     }
-    trunk $gate_x [expr {$bias_stub($side) - 0.25}] [expr {$bar($side,high) + 0.25}]
+    lappend trunk_ends(gate) $bias_stub($side) $bar($side,high)
+}
+
+# each trunk spans the ends of both halves, so partners have equal lengths
+foreach net {out source gate} {
+    set ends [lsort -real $trunk_ends($net)]
+    foreach side {p n} sign {-1 1} {
+        set x [expr {$sign * $channel($net)}]
+        trunk $x [expr {[lindex $ends 0] - 0.25}] [expr {[lindex $ends end] + 0.25}]
+        set trunk_span($net$side) [list $x [lindex $ends 0] [lindex $ends end]]
+    }
 }
 
 #------------------------------------------------------------------------------
