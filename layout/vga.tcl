@@ -484,7 +484,7 @@ foreach net {out source gate} {
 # net runs between them. Nmos and pmos never share a column.
 
 set track_y -11.3
-foreach net [concat ibias vctrl vgb cm_i vcm fta ftb pm $gates pf nt fa pg] {
+foreach net [concat ibias vctrl vgb vcm fta ftb cm_i $gates pm pf nt fa pg] {
     set band_track($net) $track_y
     set track_y [expr {$track_y - 0.8}]
 }
@@ -728,6 +728,10 @@ foreach net [array names low_track] {
     set xs [lsort -real $low_reach($net)]
     track $low_track($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
 }
+# The tracks of the common-mode pair span both sources, so each crosses the
+# same leads and risers as its partner.
+set band_reach(fta) [concat $band_reach(fta) $band_reach(ftb)]
+set band_reach(ftb) $band_reach(fta)
 foreach net [array names band_track] {
     set xs [lsort -real $band_reach($net)]
     track $band_track($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
