@@ -38,6 +38,13 @@ set gate_sinks {
 }
 set gates [dict keys $gate_loads]
 
+# Signal devices of one half by total width and length: the input pair (M1
+# and M4) in four islands of two fingers, the tail (M5) and load (M16) in
+# two units of two fingers
+set pair_size {w 24 l 0.2}
+set tail_size {w 60 l 1}
+set load_size {w 28 l 1}
+
 #------------------------------------------------------------------------------
 # Device cells
 #------------------------------------------------------------------------------
@@ -46,9 +53,12 @@ set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-set island [device vga_island $nlvt {w 3 l 0.2 nf 2 guard 0} ndiff]
-set tail   [device vga_tail $nfet {w 15 l 1 nf 10 botc 0 viagb 100} ndiff]
-set load   [device vga_load $plvt {w 7 l 1 nf 10 topc 0 viagt 100} pdiff]
+proc finger {size count} {
+    dict set size w [expr {[dict get $size w] / double($count)}]
+}
+set island [device vga_island $nlvt [dict merge [finger $pair_size 8] {nf 2 guard 0}] ndiff]
+set tail   [device vga_tail $nfet [dict merge [finger $tail_size 4] {nf 10 botc 0 viagb 100}] ndiff]
+set load   [device vga_load $plvt [dict merge [finger $load_size 4] {nf 10 topc 0 viagt 100}] pdiff]
 set cmfb   [device vga_cmfb $plvt {w 6 l 1 nf 1 topc 0 viagt 100} pdiff]
 
 foreach {name type width length fingers gate} $degeneration {
