@@ -99,6 +99,12 @@ foreach {net resistor} $gate_loads {
     set shape(vga_gate_load_$net) [snake vga_gate_load_$net {*}$resistor]
 }
 
+# R12 is drawn as two series halves, one under each side's inner columns,
+# so that both side columns hold the same resistors
+lassign [dict get $gate_loads gc] width length fingers
+set shape(vga_gate_load_half) [snake vga_gate_load_half $width [expr {$length / 2.0}] \
+    [expr {$fingers / 2}]]
+
 set coupling [passive vga_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} \
     {mimcapcontact metal3 metal4}]
 
@@ -145,8 +151,9 @@ set cap_edge 16.2
 # sources strapped to one rail, dummies tied to the other, gates to a bar.
 # The drains of each half go to a track of their own, which runs out to the
 # channel on its side and on to the mirror image of the other track's far
-# end. Returns the p and n track heights.
-proc pair_row {row strap_side tie_side bar key} {
+# end. The tracks sit a shift above the middle of the row. Returns the p and
+# n track heights.
+proc pair_row {row strap_side tie_side bar key {shift 0.0}} {
     global channel
     foreach j {0 1 3 5 7 9 10} {
         strap $row $j $strap_side
@@ -158,7 +165,8 @@ proc pair_row {row strap_side tie_side bar key} {
         riser $row $finger $bar
     }
     track $bar [finger_x $row 1] [finger_x $row 8]
-    set tracks [dict create p [expr {[middle $row] + 1.0}] n [expr {[middle $row] - 1.0}]]
+    set centre [expr {[middle $row] + $shift}]
+    set tracks [dict create p [expr {$centre + 0.5}] n [expr {$centre - 0.5}]]
     foreach {side j} {p 2 n 4 n 6 p 8} {
         drop $row $j [dict get $tracks $side]
     }
@@ -175,7 +183,10 @@ proc pair_row {row strap_side tie_side bar key} {
 lassign [half_height $tail] below above
 place tail vga_tail $tail 0 $below
 set ibias_bar [expr {[ring_line tail top] + 0.7}]
-set tail_track [pair_row tail bottom top $ibias_bar source]
+# The drain tracks are kept high in the row, away from the control tracks
+# that cross its foot, because the lower of the two would otherwise take
+# most of their coupling.
+set tail_track [pair_row tail bottom top $ibias_bar source 3.0]
 
 #------------------------------------------------------------------------------
 # Degeneration
@@ -342,10 +353,12 @@ draw metal1 $pair_half_width [expr {$pair_y - 0.3}] $vss_spine [expr {$pair_y + 
 # Inner to outer: R6 or R7, R3 or R4, R10 or R11, R9 or R2, and C1 or C2
 # above them under the vdd rail. R6 and R3 hang just below the capacitor,
 # with their output and gate heads up, to keep the output and gate trunks
-# short. The others stand on the control tracks, R12 under R6 and R3.
+# short. The others stand on the control tracks, a half of R12 under R6
+# and R3 and the other under R7 and R4. Only the outer columns differ, with
+# R9 on the left and R2 and R1 on the right.
 
 set track_y 1.2
-foreach net [concat cm vgb $gates sc vr] {
+foreach net [concat cm vgb $gates sc vr join] {
     set low_track($net) $track_y
     set track_y [expr {$track_y + 0.8}]
 }
@@ -418,16 +431,16 @@ foreach side {p n} sign {-1 1} gate_net [lrange $gates 0 1] outer_cell {vga_cont
     set cap_plate($side) [list [expr {$cap_x + $sign * ($x2 - 0.5)}] [expr {$cap_y + $y1}]]
 }
 
-# further gate loads under R6 and R3, then under R7 and R4
-foreach net [lrange $gates 2 end] side {p n} sign {-1 1} {
-    if {$net eq ""} {
-        continue
-    }
-    column_resistor under_$side vga_gate_load_$net $sign $column_edge 0 $low_level
-    head_lead under_$side 1 $low_track($net)
-    head_lead under_$side 0 0
-    lappend low_reach($net) [lindex [head under_$side 1] 0] $spine($net)
+# R12 halves under R6 and R3 and under R7 and R4, inner heads joined across
+# the core, outer heads to gc and vss
+foreach side {p n} sign {-1 1} {
+    column_resistor under_$side vga_gate_load_half $sign $column_edge 0 $low_level
+    head_lead under_$side 1 $low_track(join)
+    lappend low_reach(join) [lindex [head under_$side 1] 0]
 }
+head_lead under_p 0 $low_track(gc)
+lappend low_reach(gc) [lindex [head under_p 0] 0] $spine(gc)
+head_lead under_n 0 0
 
 # R1 beyond R2, fed from the vdd rail down the right edge
 column_resistor r1 vga_replica_feed 1 $offset 0 $low_level
@@ -491,10 +504,11 @@ foreach net {out source gate} {
 #------------------------------------------------------------------------------
 # Nmos cells hang from the vss rail with their gates below, pmos cells stand
 # on the lower vdd rail with their gates above, and one m2 track for each
-# net runs between them. Nmos and pmos never share a column.
+# net runs between them. Nmos and pmos never share a column. The tracks of
+# the common-mode pair come last, where every lead of the band crosses both.
 
 set track_y -11.3
-foreach net [concat ibias vctrl vgb vcm fta ftb cm_i $gates pm pf nt fa pg] {
+foreach net [concat ibias vctrl vgb pm $gates pf nt fa pg vcm fta ftb cm_i] {
     set band_track($net) $track_y
     set track_y [expr {$track_y - 0.8}]
 }
