@@ -215,7 +215,7 @@ for {set island 0} {$island < 10} {incr island} {
 # PMOS sources
 #------------------------------------------------------------------------------
 
-# dummy, M13, M14, M14, M13, dummy, with the drains of the sinks
+# dummy, M13, M14, M14, M13, dummy, drains in the order of the sinks
 foreach j {0 1 3 5 7 9 10} {
     strap pfet $j top
 }
