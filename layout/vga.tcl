@@ -100,7 +100,7 @@ foreach {net resistor} $gate_loads {
 }
 
 # R12 is drawn as two series halves, one under each side's inner columns,
-# so that both side columns hold the same resistors
+# so that the inner side columns hold the same resistors
 lassign [dict get $gate_loads gc] width length fingers
 set shape(vga_gate_load_half) [snake vga_gate_load_half $width [expr {$length / 2.0}] \
     [expr {$fingers / 2}]]
