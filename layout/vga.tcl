@@ -39,8 +39,8 @@ set gate_sinks {
 set gates [dict keys $gate_loads]
 
 # Signal devices of one half by total width and length: the input pair (M1
-# and M4) in four islands of two fingers, the tail (M5) and load (M16) in
-# two units of two fingers
+# and M4) in two islands of two fingers, the tail (M5) and load (M16) in two
+# units of two fingers
 set pair_size {w 24 l 0.2}
 set tail_size {w 60 l 1}
 set load_size {w 28 l 1}
@@ -56,7 +56,7 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 proc finger {size count} {
     dict set size w [expr {[dict get $size w] / double($count)}]
 }
-set island [device vga_island $nlvt [dict merge [finger $pair_size 8] {nf 2 guard 0}] ndiff]
+set island [device vga_island $nlvt [dict merge [finger $pair_size 4] {nf 2 guard 0}] ndiff]
 set tail   [device vga_tail $nfet [dict merge [finger $tail_size 4] {nf 10 botc 0 viagb 100}] ndiff]
 set load   [device vga_load $plvt [dict merge [finger $load_size 4] {nf 10 topc 0 viagt 100}] pdiff]
 set cmfb   [device vga_cmfb $plvt {w 6 l 1 nf 1 topc 0 viagt 100} pdiff]
@@ -118,7 +118,7 @@ set island_pad(low) [expr {($v1 + $v2) / 2.0}]
 lassign [extent polycont 0 500] u1 v1 u2 v2
 set island_pad(high) [expr {($v1 + $v2) / 2.0}]
 lassign [extent ndiff] u1 v1 u2 v2
-set pair_half_width [expr {4.5 * $island_pitch + $u2 + 0.6}]
+set pair_half_width [expr {3 * $island_pitch + $u2 + 0.6}]
 lassign [extent poly] u1 v1 u2 v2
 set pair_half_height [expr {$v2 + 0.6}]
 guard vga_pair_ring [expr {2 * $pair_half_width}] [expr {2 * $pair_half_height}] \
@@ -236,15 +236,20 @@ set cursor [expr {[get r5 y] + $y2 + 0.7}]
 # Input pair
 #------------------------------------------------------------------------------
 # Islands left to right: x a dummy on vss, p for M1 and M4, n for M2 and M3,
-# in the order A B B A B A A B, so that the n half is the p half mirrored.
+# in the order A B x B A about the centre line, so that every island has a
+# dummy on one side and the other half on the other. Each track of a half
+# runs on to the mirror image of its partner's far end, so both cross all
+# four islands. A B B A B A A B would need fingers of 3 um, which raised the
+# chain's gain expansion at ss_cold from 0.05 to 0.10 dB (vgalin).
 
-set islands {x p n n p n p p n x}
+set islands {x p n x n p x}
 set bar(p,low) $cursor
 set bar(n,low) [expr {$cursor + 0.8}]
 set pair_y [expr {$bar(n,low) + 0.7 + $pair_half_height}]
-for {set index 0} {$index < 10} {incr index} {
+set island_count [llength $islands]
+for {set index 0} {$index < $island_count} {incr index} {
     place island$index vga_island $island \
-        [expr {($index - 4.5) * $island_pitch}] $pair_y
+        [expr {($index - ($island_count - 1) / 2.0) * $island_pitch}] $pair_y
 }
 place pair_ring vga_pair_ring {nf 0 pitch 0} 0 $pair_y
 set pair_top [expr {$pair_y + $pair_half_height}]
@@ -252,7 +257,7 @@ set pair_bottom [expr {$pair_y - $pair_half_height}]
 set bar(p,high) [expr {$pair_top + 0.7}]
 set bar(n,high) [expr {$pair_top + 1.5}]
 
-foreach side {p n} offset {0.3 -0.3} {
+foreach side {p n} offset {0.5 -0.5} {
     set pair_source($side) [expr {$pair_y + $offset}]
     set pair_drain($side) [expr {$pair_y + 3 * $offset}]
 }
@@ -265,13 +270,19 @@ proc island_gate {name finger level y} {
     via via1 $x $y
 }
 
-for {set index 0} {$index < 10} {incr index} {
+for {set index 0} {$index < $island_count} {incr index} {
     set name island$index
     set side [lindex $islands $index]
     if {$side eq "x"} {
-        set ring_x [expr {$index == 0 ? -$pair_half_width : $pair_half_width}]
-        draw metal1 [expr {min($ring_x, [contact_x $name 0])}] [expr {$pair_y - 0.13}] \
-                    [expr {max($ring_x, [contact_x $name 2])}] [expr {$pair_y + 0.13}]
+        # end dummies to the ring, the middle one to its own lower gate
+        if {$index == 0 || $index == $island_count - 1} {
+            set ring_x [expr {$index == 0 ? -$pair_half_width : $pair_half_width}]
+            draw metal1 [expr {min($ring_x, [contact_x $name 0])}] [expr {$pair_y - 0.13}] \
+                        [expr {max($ring_x, [contact_x $name 2])}] [expr {$pair_y + 0.13}]
+        } else {
+            draw metal1 [expr {[contact_x $name 0] - 0.13}] [expr {$pair_y + $island_pad(low) - 0.15}] \
+                        [expr {[contact_x $name 2] + 0.13}] [expr {$pair_y - 2.0}]
+        }
 
         # gate pads alone are under the minimum m1 area
         foreach finger {0 1} level {low high} edge [list $pair_bottom $pair_top] sign {-1 1} {
@@ -297,8 +308,7 @@ for {set index 0} {$index < 10} {incr index} {
 # Loads M16 and M17, common-mode devices M8 and M9
 #------------------------------------------------------------------------------
 
-# The gap above the pair keeps the height that the side columns need
-set pg_bar [expr {$bar(n,high) + 3.8}]
+set pg_bar [expr {$bar(n,high) + 0.8}]
 set pf_bar [expr {$pg_bar + 0.8}]
 lassign [half_height $load] below above
 place load vga_load $load 0 [expr {$pf_bar + 0.7 + $below}]
@@ -458,6 +468,11 @@ via via1 $edge $vdd_rail
 # Trunks of each half
 #------------------------------------------------------------------------------
 
+# far end of the pair's tracks, the same for both halves
+foreach key {drains sources gates} {
+    set pair_far($key) [expr {max([reach -1 [set pair_$key\(p)]], -[reach 1 [set pair_$key\(n)]])}]
+}
+
 foreach side {p n} sign {-1 1} {
     set out_x [expr {$sign * $channel(out)}]
     set source_x [expr {$sign * $channel(source)}]
@@ -468,7 +483,7 @@ foreach side {p n} sign {-1 1} {
     foreach y $ys {
         via via2 $out_x $y
     }
-    track $pair_drain($side) [reach $sign $pair_drains($side)] [expr {$out_x + 0.2 * $sign}]
+    track $pair_drain($side) [expr {-$sign * $pair_far(drains)}] [expr {$out_x + 0.2 * $sign}]
     lappend trunk_ends(out) {*}$ys
 
     # source: tails, degeneration, R5, pair sources
@@ -476,7 +491,7 @@ foreach side {p n} sign {-1 1} {
     foreach y $ys {
         via via2 $source_x $y
     }
-    track $pair_source($side) [reach $sign $pair_sources($side)] [expr {$source_x + 0.2 * $sign}]
+    track $pair_source($side) [expr {-$sign * $pair_far(sources)}] [expr {$source_x + 0.2 * $sign}]
     lappend trunk_ends(source) [dict get $tail_track $side] $pair_source($side)
 
     # gate: R3 or R4, both pair gate bars, C1 or C2
@@ -484,7 +499,7 @@ foreach side {p n} sign {-1 1} {
         via via2 $gate_x $y
     }
     foreach level {low high} {
-        track $bar($side,$level) [reach $sign $pair_gates($side)] [expr {$gate_x + 0.2 * $sign}]
+        track $bar($side,$level) [expr {-$sign * $pair_far(gates)}] [expr {$gate_x + 0.2 * $sign}]
     }
     lappend trunk_ends(gate) $bias_stub($side) $bar($side,high)
 }
