@@ -110,7 +110,13 @@ set coupling [passive vga_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} \
 
 # Input pair islands, two fingers each as source, drain and source. The
 # gates are shorter than the kit's limit for a row of contacts, so finger 0
-# is contacted below and finger 1 above.
+# is contacted below and finger 1 above. Left to right: x a dummy on vss,
+# p for M1 and M4, n for M2 and M3, in the order A B x B A about the centre
+# line, so that every island has a dummy on one side and the other half on
+# the other. A B B A B A A B would need fingers of 3 um, which raised the
+# chain's gain expansion at ss_cold from 0.05 to 0.10 dB (vgalin).
+set islands {x p n x n p x}
+set island_count [llength $islands]
 set island_pitch 1.6
 load vga_island
 lassign [extent polycont -500 0] u1 v1 u2 v2
@@ -118,7 +124,7 @@ set island_pad(low) [expr {($v1 + $v2) / 2.0}]
 lassign [extent polycont 0 500] u1 v1 u2 v2
 set island_pad(high) [expr {($v1 + $v2) / 2.0}]
 lassign [extent ndiff] u1 v1 u2 v2
-set pair_half_width [expr {3 * $island_pitch + $u2 + 0.6}]
+set pair_half_width [expr {($island_count - 1) / 2.0 * $island_pitch + $u2 + 0.6}]
 lassign [extent poly] u1 v1 u2 v2
 set pair_half_height [expr {$v2 + 0.6}]
 guard vga_pair_ring [expr {2 * $pair_half_width}] [expr {2 * $pair_half_height}] \
@@ -235,18 +241,12 @@ set cursor [expr {[get r5 y] + $y2 + 0.7}]
 #------------------------------------------------------------------------------
 # Input pair
 #------------------------------------------------------------------------------
-# Islands left to right: x a dummy on vss, p for M1 and M4, n for M2 and M3,
-# in the order A B x B A about the centre line, so that every island has a
-# dummy on one side and the other half on the other. Each track of a half
-# runs on to the mirror image of its partner's far end, so both cross all
-# four islands. A B B A B A A B would need fingers of 3 um, which raised the
-# chain's gain expansion at ss_cold from 0.05 to 0.10 dB (vgalin).
+# Each track of a half runs on to the mirror image of its partner's far end,
+# so both cross all four islands.
 
-set islands {x p n x n p x}
 set bar(p,low) $cursor
 set bar(n,low) [expr {$cursor + 0.8}]
 set pair_y [expr {$bar(n,low) + 0.7 + $pair_half_height}]
-set island_count [llength $islands]
 for {set index 0} {$index < $island_count} {incr index} {
     place island$index vga_island $island \
         [expr {($index - ($island_count - 1) / 2.0) * $island_pitch}] $pair_y
