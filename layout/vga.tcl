@@ -38,6 +38,13 @@ set gate_sinks {
 }
 set gates [dict keys $gate_loads]
 
+# Signal devices of one half by total width and length: the input pair (M1
+# and M4) in two islands of two fingers, the tail (M5) and load (M16) in two
+# units of two fingers
+set pair_size {w 24 l 0.2}
+set tail_size {w 60 l 1}
+set load_size {w 28 l 1}
+
 #------------------------------------------------------------------------------
 # Device cells
 #------------------------------------------------------------------------------
@@ -46,9 +53,12 @@ set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-set island [device vga_island $nlvt {w 6 l 0.2 nf 2 guard 0} ndiff]
-set tail   [device vga_tail $nfet {w 15 l 1 nf 10 botc 0 viagb 100} ndiff]
-set load   [device vga_load $plvt {w 7 l 1 nf 10 topc 0 viagt 100} pdiff]
+proc finger {size count} {
+    dict set size w [expr {[dict get $size w] / double($count)}]
+}
+set island [device vga_island $nlvt [dict merge [finger $pair_size 4] {nf 2 guard 0}] ndiff]
+set tail   [device vga_tail $nfet [dict merge [finger $tail_size 4] {nf 10 botc 0 viagb 100}] ndiff]
+set load   [device vga_load $plvt [dict merge [finger $load_size 4] {nf 10 topc 0 viagt 100}] pdiff]
 set cmfb   [device vga_cmfb $plvt {w 6 l 1 nf 1 topc 0 viagt 100} pdiff]
 
 foreach {name type width length fingers gate} $degeneration {
@@ -89,12 +99,24 @@ foreach {net resistor} $gate_loads {
     set shape(vga_gate_load_$net) [snake vga_gate_load_$net {*}$resistor]
 }
 
+# R12 is drawn as two series halves, one under each side's inner columns,
+# so that the inner side columns hold the same resistors
+lassign [dict get $gate_loads gc] width length fingers
+set shape(vga_gate_load_half) [snake vga_gate_load_half $width [expr {$length / 2.0}] \
+    [expr {$fingers / 2}]]
+
 set coupling [passive vga_cap sky130_fd_pr__cap_mim_m3_1 {w 30 l 30} \
     {mimcapcontact metal3 metal4}]
 
 # Input pair islands, two fingers each as source, drain and source. The
 # gates are shorter than the kit's limit for a row of contacts, so finger 0
-# is contacted below and finger 1 above.
+# is contacted below and finger 1 above. Left to right: x a dummy on vss,
+# p for M1 and M4, n for M2 and M3, in the order A B x B A about the centre
+# line, so that every island has a dummy on one side and the other half on
+# the other. A B B A B A A B would need fingers of 3 um, which raised the
+# chain's gain expansion at ss_cold from 0.05 to 0.10 dB (vgalin).
+set islands {x p n x n p x}
+set island_count [llength $islands]
 set island_pitch 1.6
 load vga_island
 lassign [extent polycont -500 0] u1 v1 u2 v2
@@ -102,7 +124,7 @@ set island_pad(low) [expr {($v1 + $v2) / 2.0}]
 lassign [extent polycont 0 500] u1 v1 u2 v2
 set island_pad(high) [expr {($v1 + $v2) / 2.0}]
 lassign [extent ndiff] u1 v1 u2 v2
-set pair_half_width [expr {2.5 * $island_pitch + $u2 + 0.6}]
+set pair_half_width [expr {($island_count - 1) / 2.0 * $island_pitch + $u2 + 0.6}]
 lassign [extent poly] u1 v1 u2 v2
 set pair_half_height [expr {$v2 + 0.6}]
 guard vga_pair_ring [expr {2 * $pair_half_width}] [expr {2 * $pair_half_height}] \
@@ -127,14 +149,17 @@ foreach net $spine_nets {
 foreach net {out source gate} offset {11.0 13.0 14.0} {
     set channel($net) $offset
 }
-set vss_spine [expr {[lindex [dict get $tail ring] 2] + 0.7}]
+set vss_spine [expr {max([lindex [dict get $tail ring] 2], $pair_half_width) + 0.7}]
 set column_edge 15.2
 set cap_edge 16.2
 
-# A row of dummy, pair, dummy: sources strapped to one rail, dummies tied to
-# the other, gates to a bar, and the drains of each half to the middle track
-# and out to its channel on either side.
-proc pair_row {row strap_side tie_side bar key} {
+# A row of dummy, p, n, n, p, dummy in units of two fingers on one drain:
+# sources strapped to one rail, dummies tied to the other, gates to a bar.
+# The drains of each half go to a track of their own, which runs out to the
+# channel on its side and on to the mirror image of the other track's far
+# end. The tracks sit a shift above the middle of the row. Returns the p and
+# n track heights.
+proc pair_row {row strap_side tie_side bar key {shift 0.0}} {
     global channel
     foreach j {0 1 3 5 7 9 10} {
         strap $row $j $strap_side
@@ -146,24 +171,28 @@ proc pair_row {row strap_side tie_side bar key} {
         riser $row $finger $bar
     }
     track $bar [finger_x $row 1] [finger_x $row 8]
-    set row_track [middle $row]
-    foreach j {2 4 6 8} {
-        drop $row $j $row_track
+    set centre [expr {[middle $row] + $shift}]
+    set tracks [dict create p [expr {$centre + 0.5}] n [expr {$centre - 0.5}]]
+    foreach {side j} {p 2 n 4 n 6 p 8} {
+        drop $row $j [dict get $tracks $side]
     }
-    track $row_track [expr {-$channel($key)}] [contact_x $row 4]
-    track $row_track [contact_x $row 6] $channel($key)
-    return $row_track
+    track [dict get $tracks p] [expr {-$channel($key)}] [contact_x $row 8]
+    track [dict get $tracks n] [contact_x $row 2] $channel($key)
+    return $tracks
 }
 
 #------------------------------------------------------------------------------
 # Tail sinks M5 and M6
 #------------------------------------------------------------------------------
-# dummy, M5 on sp, M6 on sn, dummy
+# dummy, M5 on sp, M6 on sn, M6, M5, dummy
 
 lassign [half_height $tail] below above
 place tail vga_tail $tail 0 $below
 set ibias_bar [expr {[ring_line tail top] + 0.7}]
-set tail_track [pair_row tail bottom top $ibias_bar source]
+# The drain tracks are kept high in the row, away from the control tracks
+# that cross its foot, because the lower of the two would otherwise take
+# most of their coupling.
+set tail_track [pair_row tail bottom top $ibias_bar source 3.0]
 
 #------------------------------------------------------------------------------
 # Degeneration
@@ -212,16 +241,15 @@ set cursor [expr {[get r5 y] + $y2 + 0.7}]
 #------------------------------------------------------------------------------
 # Input pair
 #------------------------------------------------------------------------------
-# Islands left to right: x a dummy on vss, p for M1 and M4, n for M2 and M3,
-# in the order A B B A about the centre line.
+# Each track of a half runs on to the mirror image of its partner's far end,
+# so both cross all four islands.
 
-set islands {x p n n p x}
 set bar(p,low) $cursor
 set bar(n,low) [expr {$cursor + 0.8}]
 set pair_y [expr {$bar(n,low) + 0.7 + $pair_half_height}]
-for {set index 0} {$index < 6} {incr index} {
+for {set index 0} {$index < $island_count} {incr index} {
     place island$index vga_island $island \
-        [expr {($index - 2.5) * $island_pitch}] $pair_y
+        [expr {($index - ($island_count - 1) / 2.0) * $island_pitch}] $pair_y
 }
 place pair_ring vga_pair_ring {nf 0 pitch 0} 0 $pair_y
 set pair_top [expr {$pair_y + $pair_half_height}]
@@ -233,7 +261,6 @@ foreach side {p n} offset {0.5 -0.5} {
     set pair_source($side) [expr {$pair_y + $offset}]
     set pair_drain($side) [expr {$pair_y + 3 * $offset}]
 }
-set pair_dummy [expr {$pair_y + 2.5}]
 
 proc island_gate {name finger level y} {
     global island_pad
@@ -243,15 +270,19 @@ proc island_gate {name finger level y} {
     via via1 $x $y
 }
 
-for {set index 0} {$index < 6} {incr index} {
+for {set index 0} {$index < $island_count} {incr index} {
     set name island$index
     set side [lindex $islands $index]
     if {$side eq "x"} {
-        foreach j {0 1 2} {
-            drop $name $j $pair_dummy
+        # end dummies to the ring, the middle one to its own lower gate
+        if {$index == 0 || $index == $island_count - 1} {
+            set ring_x [expr {$index == 0 ? -$pair_half_width : $pair_half_width}]
+            draw metal1 [expr {min($ring_x, [contact_x $name 0])}] [expr {$pair_y - 0.13}] \
+                        [expr {max($ring_x, [contact_x $name 2])}] [expr {$pair_y + 0.13}]
+        } else {
+            draw metal1 [expr {[contact_x $name 0] - 0.13}] [expr {$pair_y + $island_pad(low) - 0.15}] \
+                        [expr {[contact_x $name 2] + 0.13}] [expr {$pair_y - 2.0}]
         }
-        draw metal1 [contact_x $name 0] [expr {$pair_dummy - 0.13}] \
-                    [contact_x $name 2] [expr {$pair_dummy + 0.13}]
 
         # gate pads alone are under the minimum m1 area
         foreach finger {0 1} level {low high} edge [list $pair_bottom $pair_top] sign {-1 1} {
@@ -272,10 +303,6 @@ for {set index 0} {$index < 6} {incr index} {
     island_gate $name 1 high $bar($side,high)
     lappend pair_gates($side) [finger_x $name 0] [finger_x $name 1]
 }
-track $pair_dummy [expr {-$pair_half_width}] $pair_half_width
-foreach x [list [expr {-$pair_half_width}] $pair_half_width] {
-    via via1 $x $pair_dummy
-}
 
 #------------------------------------------------------------------------------
 # Loads M16 and M17, common-mode devices M8 and M9
@@ -287,10 +314,10 @@ lassign [half_height $load] below above
 place load vga_load $load 0 [expr {$pf_bar + 0.7 + $below}]
 set vdd_rail [ring_line load top]
 
-# dummy, M16 on outp, M17 on outn, dummy
+# dummy, M16 on outp, M17 on outn, M17, M16, dummy
 set load_track [pair_row load top bottom $pf_bar out]
 
-# M8 and M9 beside the row, drains outward
+# M8 and M9 beside the row, drains outward on the load track of their half
 lassign [half_height $cmfb] below above
 set cmfb_x [expr {[ring_line load right] + 0.8 + [lindex [dict get $cmfb ring] 2]}]
 foreach side {p n} sign {-1 1} drain {0 1} supply {1 0} {
@@ -298,9 +325,9 @@ foreach side {p n} sign {-1 1} drain {0 1} supply {1 0} {
     place $name vga_cmfb $cmfb [expr {$sign * $cmfb_x}] [expr {$vdd_rail - $above}]
     strap $name $supply top
     riser $name 0 $pg_bar
-    set cmfb_track [expr {[middle $name] + 1.0}]
-    drop $name $drain $cmfb_track
-    track $cmfb_track [contact_x $name $drain] [expr {$sign * $channel(out)}]
+    set cmfb_track($side) [dict get $load_track $side]
+    drop $name $drain $cmfb_track($side)
+    track $cmfb_track($side) [contact_x $name $drain] [expr {$sign * $channel(out)}]
 }
 track $pg_bar [expr {-$cmfb_x}] $cmfb_x
 
@@ -336,10 +363,12 @@ draw metal1 $pair_half_width [expr {$pair_y - 0.3}] $vss_spine [expr {$pair_y + 
 # Inner to outer: R6 or R7, R3 or R4, R10 or R11, R9 or R2, and C1 or C2
 # above them under the vdd rail. R6 and R3 hang just below the capacitor,
 # with their output and gate heads up, to keep the output and gate trunks
-# short. The others stand on the control tracks, R12 under R6 and R3.
+# short. The others stand on the control tracks, a half of R12 under R6
+# and R3 and the other under R7 and R4. Only the outer columns differ, with
+# R9 on the left and R2 and R1 on the right.
 
 set track_y 1.2
-foreach net [concat cm vgb $gates sc vr] {
+foreach net [concat cm vgb $gates sc vr join] {
     set low_track($net) $track_y
     set track_y [expr {$track_y + 0.8}]
 }
@@ -412,16 +441,16 @@ foreach side {p n} sign {-1 1} gate_net [lrange $gates 0 1] outer_cell {vga_cont
     set cap_plate($side) [list [expr {$cap_x + $sign * ($x2 - 0.5)}] [expr {$cap_y + $y1}]]
 }
 
-# further gate loads under R6 and R3, then under R7 and R4
-foreach net [lrange $gates 2 end] side {p n} sign {-1 1} {
-    if {$net eq ""} {
-        continue
-    }
-    column_resistor under_$side vga_gate_load_$net $sign $column_edge 0 $low_level
-    head_lead under_$side 1 $low_track($net)
-    head_lead under_$side 0 0
-    lappend low_reach($net) [lindex [head under_$side 1] 0] $spine($net)
+# R12 halves under R6 and R3 and under R7 and R4, inner heads joined across
+# the core, outer heads to gc and vss
+foreach side {p n} sign {-1 1} {
+    column_resistor under_$side vga_gate_load_half $sign $column_edge 0 $low_level
+    head_lead under_$side 1 $low_track(join)
+    lappend low_reach(join) [lindex [head under_$side 1] 0]
 }
+head_lead under_p 0 $low_track(gc)
+lappend low_reach(gc) [lindex [head under_p 0] 0] $spine(gc)
+head_lead under_n 0 0
 
 # R1 beyond R2, fed from the vdd rail down the right edge
 column_resistor r1 vga_replica_feed 1 $offset 0 $low_level
@@ -439,37 +468,50 @@ via via1 $edge $vdd_rail
 # Trunks of each half
 #------------------------------------------------------------------------------
 
+# far end of the pair's tracks, the same for both halves
+foreach key {drains sources gates} {
+    set pair_far($key) [expr {max([reach -1 [set pair_$key\(p)]], -[reach 1 [set pair_$key\(n)]])}]
+}
+
 foreach side {p n} sign {-1 1} {
     set out_x [expr {$sign * $channel(out)}]
     set source_x [expr {$sign * $channel(source)}]
     set gate_x [expr {$sign * $channel(gate)}]
 
     # output: R6 or R7, pair drains, M8 or M9, load drains
-    set ys [list $sense_stub($side) $pair_drain($side) $cmfb_track $load_track]
+    set ys [list $sense_stub($side) $pair_drain($side) $cmfb_track($side)]
     foreach y $ys {
         via via2 $out_x $y
     }
-    track $pair_drain($side) [reach $sign $pair_drains($side)] [expr {$out_x + 0.2 * $sign}]
-    set ys [lsort -real $ys]
-    trunk $out_x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}]
-    set trunk_span(out$side) [list $out_x [lindex $ys 0] [lindex $ys end]]
+    track $pair_drain($side) [expr {-$sign * $pair_far(drains)}] [expr {$out_x + 0.2 * $sign}]
+    lappend trunk_ends(out) {*}$ys
 
     # source: tails, degeneration, R5, pair sources
-    set ys [concat $tail_track $source_stubs($side) $pair_source($side)]
+    set ys [concat [dict get $tail_track $side] $source_stubs($side) $pair_source($side)]
     foreach y $ys {
         via via2 $source_x $y
     }
-    track $pair_source($side) [reach $sign $pair_sources($side)] [expr {$source_x + 0.2 * $sign}]
-    trunk $source_x [expr {$tail_track - 0.25}] [expr {$pair_source($side) + 0.25}]
+    track $pair_source($side) [expr {-$sign * $pair_far(sources)}] [expr {$source_x + 0.2 * $sign}]
+    lappend trunk_ends(source) [dict get $tail_track $side] $pair_source($side)
 
     # gate: R3 or R4, both pair gate bars, C1 or C2
     foreach y [list $bias_stub($side) $bar($side,low) $bar($side,high)] {
         via via2 $gate_x $y
     }
     foreach level {low high} {
-        track $bar($side,$level) [reach $sign $pair_gates($side)] [expr {$gate_x + 0.2 * $sign}]
+        track $bar($side,$level) [expr {-$sign * $pair_far(gates)}] [expr {$gate_x + 0.2 * $sign}]
     }
-    trunk $gate_x [expr {$bias_stub($side) - 0.25}] [expr {$bar($side,high) + 0.25}]
+    lappend trunk_ends(gate) $bias_stub($side) $bar($side,high)
+}
+
+# each trunk spans the ends of both halves, so partners have equal lengths
+foreach net {out source gate} {
+    set ends [lsort -real $trunk_ends($net)]
+    foreach side {p n} sign {-1 1} {
+        set x [expr {$sign * $channel($net)}]
+        trunk $x [expr {[lindex $ends 0] - 0.25}] [expr {[lindex $ends end] + 0.25}]
+        set trunk_span($net$side) [list $x [lindex $ends 0] [lindex $ends end]]
+    }
 }
 
 #------------------------------------------------------------------------------
@@ -477,10 +519,11 @@ foreach side {p n} sign {-1 1} {
 #------------------------------------------------------------------------------
 # Nmos cells hang from the vss rail with their gates below, pmos cells stand
 # on the lower vdd rail with their gates above, and one m2 track for each
-# net runs between them. Nmos and pmos never share a column.
+# net runs between them. Nmos and pmos never share a column. The tracks of
+# the common-mode pair come last, where every lead of the band crosses both.
 
 set track_y -11.3
-foreach net [concat ibias vctrl vgb cm_i vcm fta ftb pm $gates pf nt fa pg] {
+foreach net [concat ibias vctrl vgb pm $gates pf nt fa pg vcm fta ftb cm_i] {
     set band_track($net) $track_y
     set track_y [expr {$track_y - 0.8}]
 }
@@ -724,6 +767,10 @@ foreach net [array names low_track] {
     set xs [lsort -real $low_reach($net)]
     track $low_track($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
 }
+# The tracks of the common-mode pair span both sources, so each crosses the
+# same leads and risers as its partner.
+set band_reach(fta) [concat $band_reach(fta) $band_reach(ftb)]
+set band_reach(ftb) $band_reach(fta)
 foreach net [array names band_track] {
     set xs [lsort -real $band_reach($net)]
     track $band_track($net) [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
