@@ -85,6 +85,8 @@ meas tran readyon find v(ready) at=$&toff
 if readyoff < 0 or readyon < 0
   echo "enpulse: ready while en is low not measured"
 else
+  let ready_on_frac = readyon / vend
+  print ready_on_frac
   if readyon < 0.9 * vend
     echo "enpulse: ready had not risen when en fell"
   else

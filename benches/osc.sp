@@ -5,11 +5,10 @@
 
 .param rm     = 8800
 .param q      = 200
-* i0 of 3 uA and a 26 us run, because the ready logic's clock bridge and the
-* extracted blocks cost time. At ff_hot on the 35 kOhm branch, the slowest
-* case, this read 297.6 mV with ready up at 14.5 us, against 297.5 mV from
-* 1 uA over 30 us. Mismatch samples stop at 20 us, where the amplitude of a
-* tt sample on 35 kOhm was within 0.2% of its value at 26 us.
+* From 3 uA, so that amp_ok is seen to rise only after the amplitude. The
+* slowest case (ff_hot on 35 kOhm) settles within 26 us, and the mismatch
+* samples stop at 20 us, where a tt sample on 35 kOhm was within 0.2% of
+* its value at 26 us.
 .param i0     = 3u
 .param vset   = 0.3
 .param cpad   = 4p
@@ -31,8 +30,12 @@ rref     vamp_src vamp     10k
 *------------------------------------------------------------------------------
 * phasetia and its resonator
 *------------------------------------------------------------------------------
-xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk ready
-+        phasetia
+* The analog core alone, every loop closed. The ready logic acts on neither
+* the amplitude nor clk, and the co-simulation would take four times as
+* long; the enpulse bench runs the whole IP with the logic at every corner.
+xdut     vdd 0 en vamp sense_p sense_n drive_p drive_n clk
++        vctrl vctrl gbp gbp gbn gbn cm cm xp xp xn xn vfb vfb
++        phasetia_core
 
 .model   lame     lame_resonator q={q} rm={rm}
 nres     drive_p drive_n sense_p sense_n mot_p mot_n lame
@@ -43,15 +46,8 @@ cpad_dn  drive_n  0        {cpad}
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
 
-* PLL input and the chip's logic
+* PLL input
 cclk     clk      0        100f
-cready   ready    0        10f
-
-* Time with ready low, 1 V for each microsecond, integrated over the whole run
-* because only the last microseconds are kept. ready rises once, so this is
-* the time that it rose.
-btimer   0        timer    i = {1u} * (1 - v(ready) / {vdd})
-ctimer   timer    0        1p
 
 * First rise of amp_ok, and the first drive crest at 73.6% of vset, the lowest
 * amplitude at which amp_ok may rise (80% of a regulated amplitude 8% below
@@ -68,7 +64,6 @@ camclock amclock  0        1p
 * Differential mode of the motional branch. The supply starts at zero, so the
 * electrodes' bias leaves no charge on the branch at the first time point.
 .ic v(mot_p)={i0*q*rm} v(mot_n)={-i0*q*rm}
-.ic v(timer)=0
 .ic v(okflag)=0 v(okclock)=0 v(amflag)=0 v(amclock)=0
 
 .include $ROOT/spice/phasetia.spice
@@ -92,16 +87,6 @@ else
   print p_mw
 end
 
-* ready at the end, and the time it rose
-let ready_frac = v(ready)[length(v(ready)) - 1] / vend
-print ready_frac
-if ready_frac > 0.5
-  let t_ready_us = v(timer)[length(v(timer)) - 1]
-  print t_ready_us
-else
-  echo "osc: ready did not rise"
-end
-
 * amp_ok first rise against the drive first reaching its threshold
 let okflag_end = v(okflag)[length(v(okflag)) - 1]
 let amflag_end = v(amflag)[length(v(amflag)) - 1]
@@ -119,14 +104,25 @@ let vd     = v(drive_p) - v(drive_n)
 let vcm    = (v(drive_p) + v(drive_n)) / 2
 let vclk   = v(clk)
 let ok     = v(xdut.amp_ok)
-let ctrl   = v(xdut.vctrl)
+let ctrl   = v(vctrl)
 let vrgc   = v(xdut.xcore.rgc_p) - v(xdut.xcore.rgc_n)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat vd vcm vclk ok ctrl vrgc supply
 
-* largest spectral line above 30 MHz against the fundamental
+* largest spectral line above 30 MHz against the fundamental, and the
+* largest that is no harmonic of the oscillation, each harmonic masked over
+* +-1.5 MHz (the window's main lobe), with the frequency from 40 cycles
+let t_first = 0
+let t_last = 0
+meas tran t_first when vd = 0 rise = 2
+meas tran t_last when vd = 0 rise = 42
+let f_fund = 0
+if t_first > 0 and t_last > t_first
+  let f_fund = 40 / (t_last - t_first)
+end
+set f_osc = "$&f_fund"
 linearize vd
 set specwindow = hanning
 fft vd
@@ -135,9 +131,16 @@ let fund = 0
 let spur = 0
 meas sp fund max line from=10e6 to=26e6
 meas sp spur max line from=30e6 to=1e9
-if fund > 0 and spur > 0
+if fund > 0 and spur > 0 and $f_osc > 0
   let hf_dbc = db(spur / fund)
-  print hf_dbc
+  let keep = (frequency gt 30e6) * (frequency lt 1e9)
+  let order = 2
+  while order * $f_osc lt 1.01e9
+    let keep = keep * (abs(frequency - order * $f_osc) gt 1.5e6)
+    let order = order + 1
+  end
+  let hf_nh_dbc = db(vecmax(line * keep) / fund)
+  print hf_dbc hf_nh_dbc
 else
   echo "osc: no spectrum measured"
 end
