@@ -77,9 +77,13 @@ foreach control 0.40 0.41 0.42 0.43 0.44 0.45 0.46 0.47 0.48 0.49 0.50 0.51 0.52
 end
 
 *------------------------------------------------------------------------------
-* Gain against amplitude, drive from about 10 to 360 mV
+* Drive waveform at each amplitude, from about 10 to 360 mV
 *------------------------------------------------------------------------------
-set rise_worst = -100
+* The post script takes the gain from the fundamental of each waveform, because
+* the gain control acts on the fundamental and not on the crest.
+set wr_singlescale
+set wr_vecnames
+echo "tone 17.93e6"
 foreach target 79 91
   set found = 0
   if ($target = 79) & ($found_79 = 1)
@@ -94,51 +98,23 @@ foreach target 79 91
   end
   if $found = 1
     alter vset dc = $control
-    set rise = -100
-    set base = 0
+    echo "point $target $control"
     set gain_last = $zt_target
     foreach drive_mv 10 60 120 200 280 360
-      * each step is scaled by the gain just measured, because the gain moves with amplitude
+      * each step is scaled by the crest gain just measured, which is close
+      * enough to place the next amplitude
       let amplitude = 1e-3 * $drive_mv / 10^($gain_last / 20)
       alter @iin[sin] = [ 0 $&amplitude 17.93e6 ]
       tran 0.5n 3u 2.5u
       let vd = v(drive_p) - v(drive_n)
       let vpk = (vecmax(vd) - vecmin(vd)) / 2
       let gain = db(vpk / amplitude)
-      if $drive_mv = 10
-        set base = "$&gain"
-      end
-      * the 10 mV gain is the reference, kept as a rounded string, so it is
-      * not compared with itself
-      if $drive_mv > 10
-        let change = gain - $base
-        if change > $rise
-          set rise = "$&change"
-        end
-      end
       set gain_last = "$&gain"
-      let drive = 1000 * vpk
-      echo "amplitude $target $&drive mV gain $&gain dBOhm"
+      wrdata vgalin_{$target}_{$drive_mv}.dat vd
+      echo "step $target $drive_mv $&amplitude"
       destroy
     end
-    if $target = 79
-      echo "vctrl_79_v = $control"
-      echo "gain_79_dbohm = $base"
-      echo "rise_79_db = $rise"
-    else
-      echo "vctrl_91_v = $control"
-      echo "gain_91_dbohm = $base"
-      echo "rise_91_db = $rise"
-    end
-    if $rise > $rise_worst
-      set rise_worst = $rise
-    end
   end
-end
-
-* printed only when both points were found
-if ($found_79 = 1) & ($found_91 = 1)
-  echo "rise_db = $rise_worst"
 end
 .endc
 .end

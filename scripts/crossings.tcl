@@ -8,23 +8,28 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/waveform.tcl
+source scripts/measure.tcl
 
 set crossings {
     ff_lowv_hot   {process ff vdd 1.62 temp 105 res low  cap low  about "fast, 1.62 V, 105 °C"}
     ss_highv_cold {process ss vdd 1.98 temp -40 res high cap high about "slow, 1.98 V, -40 °C"}
     ss_rc_low     {process ss vdd 1.62 temp -40 res low  cap low  about "slow, 1.62 V, -40 °C, res and cap low"}
     ff_rc_high    {process ff vdd 1.98 temp 105 res high cap high about "fast, 1.98 V, 105 °C, res and cap high"}
+    ss_lowv_hot   {process ss vdd 1.62 temp 105 res high cap high about "slow, 1.62 V, 105 °C"}
 }
 
-# bench, block it stands for, figures shown with the limits of their rows
+# bench, block it stands for, figures shown with the limits of their rows,
+# options of the run
 set benches {
-    ac        "rgc, vga, ssf chain" {zt_db {97 {}} phase_deg {-15 15}}
-    loops     "local loops"         {pm_deg {45 {}}}
-    vgalin    "vga"                 {rise_db {{} 0}}
-    ssfzin    "ssf"                 {re_min_kohm {0 {}}}
-    detector  "agc"                 {err_pct {-8 8} okrise_pct {80 90} okfall_pct {70 80}}
-    biasstart "bias"                {ibias_ua {2 {}} ok_pct {60 {}}}
-    startup   "analog core"         {t90_us {{} 15}}
+    ac        "rgc, vga, ssf chain"  {zt_db {97 {}} phase_deg {-15 15}}                          {}
+    loops     "local loops"          {pm_deg {45 {}}}                                            {}
+    vgalin    "vga"                  {rise_db {{} 0}}                                            {}
+    ssfzin    "ssf"                  {re_min_kohm {0 {}}}                                        {}
+    detector  "agc"                  {err_pct {-8 8} okrise_pct {80 90} okfall_pct {70 80}}      {}
+    biasstart "bias"                 {ibias_ua {2 {}} ok_pct {60 {}}}                            {}
+    startup   "analog core"          {t90_us {{} 15} cm_pct {{} 10}}                             {}
+    headroom  "signal path"          {headroom_mv {0 {}}}                                        {--schematic}
 }
 
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
@@ -70,8 +75,8 @@ foreach {name corner} $crossings {
 
 set queue {}
 foreach {name corner} $crossings {
-    foreach {bench block shown} $benches {
-        lappend queue [list $name $bench]
+    foreach {bench block shown options} $benches {
+        lappend queue [list $name $bench $options]
     }
 }
 
@@ -100,9 +105,9 @@ if {[info exists env(TABLE_ONLY)]} {
 }
 while {$finished < $total} {
     while {[dict size $running] < $jobs && [llength $queue] > 0} {
-        lassign [lindex $queue 0] name bench
+        lassign [lindex $queue 0] name bench options
         set queue [lrange $queue 1 end]
-        set command [list signoff sim build/crossings/$name.toml $bench --corner $name --samples 0]
+        set command [list signoff sim build/crossings/$name.toml $bench --corner $name --samples 0 {*}$options]
         set channel [open "|$command 2>@1" r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list finished $channel $name $bench]
@@ -126,12 +131,41 @@ proc figures_of {name bench} {
         }
         close $channel
     }
+    if {$bench eq "startup"} {
+        foreach path [glob -nocomplain build/signoff/$name.sim.startup/spec/startup/*/startup.dat] {
+            dict lappend figures cm_pct [common_mode $path]
+        }
+    }
     return $figures
+}
+
+# Common-mode swing of the drive against its amplitude over the last 2 us,
+# as the osc bench reads it
+proc common_mode {path} {
+    set data [waveform::read $path {time vd vcm}]
+    set t [dict get $data time]
+    set stop [lindex $t end]
+    set start [expr {$stop - 2e-6}]
+    set amplitude [measure::amplitude $t [dict get $data vd] $start $stop]
+    return [expr {100.0 * [measure::swing $t [dict get $data vcm] $start $stop] / $amplitude}]
+}
+
+# Device with the least headroom, from the line "worst device NAME"
+proc worst_device {name} {
+    foreach log [glob -nocomplain build/signoff/$name.sim.headroom/spec/headroom/*/run.log] {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^worst device x(\w+)\.x(\w+)\.} $text -> block device]} {
+            return "$block [string toupper $device]"
+        }
+    }
+    return ""
 }
 
 set results [dict create]
 foreach {name corner} $crossings {
-    foreach {bench block shown} $benches {
+    foreach {bench block shown options} $benches {
         dict set results $name $bench [figures_of $name $bench]
     }
 }
@@ -203,9 +237,16 @@ lappend lines ""
 lappend lines "The short benches below ran once at each crossing of process, supply,"
 lappend lines "temperature and passives that the specification's ranges allow, on the"
 lappend lines "[netlists]."
-lappend lines "Where a row names temperatures, its bench ran at -40, 27 and 105 °C and the"
-lappend lines "table gives the span of its values. The limits are those of the rows that"
-lappend lines "the benches serve."
+lappend lines "The headroom bench runs on the schematics, because it reads device"
+lappend lines "parameters by name. Where a row names temperatures, its bench ran at -40,"
+lappend lines "27 and 105 °C and the table gives the span of its values. The limits are"
+lappend lines "those of the rows that the benches serve."
+lappend lines ""
+lappend lines "headroom_mv is the smallest Vds - Vdsat of the signal-path devices that"
+lappend lines "work in saturation, over the crest of a 300 mV drive at both regulated"
+lappend lines "points, and names the device that sets it. cm_pct is the common-mode swing"
+lappend lines "of the drive against its amplitude over the last 2 µs of the start-up run,"
+lappend lines "as the osc bench reads it."
 lappend lines ""
 lappend lines "The crossings are the following."
 lappend lines ""
@@ -231,7 +272,7 @@ foreach {name corner} $crossings {
     lappend lines "     - $name"
 }
 set misses {}
-foreach {bench block shown} $benches {
+foreach {bench block shown options} $benches {
     foreach {figure limit} $shown {
         lassign $limit low high
         lappend lines "   * - $bench ($block)"
@@ -242,6 +283,9 @@ foreach {bench block shown} $benches {
             if {[dict exists $figures $figure]} {
                 set values [dict get $figures $figure]
                 set text [span $values]
+                if {$figure eq "headroom_mv" && [worst_device $name] ne ""} {
+                    append text " ([worst_device $name])"
+                }
                 if {[outside $values $low $high]} {
                     append text " (misses)"
                     lappend misses "$figure of $bench at $name ([span $values])"

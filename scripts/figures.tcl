@@ -190,12 +190,82 @@ proc figures::agcstep {} {
 }
 
 #------------------------------------------------------------------------------
+# vgalin: gain of the fundamental against amplitude at both regulated points
+#------------------------------------------------------------------------------
+
+# Largest rise of the gain over the first, smallest step. Each entry of gains
+# is {drive_mv gain_db}, and the steps are taken in order of drive.
+proc figures::rise {gains} {
+    if {[llength $gains] < 2} {
+        error "[llength $gains] amplitude steps, fewer than two"
+    }
+    set gains [lsort -real -index 0 $gains]
+    set base [lindex $gains 0 1]
+    set rise -Inf
+    foreach step [lrange $gains 1 end] {
+        set rise [expr {max($rise, [lindex $step 1] - $base)}]
+    }
+    return $rise
+}
+
+proc figures::vgalin {} {
+    set folder [run_folder]
+    set log [file join $folder run.log]
+    set tones [logged_lines $log tone]
+    if {[llength $tones] != 1} {
+        error "$log: [llength $tones] tone lines, not one"
+    }
+    set frequency [lindex $tones 0 0]
+
+    foreach point [logged_lines $log point] {
+        lassign $point target control
+        print vctrl_[expr {int($target)}]_v $control
+    }
+
+    set steps [dict create]
+    foreach step [logged_lines $log step] {
+        if {[llength $step] != 3} {
+            error "$log: step line '$step' has [llength $step] values, not 3"
+        }
+        lassign $step target drive amplitude
+        set target [expr {int($target)}]
+        set drive [expr {int($drive)}]
+        set data [waveform::read [file join $folder vgalin_${target}_${drive}.dat] {time vd}]
+        set fundamental [measure::fundamental [dict get $data time] [dict get $data vd] $frequency]
+        set gain [expr {20.0 * log10($fundamental / $amplitude)}]
+        puts [format "gain %d %d %.6g" $target $drive $gain]
+        dict lappend steps $target [list $drive $gain]
+    }
+
+    set worst -Inf
+    foreach target {79 91} {
+        if {![dict exists $steps $target]} {
+            puts "note: no regulated point near $target dBOhm"
+            continue
+        }
+        set gains [dict get $steps $target]
+        if {[llength $gains] != 6} {
+            error "$log: [llength $gains] amplitude steps at the $target dBOhm point, not 6"
+        }
+        set rise [rise $gains]
+        print gain_${target}_dbohm [lindex [lsort -real -index 0 $gains] 0 1]
+        print rise_${target}_db $rise
+        set worst [expr {max($worst, $rise)}]
+    }
+
+    # printed only when both points were found
+    if {[dict size $steps] == 2} {
+        print rise_db $worst
+    }
+}
+
+#------------------------------------------------------------------------------
 # Entry
 #------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set bench [lindex $argv 0]
-    if {$bench ni {ac osc startup enpulse agcstep}} {
+    if {$bench ni {ac osc startup enpulse agcstep vgalin}} {
         puts stderr "figures.tcl: unknown bench '$bench'"
         exit 2
     }

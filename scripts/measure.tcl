@@ -370,3 +370,48 @@ proc measure::margin {points} {
     set range "[lindex $unwrapped 0 0] to [lindex $unwrapped end 0] Hz"
     error "loop gain does not cross unity between $range"
 }
+
+#------------------------------------------------------------------------------
+# Fundamental over whole periods
+#------------------------------------------------------------------------------
+
+# Peak amplitude of the tone at frequency over the last whole periods of the
+# data. The window's first point is interpolated, so it spans exactly its
+# periods however the time steps fall.
+proc measure::fundamental {t v frequency {minimum 2}} {
+    if {[llength $t] != [llength $v]} {
+        error "scale has [llength $t] points and signal [llength $v]"
+    }
+    if {[llength $t] < 2} {
+        error "fewer than two points"
+    }
+    set stop [lindex $t end]
+    set periods [expr {int(floor(($stop - [lindex $t 0]) * $frequency + 1e-9))}]
+    if {$periods < $minimum} {
+        error "data holds $periods whole periods of $frequency Hz, fewer than $minimum"
+    }
+    set start [expr {$stop - $periods / double($frequency)}]
+
+    set times [list $start]
+    set values [list {}]
+    set previous_time ""
+    foreach time $t value $v {
+        if {$time > $start} {
+            if {[lindex $values 0] eq ""} {
+                if {$previous_time eq "" || $time == $previous_time} {
+                    set first $value
+                } else {
+                    set fraction [expr {($start - $previous_time) / ($time - $previous_time)}]
+                    set first [expr {$previous_value + $fraction * ($value - $previous_value)}]
+                }
+                lset values 0 $first
+            }
+            lappend times $time
+            lappend values $value
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    lassign [lindex [tones $times $values [list $frequency] $start $stop] 0] re im
+    return [expr {hypot($re, $im)}]
+}
