@@ -99,7 +99,7 @@ end
 *------------------------------------------------------------------------------
 * Crest of the regulated swing at each point
 *------------------------------------------------------------------------------
-set headroom_worst = 100
+set headroom_worst = 10000
 set worst_device = none
 foreach target 79 91
   set found = 0
@@ -134,7 +134,7 @@ foreach target 79 91
     let common = mean((v(drive_p) + v(drive_n)) / 2)
     echo "crest_mv_$target = $&drive"
     echo "drive_cm_v_$target = $&common"
-    set headroom_point = 100
+    set headroom_point = 10000
     foreach device $devices
       let margin = 1000 * vecmin(abs(@m.xdut.xcore.{$device}[vds]) - abs(@m.xdut.xcore.{$device}[vdsat]))
       echo "margin $target $device $&margin mV"

@@ -45,11 +45,11 @@ C {lab_pin.sym} 60 230 0 1 {name=l20 lab=inp}
 T {C1: W=17 L=17
 coupling, its high pass lead centres the chain phase} 150 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=R3 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 170 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 480 170 0 1 {name=l21 lab=glev}
 C {lab_pin.sym} 480 230 0 1 {name=l22 lab=gp}
 C {lab_pin.sym} 460 200 0 0 {name=l23 lab=vss}
 T {R3: W=0.35 L=90
-gate feed to vss, with C1 a high pass near 3.3 MHz
+gate feed from glev, with C1 a high pass near 3.3 MHz
 whose lead holds the phase at ss_cold after extraction} 570 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R5 W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 170 0 1 {name=l24 lab=gp}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 60 750 0 1 {name=l48 lab=inn}
 T {C2: W=17 L=17
 matches C1} 150 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 720 0 0 {name=R4 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 690 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 480 690 0 1 {name=l49 lab=glev}
 C {lab_pin.sym} 480 750 0 1 {name=l50 lab=gn}
 C {lab_pin.sym} 460 720 0 0 {name=l51 lab=vss}
 T {R4: W=0.35 L=90
@@ -153,3 +153,31 @@ C {lab_pin.sym} 500 1010 0 1 {name=l73 lab=outn}
 C {lab_pin.sym} 500 980 0 1 {name=l74 lab=vdd}
 T {M10: L=0.5 W=44 nf=4
 output source, 220 uA} 570 940 0 0 0.2 0.2 {}
+T {Gate level} 0 1120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 60 1240 0 0 {name=R7 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 1210 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 60 1270 0 1 {name=l76 lab=gtop}
+C {lab_pin.sym} 40 1240 0 0 {name=l77 lab=vss}
+T {R7, R8: W=0.35 L=54 and 77
+ratio-matched divider at 0.59 vdd} 150 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 1240 0 0 {name=R8 W=0.35 L=77 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1210 0 1 {name=l78 lab=gtop}
+C {lab_pin.sym} 480 1270 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 460 1240 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1240 0 0 {name=M13 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1210 0 1 {name=l81 lab=gtop}
+C {lab_pin.sym} 880 1240 0 0 {name=l82 lab=glev}
+C {lab_pin.sym} 920 1270 0 1 {name=l83 lab=glev}
+C {lab_pin.sym} 920 1240 0 1 {name=l84 lab=gtop}
+T {M13: L=0.25 W=1 nf=1
+replica of M3 at its current density, body on source
+glev is the divider less the follower's Vsg, so the
+drive common mode follows the divider at every corner
+instead of the follower's Vsg, which fell to 0.88 V hot} 990 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1240 0 0 {name=M14 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 1210 0 1 {name=l85 lab=glev}
+C {lab_pin.sym} 1300 1240 0 0 {name=l86 lab=ibias}
+C {lab_pin.sym} 1340 1270 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1340 1240 0 1 {name=l88 lab=vss}
+T {M14: L=1 W=0.5 nf=1
+replica current, 2.5 uA} 1410 1200 0 0 0.2 0.2 {}

@@ -17,13 +17,14 @@ C {ipin.sym} -300 120 0 0 {name=p9 lab=ibias}
 C {iopin.sym} -300 150 0 0 {name=p10 lab=cm}
 C {iopin.sym} -300 180 0 0 {name=p11 lab=cm_i}
 T {Bias mirror and gate bias replica} 0 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -60 0 0 {name=M0 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -60 0 0 {name=M0 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -90 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 40 -60 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 80 -30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 80 -60 0 1 {name=l4 lab=vss}
-T {M0: L=1 W=4 nf=1
-10 uA reference diode} 150 -100 0 0 0.2 0.2 {}
+T {M0: L=1 W=8 nf=1
+10 uA reference diode, wide so that
+the sinks can be wide} 150 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 480 -60 0 0 {name=R1 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 480 -90 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 480 -30 0 1 {name=l6 lab=vgb}
@@ -96,24 +97,26 @@ C {lab_pin.sym} 1340 720 0 1 {name=l40 lab=vss}
 T {M4: L=0.2 W=12 nf=2
 pair, p half B} 1410 680 0 0 0.2 0.2 {}
 T {Source sinks and degeneration} 0 860 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 980 0 0 {name=M5 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 980 0 0 {name=M5 L=1 W=124 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 950 0 1 {name=l41 lab=sp}
 C {lab_pin.sym} 40 980 0 0 {name=l42 lab=ibias}
 C {lab_pin.sym} 80 1010 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 80 980 0 1 {name=l44 lab=vss}
-T {M5: L=1 W=60 nf=4
-sink 15x} 150 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 980 0 0 {name=M6 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M5: L=1 W=124 nf=8
+sink 15.5x, wide for a low saturation voltage
+at fast, 1.62 V and hot, and 3% over the fixed
+loads' share to hold the output common mode} 150 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 980 0 0 {name=M6 L=1 W=124 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 950 0 1 {name=l45 lab=sn}
 C {lab_pin.sym} 460 980 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 500 1010 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 500 980 0 1 {name=l48 lab=vss}
-T {M6: L=1 W=60 nf=4
-sink 15x} 570 940 0 0 0.2 0.2 {}
+T {M6: L=1 W=124 nf=8
+sink, as M5} 570 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 980 0 0 {name=M29 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 920 950 0 1 {name=l49 lab=sp}
+C {lab_pin.sym} 920 950 0 1 {name=l49 lab=ma}
 C {lab_pin.sym} 880 980 0 0 {name=l50 lab=ga}
-C {lab_pin.sym} 920 1010 0 1 {name=l51 lab=sn}
+C {lab_pin.sym} 920 1010 0 1 {name=l51 lab=mb}
 C {lab_pin.sym} 920 980 0 1 {name=l52 lab=vss}
 T {M29: L=0.6 W=0.42 nf=1
 low-gain segment, native, alone at the 79.3 dBOhm point
@@ -141,6 +144,20 @@ C {lab_pin.sym} 2140 980 0 0 {name=l63 lab=vss}
 T {R5: W=0.35 L=109
 floor, sets the minimum gain
 small, so that M29 carries the 79.3 dBOhm point} 2250 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 60 1240 0 0 {name=R13 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 1210 0 1 {name=l200 lab=sp}
+C {lab_pin.sym} 60 1270 0 1 {name=l201 lab=ma}
+C {lab_pin.sym} 40 1240 0 0 {name=l202 lab=vss}
+T {R13: W=0.35 L=5.5
+about 5 kOhm in series with M29, so M29 needs
+about twice the overdrive at the 79.3 dBOhm point
+and works in strong inversion there} 150 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 480 1240 0 0 {name=R14 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 480 1210 0 1 {name=l203 lab=mb}
+C {lab_pin.sym} 480 1270 0 1 {name=l204 lab=sn}
+C {lab_pin.sym} 460 1240 0 0 {name=l205 lab=vss}
+T {R14: W=0.35 L=5.5
+matches R13 on the other side} 570 1200 0 0 0.2 0.2 {}
 T {Control law} 0 1380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1500 0 0 {name=M23 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 1470 0 1 {name=l64 lab=pm}
@@ -189,13 +206,13 @@ C {lab_pin.sym} 60 1790 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 40 1760 0 0 {name=l88 lab=vss}
 T {R11: W=0.35 L=250
 matches R10} 150 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1730 0 1 {name=l89 lab=gb}
 C {lab_pin.sym} 460 1760 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 500 1790 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 500 1760 0 1 {name=l92 lab=vss}
-T {M27: L=1 W=1.5 nf=1
-about 3 uA through R11 holds gb 0.65 V below ga
+T {M27: L=1 W=3.75 nf=1
+about 3.7 uA through R11 holds gb 0.8 V below ga
 the offset follows ibias, so it is largest at ff, where M29 needs most overdrive} 570 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1760 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1730 0 1 {name=l161 lab=vdd}
@@ -210,12 +227,12 @@ C {lab_pin.sym} 1320 1790 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 1300 1760 0 0 {name=l167 lab=vss}
 T {R12: W=0.35 L=375
 gc rises 1.5 times as fast as ga} 1410 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 1760 0 0 {name=M32 L=1 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 1760 0 0 {name=M32 L=1 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 1730 0 1 {name=l168 lab=gc}
 C {lab_pin.sym} 1720 1760 0 0 {name=l169 lab=ibias}
 C {lab_pin.sym} 1760 1790 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 1760 1760 0 1 {name=l171 lab=vss}
-T {M32: L=1 W=2.1 nf=1
+T {M32: L=1 W=4.2 nf=1
 offset sink, gc starts about 1 V of ga after M29} 1830 1720 0 0 0.2 0.2 {}
 T {Loads} 0 1900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 2020 0 0 {name=M16 L=1 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -239,12 +256,12 @@ C {lab_pin.sym} 920 2050 0 1 {name=l103 lab=pf}
 C {lab_pin.sym} 920 2020 0 1 {name=l104 lab=vdd}
 T {M18: L=1 W=2 nf=1
 fixed load reference diode} 990 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2020 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2020 0 0 {name=M19 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 1990 0 1 {name=l105 lab=pf}
 C {lab_pin.sym} 1300 2020 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 1340 2050 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1340 2020 0 1 {name=l108 lab=vss}
-T {M19: L=1 W=4 nf=1
+T {M19: L=1 W=8 nf=1
 10 uA into M18} 1410 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 2020 0 0 {name=M8 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 1990 0 1 {name=l109 lab=vdd}
