@@ -113,14 +113,15 @@ C {lab_pin.sym} 500 1010 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 500 980 0 1 {name=l48 lab=vss}
 T {M6: L=1 W=124 nf=8
 sink, as M5} 570 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 980 0 0 {name=M29 L=0.6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 920 950 0 1 {name=l49 lab=ma}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 980 0 0 {name=M29 L=0.9 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 920 950 0 1 {name=l49 lab=sp}
 C {lab_pin.sym} 880 980 0 0 {name=l50 lab=ga}
-C {lab_pin.sym} 920 1010 0 1 {name=l51 lab=mb}
+C {lab_pin.sym} 920 1010 0 1 {name=l51 lab=sn}
 C {lab_pin.sym} 920 980 0 1 {name=l52 lab=vss}
-T {M29: L=0.6 W=0.42 nf=1
+T {M29: L=0.9 W=0.42 nf=1
 low-gain segment, native, alone at the 79.3 dBOhm point
-0.18 to 0.59 V above threshold there, where the short native compresses} 990 940 0 0 0.2 0.2 {}
+long, so it needs about 0.3 V of overdrive there at ss_cold
+and works in strong inversion, where a triode device does not expand} 990 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 980 0 0 {name=M30 L=0.6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1340 950 0 1 {name=l53 lab=sp}
 C {lab_pin.sym} 1300 980 0 0 {name=l54 lab=gb}
@@ -144,20 +145,6 @@ C {lab_pin.sym} 2140 980 0 0 {name=l63 lab=vss}
 T {R5: W=0.35 L=109
 floor, sets the minimum gain
 small, so that M29 carries the 79.3 dBOhm point} 2250 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 60 1240 0 0 {name=R13 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 1210 0 1 {name=l200 lab=sp}
-C {lab_pin.sym} 60 1270 0 1 {name=l201 lab=ma}
-C {lab_pin.sym} 40 1240 0 0 {name=l202 lab=vss}
-T {R13: W=0.35 L=5.5
-about 5 kOhm in series with M29, so M29 needs
-about twice the overdrive at the 79.3 dBOhm point
-and works in strong inversion there} 150 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 1240 0 0 {name=R14 W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 1210 0 1 {name=l203 lab=mb}
-C {lab_pin.sym} 480 1270 0 1 {name=l204 lab=sn}
-C {lab_pin.sym} 460 1240 0 0 {name=l205 lab=vss}
-T {R14: W=0.35 L=5.5
-matches R13 on the other side} 570 1200 0 0 0.2 0.2 {}
 T {Control law} 0 1380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1500 0 0 {name=M23 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 1470 0 1 {name=l64 lab=pm}
@@ -186,13 +173,14 @@ C {lab_pin.sym} 1340 1530 0 1 {name=l77 lab=ga}
 C {lab_pin.sym} 1340 1500 0 1 {name=l78 lab=vdd}
 T {M25: L=1 W=4 nf=1
 mirror into R10} 1410 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 1500 0 0 {name=R10 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1740 1500 0 0 {name=R10 W=0.35 L=375 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 1470 0 1 {name=l79 lab=ga}
 C {lab_pin.sym} 1740 1530 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1720 1500 0 0 {name=l81 lab=vss}
-T {R10: W=0.35 L=250
-ga rises about 3.9 times as fast as vctrl
-and clips near vdd by vctrl = 0.9 V} 1830 1460 0 0 0.2 0.2 {}
+T {R10: W=0.35 L=375
+ga rises 1.5 times as fast as gb, for the overdrive
+that the longer M29 needs, and clips near vdd
+above the 91.0 dBOhm point} 1830 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1500 0 0 {name=M26 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 1470 0 1 {name=l82 lab=vdd}
 C {lab_pin.sym} 2140 1500 0 0 {name=l83 lab=pm}
@@ -206,13 +194,13 @@ C {lab_pin.sym} 60 1790 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 40 1760 0 0 {name=l88 lab=vss}
 T {R11: W=0.35 L=250
 matches R10} 150 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1730 0 1 {name=l89 lab=gb}
 C {lab_pin.sym} 460 1760 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 500 1790 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 500 1760 0 1 {name=l92 lab=vss}
-T {M27: L=1 W=3.75 nf=1
-about 3.7 uA through R11 holds gb 0.8 V below ga
+T {M27: L=1 W=3 nf=1
+about 3 uA through R11 holds gb 0.65 V below ga
 the offset follows ibias, so it is largest at ff, where M29 needs most overdrive} 570 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1760 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1730 0 1 {name=l161 lab=vdd}
