@@ -122,14 +122,15 @@ T {M29: L=0.9 W=0.42 nf=1
 low-gain segment, native, alone at the 79.3 dBOhm point
 long, so it needs about 0.3 V of overdrive there at ss_cold
 and works in strong inversion, where a triode device does not expand} 990 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 980 0 0 {name=M30 L=0.6 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 980 0 0 {name=M30 L=0.9 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1340 950 0 1 {name=l53 lab=sp}
 C {lab_pin.sym} 1300 980 0 0 {name=l54 lab=gb}
 C {lab_pin.sym} 1340 1010 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 1340 980 0 1 {name=l56 lab=vss}
-T {M30: L=0.6 W=2 nf=1
+T {M30: L=0.9 W=2 nf=1
 mid segment, native, on gb
-off through the 79.3 dBOhm peaks, carries the 91.0 dBOhm point} 1410 940 0 0 0.2 0.2 {}
+off through the 79.3 dBOhm peaks, carries the 91.0 dBOhm point
+long for about 0.22 V of overdrive there at ss_cold} 1410 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 980 0 0 {name=M7 L=0.3 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1760 950 0 1 {name=l57 lab=sp}
 C {lab_pin.sym} 1720 980 0 0 {name=l58 lab=gc}
@@ -188,11 +189,11 @@ C {lab_pin.sym} 2180 1530 0 1 {name=l84 lab=gb}
 C {lab_pin.sym} 2180 1500 0 1 {name=l85 lab=vdd}
 T {M26: L=1 W=4 nf=1
 mirror into R11} 2250 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 60 1760 0 0 {name=R11 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 1760 0 0 {name=R11 W=0.35 L=375 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 1730 0 1 {name=l86 lab=gb}
 C {lab_pin.sym} 60 1790 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 40 1760 0 0 {name=l88 lab=vss}
-T {R11: W=0.35 L=250
+T {R11: W=0.35 L=375
 matches R10} 150 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1760 0 0 {name=M27 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1730 0 1 {name=l89 lab=gb}
@@ -200,7 +201,7 @@ C {lab_pin.sym} 460 1760 0 0 {name=l90 lab=ibias}
 C {lab_pin.sym} 500 1790 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 500 1760 0 1 {name=l92 lab=vss}
 T {M27: L=1 W=3 nf=1
-about 3 uA through R11 holds gb 0.65 V below ga
+about 3 uA through R11 holds gb about 0.7 V below ga
 the offset follows ibias, so it is largest at ff, where M29 needs most overdrive} 570 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1760 0 0 {name=M31 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1730 0 1 {name=l161 lab=vdd}
