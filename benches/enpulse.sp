@@ -9,10 +9,11 @@
 .param cpad   = 4p
 * start near the regulated motional current, so the loop settles early
 .param i0     = {0.8*vset/rm}
-* ready rises 256 cycles (14.3 us) after amp_ok, so en falls at 18 us
-.param toff   = 18u
-.param ton    = 20u
-.param tstop  = 27u
+* ready rises 256 cycles (14.3 us) after amp_ok, which may fall and rise
+* again once on the way up, so en falls at 19 us
+.param toff   = 19u
+.param ton    = 21u
+.param tstop  = 28u
 .csparam toff  = {toff}
 .csparam ton   = {ton}
 .csparam tstop = {tstop}

@@ -9,7 +9,8 @@
 .param vset   = 0.3
 .param cpad   = 4p
 .param tramp  = 1u
-.param tstop  = 25u
+* The slowest case, ff_hot on the 35 kOhm branch, settles by about 13.3 us
+.param tstop  = 20u
 .csparam tstop = {tstop}
 
 *------------------------------------------------------------------------------
