@@ -143,6 +143,19 @@ alone.
 
 .. generated:: electrical
 
+The supply bench adds 10 mV of ripple at 100 kHz and at 1 MHz to vdd of
+the closed loop after settling and reads both tones over a window of whole
+periods. The integrator capacitor returns to vss, so ``vctrl`` does not
+follow the ripple above the gain-control crossover.
+
+.. generated:: supply
+
+The bias cell's output current spans 6.62 to 14.94 µA over every
+combination of the five process corners, passives low, typical and high,
+1.62 to 1.98 V and −40 to 105 °C (biasstart bench, 1 µs ramp, schematic of
+the bias cell, 135 runs of ``make biasspread``, table in
+``doc/bias_spread.rst``).
+
 6. Real-number model
 ====================
 
@@ -191,11 +204,14 @@ envelope reaches 90%, six times the resonator's time constant 2Q/w0, and
 the bench prints the time after which the frequency stays within 0.01 ppm
 of its final value.
 
-At Q 200 the envelope grows within microseconds, faster than the gain
-control can pull ``vctrl`` down from its parked value, so the drive
-overshoots for a few microseconds. At full Q the envelope grows over tens of
-milliseconds, and the gain control follows it, so the resonator is not
-overdriven during start-up.
+While ``en_int`` is low, ``vctrl`` is precharged below every regulated
+point. After a settling timer it rises to a clamp taken from a replica of
+the vga's control law, which falls as the amplitude grows, and a fast
+attack pulls it down while the detector reads more than about 116% of the
+target. The transistors therefore start within 1.5 times the regulated
+amplitude. The model does not carry the clamp and the attack, so at Q 200
+its envelope overshoots for a few microseconds; at full Q the envelope
+grows over tens of milliseconds and the gain control follows it.
 
 .. generated:: startup
 
@@ -209,7 +225,10 @@ overdriven during start-up.
 
 The rgc and the vga are drawn by Magic Tcl scripts (``layout/rgc.tcl``,
 ``layout/vga.tcl``) with their input pairs in common-centroid rows, dummies at
-the row ends and guard rings. The extracted netlists (capacitance only)
+the row ends and guard rings. The two halves of each block are drawn as
+mirror images, and the current sources are interleaved, so the extracted
+totals of the two nets of every differential pair agree within 2% (row
+``layout_symmetry``). The extracted netlists (capacitance only)
 replace the schematics of these two blocks in every bench of section 5.
 
 .. image:: rgc_layout.png

@@ -495,3 +495,472 @@ logic unknown inputs for the first picosecond and holds ready low for two,
 which gives the clear its edge. The full-Q run then reads no unknown and no
 ready, and the logic bench still reads 0 failures, and 5 with the planted
 clear-level fault.
+
+24. Drive overshoot on start and restart
+========================================
+
+The drive peaked at 2.4 to 3.2 times the regulated amplitude on every start
+and restart, because ``vctrl`` parked at 1.285 V and the integrator slewed
+at about 0.26 V/µs. Six designs were tried at tt on both branches
+(diagnostic runs).
+
+A precharge to 0.55 vdd through the old divider, a clamp from a copy of the
+vga's M23 and R9, and a 15 µA switched attack at 110% gave a peak of 1.62
+on 8.8 kΩ and a t90 of 18.2 µs on 35 kΩ. With C3 returned to vss the
+divider (about 180 kΩ against 5 pF) left ``vctrl`` at 0.55 V when
+``en_int`` rose, and the attack drove ``vctrl`` from 0.94 to 0.52 V, which
+left 22 mV of drive. A proportional attack and a divider held until the
+reference had settled read 1.72 and 1.84. The 10% tap gave only 3.4 mV
+above ``rep_t``, because the ladder's shift is about 34 mV and not 0.4
+vamp, so the attack stayed on in regulation. The hold was also charged to
+0.91 V by the drive common mode, which starts at 1.47 V after enable, and
+``amp_ok`` rose falsely at 1.5 µs and released the clamp.
+
+With the hold emptied until the reference settles and a 12 mV tap, 8.8 kΩ
+still read 1.60, and attacks at 105 to 108% (proportional up to 16 µA, or
+switched at 4 µA) read 1.76 to 1.78. Cause: the 35 kΩ branch needs four
+times the transimpedance of the 8.8 kΩ branch, so any clamp that starts
+35 kΩ in time leaves 8.8 kΩ a loop gain near 12 and a growth constant of
+0.33 µs. The weak-inversion rectifier charges the hold only on the crests
+and lags a crest that grows that fast, so the hold crossed the threshold
+when the drive was already near 130%.
+
+Fix: the clamp is lowered as the amplitude grows, by a pair that compares
+the hold with ``rep_t`` and adds its current to the clamp's copy of the
+control current. With 6 µA in that pair and 11 µA of clamp reference, the
+clamp sits near 0.96 V at tt with no amplitude and falls by about 0.08 V by
+90% (startup at tt), so 8.8 kΩ arrives with a loop gain near 5. The integrator, the clamp
+and the attack are held until a timer of about 0.7 µs after ``en_int``,
+and ``vctrl`` is precharged to 0.28 vdd (0.51 V at tt), below every
+regulated point, then raised to the clamp by 3 µA beside the integrator.
+The attack is a comparator that sinks 4 µA (0.8 V/µs on C3) while the hold,
+filtered by 100 kΩ and 0.2 pF, is above a replica of a tap above ``ref_t``
+(R11). A faster attack was not kept, because the hold falls at only about
+0.4 V/µs, and an attack faster than that drove the gain below the regulated
+point before the hold could follow (sag to 48%).
+
+With the tap 9 mV above ``ref_t`` (108%), agcstep at ff_hot read 41.3°
+(8.8 kΩ) and 29.0° (35 kΩ), with crossovers of 939 and 882 kHz and a loop
+gain that rose from 100 to 400 kHz, because the injected tones moved the
+hold across the attack's threshold and the comparator added gain on their
+crests. At 18 mV (R11 L = 22 µm, about 116%) agcstep at ff_hot reads 68.8°
+and 69.0° at 389 and 326 kHz.
+
+On a restart the resonator still swings at about half its current, and the
+3 µA ramp drove the drive to 1.57 times its regulated value. The ramp is
+now cut once the hold is about 50 mV below ``rep_t`` (near 60% of the
+amplitude) by a pair with a 4:1 width ratio, and the rest of the rise is at
+the integrator's own rate. The restart still reads 1.58 to 1.64 in the
+enpulse bench (section 2), for two reasons. At tt and ss_cold the peak lies within
+0.3 µs of ``en`` rising, while ``vctrl`` still sits at its precharge: the
+drive common mode jumps from 0.56 to 1.41 V, ``xp`` falls to 2 mV and the
+drive swings ±0.55 V differentially for about 0.3 µs, which comes from the
+signal path's enable with the resonator still swinging. Then ``rep_t``
+overshoots to about 0.80 V (0.655 V settled) and returns only about 0.5 µs
+after the timer ends, so the ramp and the integrator read no amplitude and
+raise ``vctrl`` while the drive is already near 90%. That gives the second
+peak, 1.36 at tt (417 mV) and the largest one at ff_hot (1.64, 0.73 µs
+after ``en``).
+
+The attack threshold sets a trade-off. At 108% the start-up at ss_cold on
+35 kΩ settled within ±10% in 11.9 µs, but at ff_hot the agcstep tones
+tripped the attack and the gain-control margin fell to 29°. At 116% (the
+final circuit) the margin reads 68.8 and 69.0° at ff_hot, and that start-up
+settles in 15.33 µs against 15, which stands in ``signoff/pending``. The
+restart peak (1.58 to 1.64) stands there too. A threshold between the two
+was not tried.
+
+25. amp_ok rose with no amplitude
+=================================
+
+``amp_ok`` rose within 1 ns of ``en_int`` because the hold kept its charge
+while disabled and the reference took about 0.5 µs to return. Emptying the
+hold only while ``en_int`` is low was not enough: the drive common mode
+starts at 1.47 V after enable and charged the hold to 0.91 V, and
+``amp_ok`` rose falsely 0.6 µs later. Fix: a timer (0.25 µA into 0.29 pF)
+starts at ``en_int``, and until it ends the hold is emptied (M63), the
+integrator's tail is open (M76), ``amp_ok`` is gated low (M54, M56), and
+the clamp, ramp and attack are off. ``amp_ok`` first rises once the drive
+is near 84% of its amplitude (osc prints the difference as
+``ok_after_us``).
+
+C3 returns to vss, so ``vctrl`` no longer follows the supply above the
+gain-control crossover. With C3 at vss, ``vctrl`` no longer rides up with
+the supply ramp, so the precharge divider (R7, R8) is a quarter of its old
+value and stays connected until the timer ends. The supply-ripple figure
+itself is the main session's bench and was not run here.
+
+26. Model frequency read through the simulator's own step
+=========================================================
+
+At tt and Q 200 the transistors' closed loop ran at −518 ppm (35 kΩ) and
+−433 ppm (8.8 kΩ) from f0, and the model at −312 and −149 ppm. With steps of
+up to 0.5 ns the trapezoidal rule shortens the simulated period by
+(ω0·h)²/12, 264 ppm, which a resonator alone at a fixed 0.5 ns step shows
+exactly (−264.4 ppm, one-line LC deck). Cause: the transistor figure held the
+integration error, and the model's frequency used the open-circuit phase of
+Zt over the unloaded Q, without the input and output reactances or the
+feedthrough. Fix: the closed loop of the model bench ends in a window of
+0.7 µs whose steps are held under 0.05 ns by a 3.3 GHz tone on an isolated
+RC (an option cannot change the step of a paused run, and breakpoints cut the
+integration order). The bench checks the largest step in the window, and
+the resonator bench shows the free ringing of the branch at a fixed 0.05 ns
+step within 3 ppm of the damped frequency (−2.28 ppm). The chain run now
+measures the loop impedance that the motional branch sees (a current source
+in its place, pads, electrode and feedthrough capacitance in the deck), and
+the model runs at f0·(1 + Im zl/(2·q·rm)) and grows with Re zl − rm. At tt
+on 35 kΩ the transistors read −276.4 ppm and the model −274.7 ppm
+(model bench, schematic with extracted rgc and vga).
+
+27. Drawn pairs out of balance by up to 16%
+===========================================
+
+The symmetry bench reads the extracted netlist that signoff builds and sums
+the capacitors on each net. On the landed layouts it read the totals below
+(extracted rgc and vga, ``signoff sim signoff/phasetia.toml symmetry``). The
+vga's pair islands ran A B B A, so the p source track ran 1.6 µm further than
+the n track and crossed both n islands. Its tails and loads ran AAAABBBB on
+one split track, the rgc sinks AABB, and the rgc's M13 and M14 stood 21 µm
+apart. The rgc's n cascode bar lay next to the ``pb`` bar, and its risers
+were 0.8 µm longer than those of the p half, because they passed the p bar to
+reach their own. The vga's common-mode pair (``fta``, ``ftb``) ran on band
+tracks whose neighbours differed (``ftb`` beside ``pm`` over its whole
+length) and whose spans differed.
+
+The rgc was repaired first. The sinks became one row of dummy, M5, M6, M6,
+M5, dummy in units of two fingers on one drain (four fingers of 6 µm for each
+device in place of two of 12 µm, so the drain area is unchanged), and M13 and
+M14 became one row in the same order on the centre line, with M12 drawn as
+two halves of 1.4 µm, one on each side of the row. Each drain track runs on
+to the mirror image of its partner's far end. This gave 3.8% on ``inp`` and
+``inn`` and 3.5% on ``gbp_i`` and ``gbn_i``. Every riser was then drawn on to
+the far bar of its stacked pair, with its via on its own bar, and the ``pb``
+bar was moved 2.6 µm clear of the n cascode bar, which gave 0.6% on the gate
+bars and 2.8% on the inputs. Drawing each trunk over the ends of both halves
+gave 2.45% on the inputs, and placing the cascode row's p tracks below its n
+tracks (the booster and sink rows have them above) gave the final 1.10%.
+
+In the vga, the tail and load rows became dummy, p, n, n, p, dummy with a
+drain track for each half, and the trunks of both halves span the same
+heights. The pair first became ten islands, dummy, A B B A B A A B, dummy,
+with fingers of 3 µm, which gave 1.48% on the sources and 0.38% on the
+outputs, but doubled the chain's gain expansion (note 35). It is now seven
+islands of the schematic's 6 µm fingers, dummy, A, B, dummy, B, A, dummy,
+with every track running on to the mirror image of its partner's far end.
+A plain A B B A with such tracks read 2.97% on the sources, because only
+the p islands stood beside a dummy (``sp`` took 1.4 fF more to ``vss``).
+The dummy at the centre gives every island a dummy on one side and the
+other half on the other, and the sources read 1.02%. The side
+columns held R12 under R6 and R3 on the p side and nothing in that place on
+the n side. R12 is now two series halves of L = 187.5 µm, one under each
+side's inner columns, joined by a control track across the foot of the core
+(netgen merges them into the schematic's 375 µm). The new track made the
+lower of the two tail tracks take most of its coupling, so the sources read
+2.27% (``sn`` 41.86 fF against ``sp`` 40.94 fF). Raising both tail tracks
+3 µm above the middle of the row gave 0.51%.
+
+The common-mode pair took four tries. Moving the spine gate tracks between
+``ftb`` and ``pm`` gave 11.5%. Placing ``vcm`` and ``cm_i``, which span only
+their own gates, on either side of the pair gave 9.7%. Drawing both tracks
+over the span of both sources, so that each crosses the same leads and
+risers, gave 1.84%. Placing the pair last in the band, where every lead of
+the band crosses both of its tracks, gave 0.51%.
+
+The table below gives the totals of each pair before and after (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Pair
+     - Before
+     - Imbalance before
+     - After
+     - Imbalance after
+   * - rgc
+     - inp, inn
+     - 30.551, 31.367
+     - 2.67%
+     - 33.104, 33.469
+     - 1.10%
+   * - rgc
+     - outp, outn
+     - 15.594, 15.529
+     - 0.42%
+     - 17.837, 17.573
+     - 1.50%
+   * - rgc
+     - gbp, gbn
+     - 14.059, 14.160
+     - 0.72%
+     - 14.104, 14.041
+     - 0.45%
+   * - rgc
+     - gbp_i, gbn_i
+     - 8.583, 9.530
+     - 11.03%
+     - 8.964, 9.088
+     - 1.39%
+   * - rgc
+     - zp, zn
+     - 12.013, 12.013
+     - 0.00%
+     - 11.494, 11.494
+     - 0.00%
+   * - vga
+     - inp, inn
+     - 98.769, 98.774
+     - 0.01%
+     - 98.779, 98.779
+     - 0.00%
+   * - vga
+     - gp, gn
+     - 93.552, 93.215
+     - 0.36%
+     - 93.974, 94.365
+     - 0.42%
+   * - vga
+     - sp, sn
+     - 38.828, 36.590
+     - 6.12%
+     - 39.857, 40.265
+     - 1.02%
+   * - vga
+     - outp, outn
+     - 17.906, 17.426
+     - 2.75%
+     - 18.770, 18.844
+     - 0.39%
+   * - vga
+     - fta, ftb
+     - 11.440, 13.248
+     - 15.81%
+     - 16.151, 16.233
+     - 0.51%
+
+The worst imbalance fell from 15.8% to 1.50%. The imbalance is the
+difference of the two totals against the smaller. Stubs of equal span
+raised several totals by up to 5 fF. The ac bench at tt and 27 °C reads
+100.56 dBΩ and −6.71° at the 8.8 kΩ point, against 100.55 dBΩ and −6.49° in
+the datasheet's run of the landed layouts.
+
+28. Loop gain read 2% off at the lowest agcstep tone
+====================================================
+
+The agcstep tones stood on an octave grid (50, 100, 200, 400 kHz, and
+2.2 − 1.5 MHz = 700 kHz), so the detector's second-order products of two
+tones landed on a third. They now stand on odd multiples of 50 kHz (50,
+150, 250, 450, 750 kHz, 1.05, 1.55 and 2.15 MHz), where no sum or difference
+of two tones is a third. With a tone of a single period in the 20 µs window
+the measurement's own fit failed: it alternated four rounds of fitting the
+drift line and the tones, but a tone of one period correlates 0.78 with a
+ramp, so the rounds had not converged. On the synthetic loop of the tests
+(60° at 450 kHz) it read |T| 2% low at 50 and 450 kHz, and the loop with
+its sign swapped read −122.2° for −120°. Fix: the tones are fitted together
+with the line in one step (the ramp's share of each tone is taken out
+exactly, the signal's mean first), and the test loop reads 60.3° and
+−119.7° on the new grid.
+
+29. Mismatch samples with the ready logic cost four times the analog core
+=========================================================================
+
+Over the first 3 µs of the osc deck at tt the whole IP took 12,620 time
+points and 38 s, and the analog core alone 6,156 points and 9.7 s. Two ways
+to run the mismatch samples without the logic failed. ngspice's ``.if`` on
+the kit's ``MC_MM_SWITCH`` left every parameter of the kit's models
+undefined, whatever the condition. Holding the clock bridge's threshold
+above the supply with ``altermod`` changed neither the count of points nor
+the time, so the cost is the co-simulation itself, not the bridge's events
+(this corrects the cause named in note 22). Fix: osc runs the analog core at
+every corner and sample, and the rows on ``ready`` are taken from enpulse,
+which runs the whole IP with the logic at every corner on both branches.
+
+30. Signal path short of headroom on the crest when hot
+=======================================================
+
+The headroom bench (``benches/headroom.sp``) drives the open chain to a
+300 mV crest at both regulated points and prints the smallest
+Vds − Vdsat of every signal-path device that works in saturation. At
+fast, 1.62 V, 105 °C the ssf follower M3 read −25 and −42 mV at the
+79.3 and 91.0 dBΩ points, and at slow, 1.62 V, 105 °C it read −0.2 and
+−28 mV, so heat and not process set it. The vga pair read 49.6 mV at
+ss_cold and 33 mV at slow, 1.62 V, 105 °C, and its sinks 44 mV at fast,
+1.62 V, 105 °C. The start-up run at slow, 1.62 V, 105 °C read a
+common-mode swing of 10.0% of the amplitude, a second harmonic of 27 mV
+per side from the follower in triode. Cause: the drive common mode was
+the Vsg of M3 alone, which fell to 0.88 V at fast and hot and 0.91 V at
+slow and hot, while the shunt gate ``xp`` stays near 0.4 V. A wider or
+narrower M3 does not help, because Vsg and Vdsat move together.
+
+Fix: the gate feeds R3 and R4 return to ``glev``, a ratio-matched divider
+at about 0.59 vdd (R7, R8) less the Vsg of a replica of M3 at its current
+density (M13, 2.5 µA from M14). The drive common mode then follows the
+divider and not the follower, about 1.0 V at 1.62 V. At slow and cold the
+replica needs more than the divider gives, so ``glev`` stays near vss and
+the common mode is the follower's Vsg as before. The vga sinks M5 and M6
+are twice as wide, with the reference M0 and every ibias mirror of the vga
+doubled with them, and 3% over the fixed loads' share, because the weak
+common-mode loop had let the output common mode rise 60 mV when the wider
+sinks carried 4% less.
+
+The headroom before and after is listed below (headroom bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, mV
+     - After, mV
+     - Device after
+     - Drive common mode after, V
+   * - tt
+     - 97.2
+     - 128.1
+     - vga M2
+     - 1.113
+   * - ss_cold
+     - 49.6
+     - 99.9
+     - vga M2
+     - 1.142
+   * - ff_hot
+     - not run
+     - 143.7
+     - ssf M6
+     - 1.135
+   * - fast, 1.62 V, 105 °C
+     - −42.4
+     - 68.3
+     - ssf M6
+     - 0.992
+   * - slow, 1.62 V, 105 °C
+     - −27.9
+     - 68.4
+     - vga M2
+     - 1.010
+
+The ssf and vga rows after are from the final ssf and the vga of attempt 1
+below, whose sinks and pair bias are those of the final vga. The start-up
+bench at slow, 1.62 V, 105 °C then read a common-mode swing of 7.05% (from
+10.01%), at an amplitude of 288 mV.
+
+The divider was set in three steps at fast, 1.62 V, 105 °C: at 0.66 vdd the
+common mode was 1.067 V and the output source M6 read −0.9 mV, at 0.62 vdd
+1.026 V with M6 at 35 mV and M3 at 119 mV, and at 0.59 vdd 0.99 V with 68
+and about 100 mV. The common mode rises with supply, to 1.11 V at tt and
+1.14 V at ff_hot (0.86 V before), which the detector sees.
+
+The vga part of this fix (wider sinks with their mirrors) was simulated
+from the schematic only. The drawn vga does not carry it yet, so the
+sign-off circuit keeps the vga as drawn and only the ssf's gate level. The
+vga pair and sinks keep positive headroom at the crest at every corner and
+crossing that was run (33 mV at slow, 1.62 V, 105 °C). ``make crossings``
+was not rerun on the final circuit.
+
+31. vga expansion judged on the fundamental
+===========================================
+
+vgalin now writes each drive waveform and its post script
+(``figures.tcl vgalin``) takes the gain from the fundamental, a DFT over
+the last whole periods with the first point interpolated, because the gain
+control acts on the fundamental. With the design of note 20 the bench read
++0.0558 dB at ss_cold on the fundamental against +0.036 dB on the crest
+(schematic). The rise was at the 79.3 dBΩ point, where M29 was the only
+conducting segment at 0.19 V of overdrive, in moderate inversion, and the
+vga itself rose 0.045 dB from 10 to 360 mV (diagnostic deck, schematic).
+
+Attempt 1 (dropped): about 5 kΩ of res_high_po in series with M29 on each
+side (R13, R14) and gb 0.8 V below ga, so that M29 ran at 0.40 V of
+overdrive. The 79.3 dBΩ point then fell 0.013 dB and rise_db read +0.0153 dB
+at ss_cold, from the 91.0 dBΩ point at 60 mV. The series resistance
+flattened the control curve at the 79.3 dBΩ point to about 22 dB/V at
+ss_cold, which would slow the gain-control loop there.
+
+Attempt 2 (kept in part): M29 at L = 0.9 µm (the longest native bin, whose
+threshold is 0.26 V against 0.11 V at L = 0.6) on a ga that rises 1.5 times
+as fast (R10 L = 375). M29 then runs at 0.31 V of overdrive at ss_cold and
+the vga compresses at the 79.3 dBΩ point (−0.011 dB at 60 mV, −0.087 dB at
+360 mV), with 91 dB/V of control slope there. The 91.0 dBΩ point still rose
+0.014 dB at 60 mV, where M30 sat at 0.14 V of overdrive (diagnostic deck,
+ss_cold).
+
+Attempt 3 (kept): M30 at L = 0.9 on a gb that rises 1.5 times as fast
+(R11 L = 375), so it sits at 0.22 V of overdrive at the 91.0 dBΩ point.
+vgalin then reads the figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rise_79_db
+     - rise_91_db
+     - rise_db
+   * - ss_cold
+     - +0.0041
+     - +0.0079
+     - +0.0079
+   * - tt
+     - −0.0199
+     - +0.0026
+     - +0.0026
+
+The row still misses by +0.008 dB at ss_cold. What is left is the ssf's own
+step: from 10 to 60 mV its gain rises 0.013 dB at both points and then stays
+flat, with ``reltol`` 1e-4 or 1e-6 alike, so it is not a numerical effect.
+Raising the follower sinks to 60 µA and the output sources to 260 µA cut the
+step only to 0.011 dB (diagnostic deck), and was not kept. The vga would
+have to compress about 0.5 dB at 360 mV to cancel it at 60 mV.
+
+Attempts 2 and 3 change the vga's control devices, which the drawn vga does
+not carry yet, so the sign-off circuit keeps the drawn vga and vgalin reads
+it on the fundamental. The row stays in ``signoff/pending`` with the
+sign-off figure.
+
+32. rgc outputs shorted to the booster drains
+=============================================
+
+Once the sink row was 6 µm shorter, LVS reported ``outn`` and ``gbn``
+shorted. Cause: the rows above moved down, and the via at the foot of the n
+output trunk (the lower head of R2, 16.27 µm) landed on the n booster drain
+track at 16.00 µm. Fix: the ``pb`` bar clearance of note 27 was set at
+2.6 µm, not 2.0 µm, which puts that via 0.9 µm above the track.
+
+33. rgc side columns out of room
+================================
+
+With the shorter sink row, DRC found the m3 pad under R5 (and R6) 1.2 µm from
+the bottom plate of C1 (capm.11, capm.2b), and then, with R5 placed from the
+capacitor, R5's upper head against R3's lower head (poly.2, li.3). Fix: R5
+and R6 are placed 1.7 µm above their capacitors, and the rows above the sinks
+are lifted 1.8 µm, so that each column holds R3 over R5 over C1 as before.
+
+34. vga pair islands lost their drains
+======================================
+
+With islands of 3 µm, LVS found six unconnected source and drain nets and
+DRC found m1 and m2 spacing errors. Cause: the drain tracks at ±1.5 µm and
+the dummy track at +2.5 µm lay outside the new diffusion, and the load's p
+drain track met the M8 track 0.5 µm away at the output channel. Fix: the
+pair's tracks moved to ±0.3 and ±0.9 µm, the dummy islands were tied to the
+ring by first metal across their contacts, and M8 and M9 drain onto the load
+track of their half. The last two remain with the islands of note 35, and
+the middle dummy is tied to its own lower gate pad, which the ring holds at
+``vss``.
+
+35. vga gain expansion doubled by the pair's finger width
+=========================================================
+
+After note 27, vgalin at ss_cold read a rise of 0.1023 dB at the 79.3 dBΩ
+point (``vctrl`` 0.658 V) against 0.0484 dB (0.662 V) with the landed
+layouts (extracted rgc and vga). The row is already on the pending list at
+0.048 dB. Drawing the sources' tracks outside the drains, which cut the
+``sp`` to ``sn`` capacitance from 6.30 to 5.40 fF, left 0.1032 dB, and
+drawing R12 whole again left 0.1028 dB. The landed vga with the new rgc read
+0.0516 dB and the new vga with the landed rgc 0.0994 dB, so the cause lay in
+the vga. Cause: the fingers of the pair, 3 µm in place of the schematic's
+6 µm. The schematic chain with ``nf=4`` on M1 to M4 reads 0.0879 dB against
+0.0362 dB with ``nf=2`` (vgalin, schematic), because the narrow fingers
+change the pair's threshold and gm in the kit's continuous models and move
+the regulated point lower on ``vctrl``. Fix: the pair keeps fingers of
+6 µm in the order of note 27, and vgalin at ss_cold reads 0.0477 dB
+(extracted rgc and vga).

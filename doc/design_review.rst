@@ -146,3 +146,97 @@ Two more cases came from a second reading of the plan and the specification.
      - A dead clock output could ship
      - osc measures frequency and duty on ``clk`` into 100 fF and ``amp_ok`` at the end; a transistor run pulses ``en``
      - osc (rows ``oscillation``, ``clk_duty``, ``amp_ok_regulated``); enpulse (rows ``restart_amplitude``, ``restart_amp_ok``, ``disabled_amp_ok``, ``disabled_clk``)
+
+4. Review of the signed-off circuit
+===================================
+
+The landed circuit, with every locked row met and the rgc and vga
+extracted, was simulated beyond the sign-off corners and its model, layouts
+and benches were read. The cases below failed, came within a few percent of
+a limit, or showed a figure that is not what it claims. Cases 33 to 38 came
+from a reading of the plan's changes that followed; the modes' cases 34 and
+36 to 38 belong to the modes and are not repaired here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The drive overshot to 2.4 to 3.2 times the regulated amplitude on every start and restart, a shunt node of the ssf collapsed, and the amplitude sagged to 62 to 78% before recovering, because ``vctrl`` parked at 1.285 V and the integrator slewed 0.26 V/µs
+     - Serious: clipping on every start
+     - ``vctrl`` precharged below the regulated points, a clamp from a replica of the control law lowered as the amplitude grows, a ramp to the clamp and a fast attack above 116% of the target (design note 24); the restart peak and one start-up settling stay pending
+     - startup (rows ``startup_peak``, ``startup_settling``, both branches, every corner); enpulse (row ``restart_peak``)
+   * - 21
+     - ``amp_ok`` rose within 1 ns of ``en_int`` with no amplitude, so ``ready`` counted from enable
+     - Serious: ``ready`` qualified nothing
+     - The hold is emptied, the integrator and ``amp_ok`` held, until a timer about 0.7 µs after ``en_int`` has ended (design note 25)
+     - osc (row ``amp_ok_qualified``: first rise of ``amp_ok`` after the drive first reaches the lowest threshold)
+   * - 22
+     - At fast, 1.62 V, 105 °C the ssf follower entered triode on the crest, the vga pair and sinks kept under 50 mV at the crest, and the drive common mode reached 9.4% at slow, 1.62 V, 105 °C
+     - Margin at the crossings
+     - The ssf's gate feeds return to a divider less a follower replica, which holds the drive common mode near 1.0 V at 1.62 V; the wider vga sinks wait for the vga layout (design note 30)
+     - ``make crossings`` prints the smallest Vds − Vdsat of the signal path at the crest and the drive common mode (``doc/crossings.rst``)
+   * - 23
+     - Supply ripple moved the clock about 6 ps and the amplitude 0.8% per mV above the gain-control crossover, because the integrator capacitor returned to vdd
+     - Serious for a PLL reference
+     - The integrator capacitor returns to vss
+     - supply bench, 10 mV at 100 kHz and 1 MHz on the closed loop (row ``supply_phase``, every corner)
+   * - 24
+     - The model's loop phase was 4.7 to 6.5° short of the transistors' frequency
+     - Serious: full-Q pulling understated
+     - The model's frequency and growth come from the loop impedance that the motional branch sees, pads, electrodes and feedthrough included (design note 26)
+     - model bench (row ``model_frequency``, 44 ppm, every corner and branch)
+   * - 25
+     - The full-Q figures were read 20 ms after t90, before the motional current (2Q/ω0 = 15.8 ms) and the frequency had settled
+     - Figures read early
+     - The full-Q run goes on 95 ms past t90 and prints the time after which the frequency stays within 0.01 ppm; a frequency still moving 1 ms before the end fails the bench
+     - model bench (``fullq_fsettle_ms``)
+   * - 26
+     - The model's built-in defaults dated from before the last ssf and vga changes, and its clock threshold came from no block run
+     - Stale model for a chip team
+     - ``make defaults`` writes ``model/phasetia_defaults.svh`` from the model bench at tt; the clock threshold is read in the chain run
+     - model bench (row ``model_defaults``, 2% at tt)
+   * - 27
+     - The vga's halves were not mirror images and its tails, loads and the rgc sinks were laid out AAAABBBB or AABB; matched nets differed by up to 6% (15.8% on the vga's common-mode pair)
+     - Offset and feedthrough imbalance
+     - Mirror-image halves, A B B A islands, interleaved tails, loads, sinks and PMOS sources (design notes 27 and 35)
+     - symmetry bench on the extracted netlist (row ``layout_symmetry``, 2%)
+   * - 28
+     - vgalin judged the crest while the gain control acts on the fundamental (+0.068 dB where the crest read +0.048)
+     - Row judged on the wrong figure
+     - vgalin reads the fundamental over whole periods; a longer control device was tried on the schematic and waits for the vga layout, so the row stays pending (design note 31)
+     - vgalin (row ``vga_expansion``)
+   * - 29
+     - The bias current spans 6.6 to 14.9 µA over every combination, wider than the 6.9 to 14.2 µA quoted
+     - Datasheet
+     - The datasheet quotes the full spread
+     - ``make biasspread`` (``doc/bias_spread.rst``, 6.62 to 14.94 µA over 135 runs)
+   * - 30
+     - osc's ``hf_dbc`` was set by the third harmonic, so a parasitic oscillation below it would pass
+     - A parasitic could ship
+     - osc prints the largest line above 30 MHz that is no harmonic of the oscillation
+     - osc (row ``parasitic_line``, −60 dBc)
+   * - 31
+     - agcstep's tones were octave-related, so the detector's second-order products landed on other tones
+     - Margin read wrong
+     - Tones on odd multiples of 50 kHz, and the tones and drift line fitted in one step (design note 28)
+     - agcstep; ``tests/measure.test`` margin tests on a synthetic loop with these tones
+   * - 32
+     - The resonator's ``rnl`` was documented as the rise of Rm at the reference displacement while the loop saw a quarter of it, and could not be negative
+     - Bench model misleads
+     - ``rnl`` acts on the square of the displacement's amplitude, so a sinusoid sees rm·(1 + rnl) exactly, either sign
+     - resonator bench (Rm at the reference displacement with rnl of +0.3 and −0.3)
+   * - 33
+     - A park level alone is lost before the amplitude arrives, and the overshoot returns
+     - Serious
+     - The clamp of case 20 until ``amp_ok`` first rises
+     - startup, both branches, every corner
+   * - 35
+     - A frequency agreement of a few ppm is below the benches' own error: steps of 0.5 ns shorten the period by 264 ppm
+     - Figure not what it claims
+     - The transistors' frequency is read over a window of steps under 0.05 ns, whose largest step the bench checks; the resonator alone rings within 3 ppm of its damped frequency at a fixed 0.05 ns step
+     - model bench; resonator bench (``ring_error_ppm``)

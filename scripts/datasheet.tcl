@@ -241,8 +241,8 @@ proc startup_peaks {run} {
     set lines {}
     lappend lines "The table below gives the largest drive amplitude during start-up and the"
     lappend lines "regulated one, in mV, from the sign-off run's startup bench (transistors,"
-    lappend lines "extracted rgc and vga, Q 200, 8.8 kΩ only) and model bench (model at Q 200"
-    lappend lines "and at full Q)."
+    lappend lines "extracted rgc and vga, Q 200) and model bench (model at Q 200 and at full"
+    lappend lines "Q)."
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
@@ -254,18 +254,50 @@ proc startup_peaks {run} {
         foreach rm {8800 35000} {
             set model [printed [file join $spec model ${corner}_rm_$rm command.log] \
                 {model_peak_mv model_vpk_mv fullq_peak_mv fullq_vpk_mv}]
-            set transistors "not run"
-            if {$rm == 8800} {
-                set startup [printed [file join $spec startup $corner post.log] \
-                    {vpeak_mv vfinal_mv}]
-                set transistors "[format %.0f [dict get $startup vpeak_mv]] /\
-                    [format %.0f [dict get $startup vfinal_mv]]"
-            }
+            set startup [printed [file join $spec startup ${corner}_rm_$rm.0 post.log] \
+                {vpeak_mv vfinal_mv}]
+            set transistors "[format %.0f [dict get $startup vpeak_mv]] /\
+                [format %.0f [dict get $startup vfinal_mv]]"
             lappend lines "   * - $corner"
             lappend lines "     - [format %g [expr {$rm / 1000.0}]]"
             lappend lines "     - $transistors"
             lappend lines "     - [format {%.0f / %.0f} [dict get $model model_peak_mv] [dict get $model model_vpk_mv]]"
             lappend lines "     - [format {%.1f / %.1f} [dict get $model fullq_peak_mv] [dict get $model fullq_vpk_mv]]"
+        }
+    }
+    return $lines
+}
+
+# Clock edge deviation and amplitude modulation per mV of ripple, from the
+# "ripple_tone F PS_PER_MV PCT_PER_MV" lines of the supply bench
+proc supply_ripple {run} {
+    set spec [file join $run build signoff phasetia spec]
+    set lines {}
+    lappend lines "The table below gives the peak deviation of the clk edges and the amplitude"
+    lappend lines "modulation of the drive for each mV of sinusoidal ripple on vdd, from the"
+    lappend lines "sign-off run's supply bench (transistors, extracted rgc and vga, Q 200,"
+    lappend lines "8.8 kΩ, 10 mV at each frequency)."
+    lappend lines ""
+    lappend lines ".. list-table::"
+    lappend lines "   :header-rows: 1"
+    lappend lines ""
+    foreach heading {Corner "Ripple (Hz)" "Edge deviation (ps/mV)" "Amplitude modulation (%/mV)"} {
+        lappend lines "   [expr {$heading eq {Corner} ? {*} : { }}] - $heading"
+    }
+    foreach corner {tt ss_cold ff_hot} {
+        set path [file join $spec supply $corner post.log]
+        set found 0
+        foreach line [split [slurp $path] "\n"] {
+            if {[regexp {^ripple_tone (\S+) (\S+) (\S+)$} $line -> frequency phase depth]} {
+                lappend lines "   * - $corner"
+                lappend lines "     - [format %g $frequency]"
+                lappend lines "     - [format %.2f $phase]"
+                lappend lines "     - [format %.3f $depth]"
+                incr found
+            }
+        }
+        if {$found != 2} {
+            fail "$path: $found ripple_tone lines, not 2"
         }
     }
     return $lines
@@ -297,6 +329,7 @@ foreach line [split [slurp doc/datasheet.template.rst] "\n"] {
         ".. generated:: electrical" { lappend output {*}[electrical $configs $run] }
         ".. generated:: pending"    { lappend output {*}[pending] }
         ".. generated:: startup"    { lappend output {*}[startup_peaks $run] }
+        ".. generated:: supply"     { lappend output {*}[supply_ripple $run] }
         default                     { lappend output $line }
     }
 }
