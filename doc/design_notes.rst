@@ -566,9 +566,17 @@ The attack threshold sets a trade-off. At 108% the start-up at ss_cold on
 35 kΩ settled within ±10% in 11.9 µs, but at ff_hot the agcstep tones
 tripped the attack and the gain-control margin fell to 29°. At 116% (the
 final circuit) the margin reads 68.8 and 69.0° at ff_hot, and that start-up
-settles in 15.33 µs against 15, which stands in ``signoff/pending``. The
-restart peak (1.58 to 1.64) stands there too. A threshold between the two
-was not tried.
+settles in 15.33 µs against 15, which stands in ``signoff/pending``. A
+threshold between the two was not tried. The restart peak read 1.58 to 1.64
+with the ssf of note 20 and 1.48 (tt), 1.20 (ss_cold) and 1.53 (ff_hot) with
+the ssf of note 30 on 8.8 kΩ (enpulse, extracted rgc and vga), so it stands
+in ``signoff/pending`` at ff_hot.
+
+With C3 returned to vss the supply bench reads 1.2 ps/mV at tt (2.95 with
+C3 at vdd) and 0.9 at ff_hot, but 3.4 to 3.6 ps/mV at ss_cold against 2
+(supply bench on the final circuit, extracted rgc and vga). The path by
+which the ripple reaches the clock at ss_cold was not traced, and that row
+stands in ``signoff/pending`` with no attempt made on it yet.
 
 25. amp_ok rose with no amplitude
 =================================

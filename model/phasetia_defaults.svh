@@ -11,7 +11,7 @@ task automatic typical_params();
     rout     = 450.829;
     in_op    = 5.64483e-12;
     a_max    = 1.01784;
-    a_clk    = 0.0143462;
+    a_clk    = 0.0150515;
     t_bias   = 6.8413e-08;
     v_park   = 0.511941;
     kint     = 1030340;

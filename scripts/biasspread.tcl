@@ -14,86 +14,41 @@ set passives  {low typical high}
 set supplies  {1.62 1.8 1.98}
 set temps     {-40 27 105}
 
-set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "biasspread: JOBS must be a positive integer"
-    exit 1
-}
+source [file join $root scripts sweeps.tcl]
 
 #------------------------------------------------------------------------------
-# One configuration holding every process and passives corner
+# One configuration holding every process and passives corner, then runs
 #------------------------------------------------------------------------------
 
-set channel [open signoff/phasetia.toml r]
-set base [read $channel]
-close $channel
-if {![regsub {(?n)^include\s*=.*$} $base "" base]} {
-    puts stderr "biasspread: signoff/phasetia.toml has no include line"
-    exit 1
-}
-
-file mkdir build/biasspread
-set config build/biasspread/spread.toml
-set channel [open $config w]
-puts $channel "kind = \"models\""
-puts $channel "kit  = \"sky130\""
-puts $channel "\[models\]"
-puts $channel "no_liberty = \"bias spread runs\""
-set corners {}
-foreach process $processes {
-    foreach passive $passives {
-        set name ${process}_$passive
-        lappend corners $name
-        puts $channel "\[\[corner\]\]"
-        puts $channel "name    = \"$name\""
-        puts $channel "process = \"$process\""
-        puts $channel "vdd     = 1.8"
-        puts $channel "temp    = 27"
-        if {$passive ne "typical"} {
-            puts $channel "res     = \"$passive\""
-            puts $channel "cap     = \"$passive\""
+if {[catch {
+    set jobs [sweeps::jobs biasspread]
+    file mkdir build/biasspread
+    set config build/biasspread/spread.toml
+    set corners {}
+    set text ""
+    foreach process $processes {
+        foreach passive $passives {
+            set name ${process}_$passive
+            lappend corners $name
+            append text "\[\[corner\]\]\nname    = \"$name\"\nprocess = \"$process\"\n"
+            append text "vdd     = 1.8\ntemp    = 27\n"
+            if {$passive ne "typical"} {
+                append text "res     = \"$passive\"\ncap     = \"$passive\"\n"
+            }
         }
     }
-}
-puts $channel $base
-close $channel
+    sweeps::write_config $config $text biasspread
 
-#------------------------------------------------------------------------------
-# Runs, a few corners at a time
-#------------------------------------------------------------------------------
-
-proc finished {channel name} {
-    global running failed
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        dict set failed $name [lindex [split [string trim $message] "\n"] end]
-    }
-    dict unset running $channel
-    incr ::finished
-}
-
-set running [dict create]
-set failed [dict create]
-set queue $corners
-set finished 0
-while {$finished < [llength $corners]} {
-    while {[dict size $running] < $jobs && [llength $queue] > 0} {
-        set name [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set command [list signoff sim $config biasstart --corner $name --samples 0 \
+    set runs {}
+    foreach name $corners {
+        lappend runs [list $name [list signoff sim $config biasstart --corner $name --samples 0 \
             --out build/biasspread/$name --at vdd=[join $supplies ,] \
-            --at temp=[join $temps ,] --at tramp=1u]
-        set channel [open "|$command 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finished $channel $name]
-        dict set running $channel 1
-        puts "biasspread: $name"
+            --at temp=[join $temps ,] --at tramp=1u]]
     }
-    vwait finished
+    set failed [sweeps::run $runs $jobs biasspread]
+} message]} {
+    puts stderr $message
+    exit 1
 }
 
 #------------------------------------------------------------------------------

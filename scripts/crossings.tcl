@@ -32,89 +32,43 @@ set benches {
     headroom  "signal path"          {headroom_mv {0 {}}}                                        {--schematic}
 }
 
-set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 4}]
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "crossings: JOBS must be a positive integer"
+source [file join $root scripts sweeps.tcl]
+
+#------------------------------------------------------------------------------
+# One configuration for each crossing, then the runs a few at a time
+#------------------------------------------------------------------------------
+
+if {[catch {
+    set jobs [sweeps::jobs crossings]
+    file mkdir build/crossings
+    foreach {name corner} $crossings {
+        set text "\[\[corner\]\]\nname    = \"$name\"\n"
+        foreach key {process res cap} {
+            append text "$key = \"[dict get $corner $key]\"\n"
+        }
+        foreach key {vdd temp} {
+            append text "$key = [dict get $corner $key]\n"
+        }
+        sweeps::write_config build/crossings/$name.toml $text crossing
+    }
+
+    set runs {}
+    if {![info exists env(TABLE_ONLY)]} {
+        foreach {name corner} $crossings {
+            foreach {bench block shown options} $benches {
+                lappend runs [list [list $name $bench] \
+                    [list signoff sim build/crossings/$name.toml $bench --corner $name --samples 0 {*}$options]]
+            }
+        }
+    }
+    set failed [dict create]
+    dict for {key message} [sweeps::run $runs $jobs crossings] {
+        lassign $key name bench
+        dict set failed $name $bench $message
+    }
+} message]} {
+    puts stderr $message
     exit 1
-}
-
-#------------------------------------------------------------------------------
-# One configuration for each crossing
-#------------------------------------------------------------------------------
-
-set channel [open signoff/phasetia.toml r]
-set base [read $channel]
-close $channel
-if {![regsub {(?n)^include\s*=.*$} $base "" base]} {
-    puts stderr "crossings: signoff/phasetia.toml has no include line"
-    exit 1
-}
-
-file mkdir build/crossings
-foreach {name corner} $crossings {
-    set channel [open build/crossings/$name.toml w]
-    puts $channel "kind = \"models\""
-    puts $channel "kit  = \"sky130\""
-    puts $channel "\[models\]"
-    puts $channel "no_liberty = \"crossing runs of analog benches\""
-    puts $channel "\[\[corner\]\]"
-    puts $channel "name    = \"$name\""
-    foreach key {process res cap} {
-        puts $channel "$key = \"[dict get $corner $key]\""
-    }
-    foreach key {vdd temp} {
-        puts $channel "$key = [dict get $corner $key]"
-    }
-    puts $channel $base
-    close $channel
-}
-
-#------------------------------------------------------------------------------
-# Runs, a few at a time
-#------------------------------------------------------------------------------
-
-set queue {}
-foreach {name corner} $crossings {
-    foreach {bench block shown options} $benches {
-        lappend queue [list $name $bench $options]
-    }
-}
-
-set running [dict create]
-set failed [dict create]
-
-# a bench whose rows miss exits non-zero, so the exit status alone says little
-proc finished {channel name bench} {
-    global running failed
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        dict set failed $name $bench [lindex [split [string trim $message] "\n"] end]
-    }
-    dict unset running $channel
-    incr ::finished
-}
-
-set finished 0
-set total [llength $queue]
-if {[info exists env(TABLE_ONLY)]} {
-    set total 0
-}
-while {$finished < $total} {
-    while {[dict size $running] < $jobs && [llength $queue] > 0} {
-        lassign [lindex $queue 0] name bench options
-        set queue [lrange $queue 1 end]
-        set command [list signoff sim build/crossings/$name.toml $bench --corner $name --samples 0 {*}$options]
-        set channel [open "|$command 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list finished $channel $name $bench]
-        dict set running $channel 1
-        puts "crossings: $bench at $name"
-    }
-    vwait finished
 }
 
 # figures "name = number" of every run folder of a bench

@@ -254,7 +254,7 @@ proc startup_peaks {run} {
         foreach rm {8800 35000} {
             set model [printed [file join $spec model ${corner}_rm_$rm command.log] \
                 {model_peak_mv model_vpk_mv fullq_peak_mv fullq_vpk_mv}]
-            set startup [printed [file join $spec startup ${corner}_rm_$rm.0 post.log] \
+            set startup [printed [file join $spec startup ${corner}_rm_$rm post.log] \
                 {vpeak_mv vfinal_mv}]
             set transistors "[format %.0f [dict get $startup vpeak_mv]] /\
                 [format %.0f [dict get $startup vfinal_mv]]"

@@ -210,16 +210,7 @@ proc measure::distortion {t v tstart tstop {count 5}} {
 # the final value being its mean over the last `final` seconds.
 proc measure::settling {t v fraction tstart tstop final} {
     set points [envelope $t $v $tstart $tstop]
-    set tail {}
-    foreach point $points {
-        if {[lindex $point 0] >= $tstop - $final} {
-            lappend tail [lindex $point 1]
-        }
-    }
-    if {[llength $tail] < 3} {
-        error "fewer than three cycles in the last $final s"
-    }
-    set target [expr {$fraction * [mean $tail]}]
+    set target [expr {$fraction * [final_amplitude $points $tstop $final]}]
     set settled ""
     foreach point $points {
         lassign $point time amplitude

@@ -29,9 +29,9 @@ iout     drive_n  drive_p  dc 0 ac 0
 imot_p   drive_p  sense_p  dc 0 ac 0
 imot_n   sense_n  drive_n  dc 0 ac 0
 itran    sense_n  sense_p  dc 0 sin(0 0 17.93e6)
-* input growing in time, v(grow) amperes per second
+* input growing in time from 300 ns on, v(grow) amperes per second
 vgrow    grow     0        0
-bgrow    sense_n  sense_p  i = v(grow) * time * sin(2 * pi * 17.93e6 * time)
+bgrow    sense_n  sense_p  i = v(grow) * max(time - 300n, 0) * sin(2 * pi * 17.93e6 * time)
 rload    drive_p  drive_n  1e12
 cpad_sp  sense_p  0        {cpad}
 cpad_sn  sense_n  0        {cpad}
@@ -136,15 +136,16 @@ if $found = 1
   echo "param a_max $&a_max"
   destroy
 
-  * clock threshold: the input current grows 1 uA per us at full gain, and
-  * the drive amplitude is read over the cycle before clk first toggles
+  * Clock threshold: the input current grows 1 uA per us at full gain from
+  * 300 ns on, when clk has settled from the operating point, and the drive
+  * amplitude is read over the cycle before clk first toggles.
   alter @itran[sin] = [ 0 0 17.93e6 ]
   alter vgrow dc = 1
-  tran 0.5n 3u
+  tran 0.5n 3.3u
   let half = $supply / 2
   let t_clk = -1
-  meas tran t_clk when v(clk) = $&half cross=1
-  if t_clk > 0.1u
+  meas tran t_clk when v(clk) = $&half cross=1 from=300n
+  if t_clk > 320n
     let vd = v(drive_p) - v(drive_n)
     let t_before = t_clk - 1 / 17.93e6
     meas tran top max vd from = $&t_before to = $&t_clk
@@ -152,7 +153,7 @@ if $found = 1
     let a_clk = (top - bottom) / 2
     echo "param a_clk $&a_clk"
   else
-    echo "error: clk toggles before the drive has grown, or never"
+    echo "error: clk toggles before the drive has grown, or never toggles"
   end
 else
   echo "error: the loop impedance never reaches the branch's rm"

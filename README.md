@@ -41,7 +41,11 @@ with `en_int` and `amp_ok` brought out, and the ready logic
 brought out (`vctrl`, the rgc boosters `gbp` and `gbn`, the vga common mode
 `cm`, the ssf shunt gates `xp` and `xn`, the agc's vamp follower `vfb`).
 `phasetia` ties every pair to one net, and the agcstep, loops, ac and noise
-benches open the pair they need.
+benches open the pair they need. The closed-loop benches osc, startup and
+supply and the model bench's own closed loop run `phasetia_core`, because the
+ready logic acts on neither the amplitude nor `clk` and its co-simulation
+takes four times as long (design note 29). The enpulse bench runs the whole
+IP with the ready logic at every corner on both resonator branches.
 
 The ports of `phasetia` are listed below.
 
@@ -57,6 +61,9 @@ The ports of `phasetia` are listed below.
 
 The rgc and the vga are drawn by Magic Tcl scripts (`layout/rgc.tcl`,
 `layout/vga.tcl`) with common-centroid input rows, dummies and guard rings.
+Their halves are drawn as mirror images with interleaved current sources,
+and the symmetry bench holds the extracted totals of the two nets of every
+differential pair within 2%.
 `make layout` writes their views into `build/layout/`, and every bench of
 `signoff/phasetia.toml` simulates their extracted netlists (capacitance
 only). The real-number model `model/phasetia.sv` and its use are described
@@ -136,6 +143,8 @@ The commands below cover normal work.
 | `make test` | runs the Tcl tests, the resonator bench and `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs the short benches at the crossings of the corners and writes `doc/crossings.rst` (outside CI) |
 | `make datasheet RUN=DIR` | writes the tables of `doc/datasheet.rst` from the sign-off run under `DIR/build/signoff` |
+| `make defaults` | runs the model bench at tt on 35 kΩ and writes the model's built-in parameters, `model/phasetia_defaults.svh` |
+| `make biasspread` | runs the bias cell over every process, passives, supply and temperature combination and writes `doc/bias_spread.rst` (outside CI) |
 | `make plots RUN=DIR` | draws the datasheet's curves from that run and the model (needs gnuplot) |
 
 `make sim` prints the amplitude (`vpk_mv`), the frequency on `clk` (`f_mhz`),
