@@ -125,12 +125,17 @@ PASS. The datasheet `doc/datasheet.rst` holds the same table.
 | Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget | 4.3311 | 4.574 / 5.3039 | 5.5281 | ≤ 7 | pA/rtHz | rgcnoise, layout |
 | Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget | 20.904 | 21.583 | 22.013 | ≥ 20 | dB | vgagain, layout |
 
-Rows that are not met stand in `signoff/pending` with their best figures:
-the gain expansion of the chain at ss_cold (+0.048 dB against 0, three
-attempts in `doc/design_notes.rst`), the same row at three crossings of
-`doc/crossings.rst`, which are outside the sign-off corners, and the planted
-fault `agc_tap_resistor`, which the more accurate detector no longer shows
-(design note 21).
+The table above is from the run before the repairs of design notes 24 to
+35. Rows that are not met now stand in `signoff/pending` with their best
+figures: the gain expansion of the chain at ss_cold (+0.072 dB on the
+fundamental against 0, three attempts in design note 5 and three more in
+note 31, which wait for the vga layout), the start-up settling at ss_cold on
+35 kΩ (15.33 µs against 15), the restart peak at ff_hot (1.53 against 1.5),
+the clock's supply rejection at ss_cold (3.56 ps/mV against 2), the same
+expansion row at three crossings of `doc/crossings.rst` (not rerun), and the
+planted fault `agc_tap_resistor`. The bias current spans 6.62 to 14.94 µA
+over every process, passives, supply and temperature combination
+(`doc/bias_spread.rst`).
 
 ## 4. Use
 
@@ -164,15 +169,23 @@ item is on the pending list `signoff/pending`, which CI prints.
 ## 6. Continuous integration
 
 `.ci/run` checks the tools, prints the pending list and calls `make test`.
-Its last line prints its wall time on 8 cores against the aim of 30 minutes.
-The last run, on a fresh clone of main with HOME unset, took 40.2 minutes
-(2409 s) and ended with exit status 0: SIGNOFF OPEN for
-`signoff/phasetia.toml` (34 of 35 rows met and the other one pending, and 3
-of its 4 planted faults caught, the fourth pending), and SIGNOFF PASS for
-`signoff/rgc.toml` and `signoff/vga.toml`. That is over the aim of 30
-minutes. The spec check of `signoff/phasetia.toml` took 32.5 minutes of it
-and the faults 7.1 minutes. Most of the time goes to the 22 runs of the osc
-bench (6 at the corners, 16 over mismatch), whose clock bridge to the ready
-logic doubles the number of time steps (design note 22). The benches that
-do not need the ready logic run the analog core, and the mismatch samples
-stop at 20 µs.
+Its last lines print its wall time on 8 cores against the aim of 30 minutes
+and the CPU time of every process it waited for against about 200
+core-minutes.
+
+The last full run, on a fresh clone of main at eeeb4b4 with HOME unset,
+exited with status 2 after about 60 minutes. The spec check of
+`signoff/phasetia.toml` took 2596 s and met 36 of its 44 items. Four rows
+missed and stand in `signoff/pending` (vga_expansion, startup_settling,
+restart_peak, supply_phase). The model bench failed at ss_cold on both
+branches, because its clock-threshold measurement read the settling of `clk`
+from the operating point. The faults took 947 s, and `agc_replica_width`
+could catch nothing while its row failed without it. The run stopped there,
+before `signoff/rgc.toml` and `signoff/vga.toml`, which were then run alone
+in the same clone and ended in SIGNOFF PASS. The measurement was mended
+in ebdd433, and the model bench then met every model row at tt, ss_cold and
+ff_hot on both branches (`signoff sim`, extracted rgc and vga; model
+agreement at most 9.4%, frequency gap at most 17.1 ppm).
+No full run of `.ci/run` was made on the mended main, so its wall and CPU
+time are not known. The enpulse bench, which carries the ready logic, takes
+about 10 minutes a run and is the longest bench.
