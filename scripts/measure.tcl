@@ -522,8 +522,8 @@ proc measure::margin {points} {
 #------------------------------------------------------------------------------
 
 # Peak amplitude of the tone at frequency over the last whole periods of the
-# data. The window's first point is interpolated, so it spans exactly its
-# periods however the time steps fall.
+# data. The window's first point is interpolated (clip), so it spans
+# exactly its periods however the time steps fall.
 proc measure::fundamental {t v frequency {minimum 2}} {
     if {[llength $t] != [llength $v]} {
         error "scale has [llength $t] points and signal [llength $v]"
@@ -536,28 +536,10 @@ proc measure::fundamental {t v frequency {minimum 2}} {
     if {$periods < $minimum} {
         error "data holds $periods whole periods of $frequency Hz, fewer than $minimum"
     }
-    set start [expr {$stop - $periods / double($frequency)}]
+    # a start a rounding error before the first sample is the first sample
+    set start [expr {max($stop - $periods / double($frequency), [lindex $t 0])}]
 
-    set times [list $start]
-    set values [list {}]
-    set previous_time ""
-    foreach time $t value $v {
-        if {$time > $start} {
-            if {[lindex $values 0] eq ""} {
-                if {$previous_time eq "" || $time == $previous_time} {
-                    set first $value
-                } else {
-                    set fraction [expr {($start - $previous_time) / ($time - $previous_time)}]
-                    set first [expr {$previous_value + $fraction * ($value - $previous_value)}]
-                }
-                lset values 0 $first
-            }
-            lappend times $time
-            lappend values $value
-        }
-        set previous_time $time
-        set previous_value $value
-    }
+    lassign [clip $t $v $start $stop] times values
     lassign [lindex [tones $times $values [list $frequency] $start $stop] 0] re im
     return [expr {hypot($re, $im)}]
 }
