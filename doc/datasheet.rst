@@ -1,6 +1,6 @@
 .. The tables of sections 5, 6 and 7 are written by scripts/datasheet.tcl
    (make datasheet) from each configuration's spec/values.csv, the logs of
-   the startup and model benches and signoff/pending. Edit
+   the startup, supply and model benches and signoff/pending. Edit
    doc/datasheet.template.rst, not this file.
 
 ==================
@@ -65,8 +65,12 @@ below.
    * - en
      - input
      - CMOS enable, may be tied to vdd. Inside, ``en_int`` is ``en`` and
-       ``bias_ok``; while it is low every bias is off, ``vctrl`` is parked
-       near the top of its range and the logic is cleared
+       ``bias_ok``. While it is low, ``vctrl`` is held below its regulated
+       points, ``clk`` and ``amp_ok`` are held low, the amplifier stops
+       sustaining the oscillation, which decays at the resonator's own
+       rate, and the logic is cleared. ``en`` low is no power-down: the
+       supply current does not fall to zero (no run of the project
+       measures it with ``en`` low)
    * - vamp
      - input
      - amplitude reference, 0.300 V requests 300 mV peak differential
@@ -137,14 +141,24 @@ corner, and closed-loop rows run on both resonator branches (Rm of 8.8 and
 5. Electrical characteristics
 =============================
 
-Every figure below comes from CI's ``signoff run`` of the configuration that
-holds its row. In ``signoff/phasetia.toml`` the rgc and the vga are
+Every figure of sections 5 and 6 comes from one sign-off run, ``signoff run``
+of each configuration in ``signoff/`` as ``make test`` makes it, on a
+checkout of commit ce990f8, finished on 2026-12-24, unless the words beside it
+name another run.
+
+That circuit carries the gain control's start-up and restart repairs of
+design notes 24 to 35: ``vctrl`` precharged below the regulated points, the
+clamp, the ramp, the settling timer and the attack. In
+``signoff/phasetia.toml`` the rgc and the vga are
 simulated from their extracted layouts (capacitance only) and the ssf, agc,
 bias and clkbuf from their schematics with estimated wire loads, which the
 sign-off labels "schematic". The rows of the model bench compare the model
 with its own closed-loop transistor run at the same corner. The last rows
 come from ``signoff/rgc.toml`` and ``signoff/vga.toml``, on each drawn block
 alone.
+
+The start-up and restart rows hold under the conditions that follow their
+names in the table, which are those of the startup and enpulse benches.
 
 The table below gives the figures of every row of the sign-off run, with
 the least and greatest value over its corners, temperatures, branches and
@@ -162,37 +176,37 @@ two). The last column names the bench and the netlist that made it.
      - Unit
      - Run
    * - Transimpedance at 17.93 MHz, 4 pF per input, maximum gain
-     - 98.495
-     - 100.55
+     - 98.676
+     - 100.59
      - 101.98
      - ≥ 97
      - dBOhm
      - ac, schematic
    * - Amplifier phase at 17.93 MHz over the regulated gain range
-     - -12.78
-     - -6.4851 / -2.7817
-     - 2.0101
+     - -12.685
+     - -6.5336 / -2.6997
+     - 2.109
      - ≥ -15, ≤ 15
      - deg
      - ac, schematic
    * - Input-referred current noise at 17.93 MHz, maximum gain
-     - 4.3956
-     - 4.9597
-     - 5.552
+     - 4.3372
+     - 4.9169
+     - 5.5195
      - ≤ 10
      - pA/rtHz
      - noise, schematic
    * - Regulated differential peak amplitude at the drive electrodes
-     - 278.65
-     - 294.16 / 296.38
-     - 313.75
+     - 277.59
+     - 293.41 / 296.04
+     - 321.36
      - ≥ 240, ≤ 360
      - mV
      - osc, schematic
    * - Regulated amplitude over mismatch, typical corner
-     - 278.32
+     - 285.5
      - none
-     - 314.09
+     - 312.29
      - ≥ 240, ≤ 360
      - mV
      - osc, schematic
@@ -206,28 +220,28 @@ two). The last column names the bench and the netlist that made it.
    * - Whole circuit oscillates at the resonator frequency
      - 17.919
      - 17.921 / 17.923
-     - 17.924
+     - 17.925
      - ≥ 17.912, ≤ 17.948
      - MHz
      - osc, schematic
-   * - Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch
-     - 2.2058
-     - 2.2058
-     - 2.5387
+   * - Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch (from the start of a 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200)
+     - 5.2167
+     - 5.7227
+     - 6.0601
      - ≤ 15
      - us
      - startup, schematic
    * - Gain-control loop phase margin
-     - 64.391
-     - 64.934 / 67.178
-     - 70.316
+     - 61.176
+     - 64.764 / 65.178
+     - 68.558
      - ≥ 45
      - deg
      - agcstep, schematic
    * - Phase margin of every common-mode and local feedback loop
-     - 49.698
-     - 53.475 / 53.478 / 66.843 / 67.032 / 79.96 / 80.916
-     - 84.365
+     - 49.963
+     - 52.604 / 52.614 / 67.074 / 67.081 / 77.192 / 80.916
+     - 82.45
      - ≥ 45
      - deg
      - loops, schematic
@@ -239,23 +253,23 @@ two). The last column names the bench and the netlist that made it.
      - uA
      - biasstart, schematic
    * - Supply power while regulating
-     - 2.5911
-     - 2.5911 / 2.6147
-     - 2.6147
+     - 2.6192
+     - 2.6192 / 2.6553
+     - 2.6553
      - ≤ 3.6
      - mW
      - osc, schematic
    * - Model regulated amplitude against the transistors
-     - 1.5465
-     - 1.5465 / 1.6942
-     - 6.9849
+     - 0.97685
+     - 0.97685 / 1.8959
+     - 9.3866
      - ≤ 10
      - %
      - model, schematic
    * - Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing)
-     - -121.94
-     - -121.53
-     - -120.97
+     - -124.14
+     - -123.57
+     - -122.66
      - ≤ -100
      - dBc/Hz
      - model, schematic
@@ -281,16 +295,16 @@ two). The last column names the bench and the netlist that made it.
      - 
      - flow, configured
    * - Common-mode swing at the drive pins against the differential amplitude
-     - 0.37495
-     - 0.37495 / 2.094
-     - 3.6418
+     - 0.33776
+     - 0.33776 / 2.0191
+     - 3.6635
      - ≤ 10
      - %
      - osc, schematic
    * - Duty cycle of clk into 100 fF
-     - 49.391
-     - 49.675 / 49.766
-     - 49.879
+     - 49.474
+     - 49.727 / 49.755
+     - 49.858
      - ≥ 45, ≤ 55
      - %
      - osc, schematic
@@ -301,24 +315,52 @@ two). The last column names the bench and the netlist that made it.
      - ≥ 0.9
      - vdd
      - osc, schematic
-   * - ready high at the end of the closed-loop run
+   * - ready high after start-up, as en falls (whole IP with the ready logic)
      - 1
      - 1
      - 1
      - ≥ 0.9
      - vdd
-     - osc, schematic
+     - enpulse, schematic
    * - Distortion of the rgc output at the regulated amplitude
-     - 0.054728
-     - 0.054728 / 0.078805
-     - 0.13192
+     - 0.031992
+     - 0.04095 / 0.070699
+     - 0.11995
      - ≤ 2
      - %
      - osc, schematic
+   * - First rise of amp_ok after the drive first reaches the lowest amp_ok threshold
+     - 0.17463
+     - 0.23453 / 1.6417
+     - 1.6417
+     - ≥ 0
+     - us
+     - osc, schematic
+   * - Largest drive amplitude on the way to regulation, against the regulated amplitude (1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200)
+     - 1.059
+     - 1.059 / 1.3481
+     - 1.4506
+     - ≤ 1.5
+     - 
+     - startup, schematic
+   * - Supply ramp to a drive amplitude that stays within 10% of its final value (from the start of a 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200)
+     - 5.2167
+     - 9.2941 / 11.861
+     - 15.325
+     - ≤ 15
+     - us
+     - startup, schematic
+   * - Largest drive amplitude after en returns high, against the regulated amplitude (en low for 2 µs after ready has risen, with the resonator oscillating, 8.8 kΩ, Q 200; longer times low are not run)
+     - 1.1982
+     - 1.4802
+     - 1.5338
+     - ≤ 1.5
+     - 
+     - enpulse, schematic
    * - Regulated amplitude after en is pulsed low and high again
-     - 278.12
-     - 292.94
-     - 312.19
+     - 300.35
+     - 314.22
+     - 327.16
      - ≥ 240, ≤ 360
      - mV
      - enpulse, schematic
@@ -330,23 +372,23 @@ two). The last column names the bench and the netlist that made it.
      - vdd
      - enpulse, schematic
    * - amp_ok low while en is low
-     - 3.4544e-09
-     - 1.5996e-06
-     - 1.5996e-06
+     - 8.3922e-07
+     - 8.3922e-07
+     - 1.5455e-05
      - ≤ 0.1
      - vdd
      - enpulse, schematic
    * - clk held low while en is low
-     - 6.254e-10
-     - 1.1736e-07
+     - 9.5897e-09
+     - 1.1741e-07
      - 7.3132e-05
      - ≤ 0.1
      - vdd
      - enpulse, schematic
-   * - ready low while en is low (the pulse comes before ready first rises; a fall from high is in the logic bench)
-     - 1.7573e-09
-     - 2.5956e-09
-     - 1.9359e-07
+   * - ready falls while en is low, from high after its first rise
+     - 2.0241e-07
+     - 1.0485e-06
+     - 1.0485e-06
      - ≤ 0.1
      - vdd
      - enpulse, schematic
@@ -365,68 +407,151 @@ two). The last column names the bench and the netlist that made it.
      - V
      - biasstart, schematic
    * - Detector reading at 240, 300 and 360 mV against the true amplitude
-     - -1.5323
-     - -0.95608 / -0.3123 / 0.72303
-     - 1.7533
+     - -1.4655
+     - -0.893 / -0.22573 / 0.82661
+     - 1.8724
      - ≥ -8, ≤ 8
      - %
      - detector, schematic
    * - Amplitude at which amp_ok rises, against the regulated amplitude
-     - 83.287
-     - 83.983
-     - 84.558
+     - 83.09
+     - 83.825
+     - 84.415
      - ≥ 80, ≤ 90
      - %
      - detector, schematic
    * - Amplitude at which amp_ok falls, against the regulated amplitude
-     - 74.461
-     - 76.348
-     - 77.961
+     - 74.171
+     - 76.121
+     - 77.768
      - ≥ 70, ≤ 80
      - %
      - detector, schematic
    * - Rise of the chain gain with amplitude at both regulated points
-     - -0.015337
-     - -0.0029906
-     - 0.048381
+     - -0.010884
+     - 0.0042792
+     - 0.07197
      - ≤ 0
      - dB
      - vgalin, schematic
    * - Smallest real part of the ssf input impedance up to 300 MHz
-     - 8.8588
-     - 13.983
-     - 19.301
+     - 8.6552
+     - 12.31
+     - 14.303
      - ≥ 0
      - kOhm
      - ssfzin, schematic
    * - Pulling at full Q by the loop phase at the regulated gain, model
-     - 0.020364
-     - 0.047232 / 0.073454
-     - 0.10624
+     - 0.00939
+     - 0.040261 / 0.062939
+     - 0.098118
      - ≤ 0.25
      - ppm
      - model, schematic
    * - Regulated amplitude at full Q from the resonator's thermal current, model
-     - 295.49
-     - 299.79 / 299.8
-     - 299.8
+     - 294.96
+     - 298.95
+     - 298.95
      - ≥ 240, ≤ 360
      - mV
      - model, schematic
+   * - Model frequency at Q 200 against the transistors' over a window of 0.05 ns steps, one degree of loop phase
+     - 0.06043
+     - 0.06043 / 4.3322
+     - 17.098
+     - ≤ 44
+     - ppm
+     - model, schematic
+   * - Largest difference of the model's built-in parameters from the model bench at tt
+     - 0
+     - 0
+     - 0
+     - ≤ 2
+     - %
+     - model, schematic
+   * - Largest difference of extracted capacitance between the two nets of a differential pair of the rgc or vga, against the smaller
+     - 1.504
+     - 1.504
+     - 1.504
+     - ≤ 2
+     - %
+     - symmetry, configured
+   * - Largest spectral line above 30 MHz that is no harmonic of the oscillation
+     - -100.3
+     - -97.176 / -95.447
+     - -93.55
+     - ≤ -60
+     - dBc
+     - osc, schematic
+   * - Clock edge deviation per mV of supply ripple at 100 kHz and 1 MHz, closed loop at Q 200
+     - 0.94674
+     - 1.3937
+     - 3.556
+     - ≤ 2
+     - ps/mV
+     - supply, schematic
    * - Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget
-     - 4.3311
-     - 4.574 / 5.3039
-     - 5.5281
+     - 4.2903
+     - 4.535 / 5.2552
+     - 5.4779
      - ≤ 7
      - pA/rtHz
      - rgcnoise, layout
    * - Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget
-     - 20.904
-     - 21.583
-     - 22.013
+     - 20.893
+     - 21.573
+     - 22.003
      - ≥ 20
      - dB
      - vgagain, layout
+
+The supply bench adds 10 mV of ripple at 100 kHz and at 1 MHz to vdd of
+the closed loop after settling and reads both tones over a window of whole
+periods. The integrator capacitor returns to vss, so ``vctrl`` does not
+follow the ripple above the gain-control crossover.
+
+The table below gives the peak deviation of the clk edges and the amplitude
+modulation of the drive for each mV of sinusoidal ripple on vdd, from the
+sign-off run's supply bench (transistors, extracted rgc and vga, Q 200,
+8.8 kΩ, 10 mV at each frequency).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple (Hz)
+     - Edge deviation (ps/mV)
+     - Amplitude modulation (%/mV)
+   * - tt
+     - 100000
+     - 1.39
+     - 0.065
+   * - tt
+     - 1e+06
+     - 0.47
+     - 0.195
+   * - ss_cold
+     - 100000
+     - 3.41
+     - 0.104
+   * - ss_cold
+     - 1e+06
+     - 3.56
+     - 0.271
+   * - ff_hot
+     - 100000
+     - 0.95
+     - 0.018
+   * - ff_hot
+     - 1e+06
+     - 0.35
+     - 0.107
+
+The bias cell's output current spans 6.62 to 14.94 µA over every
+combination of the five process corners, passives low, typical and high,
+1.62 to 1.98 V and −40 to 105 °C (biasstart bench, 1 µs ramp, schematic of
+the bias cell, 135 runs of ``make biasspread``, table in
+``doc/bias_spread.rst``).
 
 6. Real-number model
 ====================
@@ -438,21 +563,25 @@ the envelope of the motional current,
 
 .. code-block:: text
 
-   2 lm d(im)/dt = (zt(vctrl) cos(phi(vctrl)) - rm - rin - rout) im,   lm = q rm / w0
+   2 lm d(im)/dt = (Re zl(vctrl) - rm) im,   lm = q rm / w0
 
-with the drive amplitude ``(zt - rout) im``, a detector table with its pole,
-the integrator's gm/C, the ``amp_ok`` thresholds, the bias start time and the
-output clipping. The clock runs at ``f0 (1 + phi / (2 q) + kappa x^2)``, which
-carries the pulling by the loop phase and the resonator's hardening. At high
-Q the model takes coarse steps while only the envelope moves, so full-Q
-start-up (tens of milliseconds) and gain-control settling run in seconds.
-The ready logic ``rtl/phasetia_ctrl.sv`` is instantiated inside, so ``ready``
-behaves as on silicon.
+where ``zl`` is the loop impedance that the amplifier, with the pads, the
+electrode and the feedthrough capacitance, presents to the motional branch.
+The drive amplitude is ``(zt - rout) im``, and the model holds a detector
+table with its pole, the integrator's gm/C, the ``amp_ok`` thresholds, the
+bias start time, the clock threshold and the output clipping. The clock runs
+at ``f0 (1 + Im zl / (2 q rm) + kappa x^2)``, which carries the pulling by
+the loop and the resonator's hardening. At high Q the model takes coarse
+steps while only the envelope moves, so full-Q start-up (tens of
+milliseconds) and gain-control settling run in seconds. The ready logic
+``rtl/phasetia_ctrl.sv`` is instantiated inside, so ``ready`` behaves as on
+silicon.
 
 A chip team compiles the model with the logic, for example
-``iverilog -g2012 model/phasetia.sv rtl/phasetia_ctrl.sv top.sv``. Without a
-parameter file the model uses the tables of the model bench at tt
-(schematic). The parameter ``params`` names a file written by the model bench
+``iverilog -g2012 -I model model/phasetia.sv rtl/phasetia_ctrl.sv top.sv``.
+Without a parameter file the model uses the tables of the model bench at tt
+on the 35 kΩ branch, which ``make defaults`` writes into
+``model/phasetia_defaults.svh``. The parameter ``params`` names a file written by the model bench
 (``model_params.txt`` in its run folder) to take the tables of another corner.
 The model's phase-noise figure is Leeson's expression with the amplifier's
 input-referred noise from .noise at the operating gain, the resonator's own
@@ -462,57 +591,94 @@ noise analysis.
 The model bench runs, at each corner and branch, the block simulations that
 give the model its parameters, the model at Q 200 and at full Q, and its own
 closed-loop transistor run. ``model_agreement`` compares the regulated
-amplitude of the model and of the transistors at Q 200.
+amplitude of the model and of the transistors at Q 200, and
+``model_frequency`` their frequency. At Q 200 the loop pulls the frequency
+by 1/(2Q) of its phase, about 44 ppm per degree, so the transistors'
+frequency is read over a window whose time steps stay under 0.05 ns. There
+the trapezoidal rule shortens the period by (w0 h)^2/12, 2.6 ppm, against
+264 ppm with the 0.5 ns steps of the rest of the run (analysis; the
+resonator bench of ``make test`` holds a ring-down at 0.05 ns within
+3 ppm). The full-Q figures are read 95 ms after the envelope reaches 90%,
+six times the resonator's time constant 2Q/w0 (15.8 ms at the bench's full
+Q of 889539), and the bench prints the time after which the frequency stays
+within 0.01 ppm of its final value.
 
-At Q 200 the envelope grows within microseconds, faster than the gain
-control can pull ``vctrl`` down from its parked value, so the drive
-overshoots for a few microseconds. At full Q the envelope grows over tens of
-milliseconds, and the gain control follows it, so the resonator is not
-overdriven during start-up.
+The transistors precharge ``vctrl`` to 0.28 vdd while ``en_int`` is low,
+below every regulated point, and clamp it during start-up. After a settling
+timer ``vctrl`` rises to a clamp taken from a replica of the vga's control
+law, which falls as the amplitude grows, and an attack pulls it down while
+the detector reads more than about 116% of the target. The model carries
+none of these: its ``vctrl`` starts at ``v_park`` (0.51 V in the built-in
+tables, ``vctrl`` with ``en`` low in the agc run of the model bench at tt)
+and follows the integrator alone. At Q 200 the envelope grows faster than the
+integrator pulls ``vctrl`` down, so the model overstates the start-up peak,
+as the table below shows. It is compared with the transistors on regulated
+amplitude, frequency and start-up time, not on the start-up peak, and the
+table shows its t90 close to theirs at tt and ff_hot but well short of it
+at ss_cold. At full Q the
+envelope grows over tens of milliseconds and the gain control follows it.
 
-The table below gives the largest drive amplitude during start-up and the
-regulated one, in mV, from the sign-off run's startup bench (transistors,
-extracted rgc and vga, Q 200, 8.8 kΩ only) and model bench (model at Q 200
-and at full Q).
+The table below gives the largest drive amplitude during start-up against
+the regulated one, in mV, and the time to 90% of the regulated amplitude
+(t90). The transistors' figures come from the sign-off run's startup bench
+(extracted rgc and vga, Q 200, 0.1 µA initial motional current, t90 from the
+start of a 1 µs supply ramp with en tied to vdd through 1 kΩ), the model's
+from its model bench (Q 200 with the same initial current, t90 from en
+rising with the supply already up, and full Q from the resonator's thermal
+current).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Rm (kΩ)
-     - Transistors, Q 200
-     - Model, Q 200
-     - Model, full Q
+     - Transistors, Q 200, peak / regulated
+     - Transistors, Q 200, t90 (µs)
+     - Model, Q 200, peak / regulated
+     - Model, Q 200, t90 (µs)
+     - Model, full Q, peak / regulated
    * - tt
      - 8.8
-     - 839 / 294
-     - 862 / 300
-     - 300.8 / 299.8
+     - 396 / 294
+     - 5.7
+     - 771 / 299
+     - 5.2
+     - 300.0 / 299.0
    * - tt
      - 35
-     - not run
-     - 997 / 300
-     - 300.0 / 299.8
+     - 325 / 307
+     - 11.9
+     - 1021 / 299
+     - 11.4
+     - 299.1 / 298.9
    * - ss_cold
      - 8.8
-     - 692 / 279
-     - 615 / 295
-     - 296.7 / 295.5
+     - 403 / 278
+     - 6.1
+     - 618 / 295
+     - 2.8
+     - 296.2 / 295.0
    * - ss_cold
      - 35
-     - not run
-     - 760 / 295
-     - 295.7 / 295.5
+     - 336 / 288
+     - 11.9
+     - 762 / 295
+     - 6.8
+     - 295.2 / 295.0
    * - ff_hot
      - 8.8
-     - 866 / 314
-     - 1014 / 298
-     - 298.5 / 297.7
+     - 408 / 322
+     - 5.2
+     - 679 / 297
+     - 4.6
+     - 297.4 / 296.6
    * - ff_hot
      - 35
-     - not run
-     - 1089 / 298
-     - 297.8 / 297.7
+     - 352 / 320
+     - 13.4
+     - 1205 / 292
+     - 13.3
+     - 296.7 / 296.6
 
 7. Rows not met
 ===============
@@ -526,22 +692,31 @@ figures.
    * - Item
      - Reason and best figure
    * - ``phasetia:spec:vga_expansion``
-     - chain gain rises +0.048 dB at ss_cold (vgalin, extracted rgc and vga, sign-off run), from the vga at the 79.3 dBOhm point, where the ssf of design note 20 puts the regulated points at a lower vctrl; met at tt and ff_hot; three attempts in design note 5
+     - fundamental of the chain gain rises +0.072 dB at ss_cold and +0.0043 dB at tt (vgalin, extracted rgc and vga, sign-off run of ce990f8), against 0; -0.011 dB at ff_hot; three attempts in design note 5 and three more in design note 31, whose control devices wait for the vga layout
+   * - ``phasetia:spec:restart_peak``
+     - drive peaks at 1.53 times the regulated amplitude when en returns after 2 us low, with the resonator oscillating, at ff_hot on 8.8 kOhm (enpulse, extracted rgc and vga, sign-off run of ce990f8), against 1.5; 1.48 at tt and 1.20 at ss_cold; longer times low are not run; the signal path re-enables with the resonator still swinging, and the agc's own overshoot is held by the clamp, the ramp cut and the timer; attempts in design note 24
+   * - ``phasetia:spec:startup_settling``
+     - 15.33 us at ss_cold on 35 kOhm from the start of a 1 us supply ramp (startup, extracted rgc and vga, sign-off run of ce990f8), against 15; the attack acts only above 116%, which agcstep at ff_hot needs (29 deg with the attack at 108%); met at tt and ff_hot and on 8.8 kOhm; attempts in design note 24
+   * - ``phasetia:spec:supply_phase``
+     - clk edges move 3.41 ps/mV at 100 kHz and 3.56 ps/mV at 1 MHz at ss_cold (supply bench, extracted rgc and vga, sign-off run of ce990f8), against 2; 1.39 at tt and 0.95 at ff_hot; the integrator capacitor now returns to vss (from about 6 ps/mV); no further attempt yet
    * - ``phasetia:faults:agc_tap_resistor``
      - R6 drawn 8.4 um for 4.8 um moves the detector reading by only -3.4 to -0.8% at tt (detector bench with the fault), inside the +-8% of detector_reading, so no row catches it since the detector of design note 21; agc_tap_decade is caught
    * - ``crossing:ff_lowv_hot:vga_expansion``
-     - rise_db +0.0027 dB at fast, 1.62 V, 105 °C (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20
+     - rise_db +0.0027 dB at fast, 1.62 V, 105 °C (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20; from the crossings run before the agc, ssf and layout repairs, not rerun since
    * - ``crossing:ss_highv_cold:vga_expansion``
-     - rise_db +0.0086 dB at slow, 1.98 V, -40 °C (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20
+     - rise_db +0.0086 dB at slow, 1.98 V, -40 °C (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20; from the crossings run before the agc, ssf and layout repairs, not rerun since
    * - ``crossing:ff_rc_high:vga_expansion``
-     - rise_db +0.076 dB at fast, 1.98 V, 105 °C, res and cap high (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20
+     - rise_db +0.076 dB at fast, 1.98 V, 105 °C, res and cap high (make crossings, extracted vga), against 0; the vga at the lower regulated vctrl of design note 20; from the crossings run before the agc, ssf and layout repairs, not rerun since
 
 8. Layout
 =========
 
 The rgc and the vga are drawn by Magic Tcl scripts (``layout/rgc.tcl``,
 ``layout/vga.tcl``) with their input pairs in common-centroid rows, dummies at
-the row ends and guard rings. The extracted netlists (capacitance only)
+the row ends and guard rings. The two halves of each block are drawn as
+mirror images, and the current sources are interleaved, so the extracted
+totals of the two nets of every differential pair agree within 2% (row
+``layout_symmetry``). The extracted netlists (capacitance only)
 replace the schematics of these two blocks in every bench of section 5.
 
 .. image:: rgc_layout.png
@@ -554,8 +729,9 @@ replace the schematics of these two blocks in every bench of section 5.
 Transimpedance against ``vctrl`` at the three corners (ac bench), the
 start-up envelope of the transistors and of the model, and the regulated
 amplitude against Rm (model, with the two transistor points) are shown below.
-``scripts/plots.tcl`` (``make plots``) draws them from the runs named in
-each plot's title.
+``scripts/plots.tcl`` (``make plots``) draws them from the sign-off run
+named in section 5, whose benches each plot's title names, and from the
+model with that run's parameters at tt on 8.8 kΩ.
 
 .. image:: zt_vctrl.png
 

@@ -60,8 +60,12 @@ below.
    * - en
      - input
      - CMOS enable, may be tied to vdd. Inside, ``en_int`` is ``en`` and
-       ``bias_ok``; while it is low every bias is off, ``vctrl`` is parked
-       near the top of its range and the logic is cleared
+       ``bias_ok``. While it is low, ``vctrl`` is held below its regulated
+       points, ``clk`` and ``amp_ok`` are held low, the amplifier stops
+       sustaining the oscillation, which decays at the resonator's own
+       rate, and the logic is cleared. ``en`` low is no power-down: the
+       supply current does not fall to zero (no run of the project
+       measures it with ``en`` low)
    * - vamp
      - input
      - amplitude reference, 0.300 V requests 300 mV peak differential
@@ -132,8 +136,12 @@ corner, and closed-loop rows run on both resonator branches (Rm of 8.8 and
 5. Electrical characteristics
 =============================
 
-Every figure below comes from CI's ``signoff run`` of the configuration that
-holds its row. In ``signoff/phasetia.toml`` the rgc and the vga are
+.. generated:: run
+
+That circuit carries the gain control's start-up and restart repairs of
+design notes 24 to 35: ``vctrl`` precharged below the regulated points, the
+clamp, the ramp, the settling timer and the attack. In
+``signoff/phasetia.toml`` the rgc and the vga are
 simulated from their extracted layouts (capacitance only) and the ssf, agc,
 bias and clkbuf from their schematics with estimated wire loads, which the
 sign-off labels "schematic". The rows of the model bench compare the model
@@ -141,6 +149,13 @@ with its own closed-loop transistor run at the same corner. The last rows
 come from ``signoff/rgc.toml`` and ``signoff/vga.toml``, on each drawn block
 alone.
 
+The start-up and restart rows hold under the conditions that follow their
+names in the table, which are those of the startup and enpulse benches.
+
+.. condition:: startup: from the start of a 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200
+.. condition:: startup_settling: from the start of a 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200
+.. condition:: startup_peak: 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200
+.. condition:: restart_peak: en low for 2 µs after ready has risen, with the resonator oscillating, 8.8 kΩ, Q 200; longer times low are not run
 .. generated:: electrical
 
 The supply bench adds 10 mV of ripple at 100 kHz and at 1 MHz to vdd of
@@ -196,22 +211,30 @@ give the model its parameters, the model at Q 200 and at full Q, and its own
 closed-loop transistor run. ``model_agreement`` compares the regulated
 amplitude of the model and of the transistors at Q 200, and
 ``model_frequency`` their frequency. At Q 200 the loop pulls the frequency
-by about 44 ppm per degree, so the transistors' frequency is read over a
-window whose time steps stay under 0.05 ns, where the trapezoidal rule
-shortens the period by under 3 ppm (with the 0.5 ns steps of the rest of
-the run it would be 264 ppm). The full-Q figures are read 95 ms after the
-envelope reaches 90%, six times the resonator's time constant 2Q/w0, and
-the bench prints the time after which the frequency stays within 0.01 ppm
-of its final value.
+by 1/(2Q) of its phase, about 44 ppm per degree, so the transistors'
+frequency is read over a window whose time steps stay under 0.05 ns. There
+the trapezoidal rule shortens the period by (w0 h)^2/12, 2.6 ppm, against
+264 ppm with the 0.5 ns steps of the rest of the run (analysis; the
+resonator bench of ``make test`` holds a ring-down at 0.05 ns within
+3 ppm). The full-Q figures are read 95 ms after the envelope reaches 90%,
+six times the resonator's time constant 2Q/w0 (15.8 ms at the bench's full
+Q of 889539), and the bench prints the time after which the frequency stays
+within 0.01 ppm of its final value.
 
-While ``en_int`` is low, ``vctrl`` is precharged below every regulated
-point. After a settling timer it rises to a clamp taken from a replica of
-the vga's control law, which falls as the amplitude grows, and a fast
-attack pulls it down while the detector reads more than about 116% of the
-target. The transistors therefore start within 1.5 times the regulated
-amplitude. The model does not carry the clamp and the attack, so at Q 200
-its envelope overshoots for a few microseconds; at full Q the envelope
-grows over tens of milliseconds and the gain control follows it.
+The transistors precharge ``vctrl`` to 0.28 vdd while ``en_int`` is low,
+below every regulated point, and clamp it during start-up. After a settling
+timer ``vctrl`` rises to a clamp taken from a replica of the vga's control
+law, which falls as the amplitude grows, and an attack pulls it down while
+the detector reads more than about 116% of the target. The model carries
+none of these: its ``vctrl`` starts at ``v_park`` (0.51 V in the built-in
+tables, ``vctrl`` with ``en`` low in the agc run of the model bench at tt)
+and follows the integrator alone. At Q 200 the envelope grows faster than the
+integrator pulls ``vctrl`` down, so the model overstates the start-up peak,
+as the table below shows. It is compared with the transistors on regulated
+amplitude, frequency and start-up time, not on the start-up peak, and the
+table shows its t90 close to theirs at tt and ff_hot but well short of it
+at ss_cold. At full Q the
+envelope grows over tens of milliseconds and the gain control follows it.
 
 .. generated:: startup
 
@@ -241,8 +264,9 @@ replace the schematics of these two blocks in every bench of section 5.
 Transimpedance against ``vctrl`` at the three corners (ac bench), the
 start-up envelope of the transistors and of the model, and the regulated
 amplitude against Rm (model, with the two transistor points) are shown below.
-``scripts/plots.tcl`` (``make plots``) draws them from the runs named in
-each plot's title.
+``scripts/plots.tcl`` (``make plots``) draws them from the sign-off run
+named in section 5, whose benches each plot's title names, and from the
+model with that run's parameters at tt on 8.8 kΩ.
 
 .. image:: zt_vctrl.png
 

@@ -240,3 +240,8 @@ from a reading of the plan's changes that followed; the modes' cases 34 and
      - Figure not what it claims
      - The transistors' frequency is read over a window of steps under 0.05 ns, whose largest step the bench checks; the resonator alone rings within 3 ppm of its damped frequency at a fixed 0.05 ns step
      - model bench; resonator bench (``ring_error_ppm``)
+   * - 36
+     - Start-up time, start-up peaks and the en pin described the circuit before design note 24; three pending rows were left out
+     - Datasheet misleads
+     - Written from a named run of the present circuit, with start-up conditions in the rows
+     - ``make datasheet`` on the sign-off run

@@ -4,9 +4,14 @@
 #==============================================================================
 # Usage: tclsh scripts/datasheet.tcl ?RUN_FOLDER? ?--readme?
 # RUN_FOLDER holds build/signoff/NAME/spec/values.csv of each configuration
-# (default: this project's own build folder). Writes doc/datasheet.rst from
+# (default: this project's own build folder) and is a git checkout, so that
+# the datasheet can name the commit of its run. Writes doc/datasheet.rst from
 # doc/datasheet.template.rst, or with --readme prints the electrical table
 # in Markdown for the README.
+#
+# The template's ".. generated:: NAME" lines are replaced by the tables
+# below, and its ".. condition:: ROW: WORDS" lines add the conditions of a
+# row to its description in the electrical table.
 
 package require csv
 
@@ -119,9 +124,28 @@ proc typical {points} {
     return [join [lsort -unique -real $values] " / "]
 }
 
+# Conditions of the template, row -> words, from ".. condition:: ROW: WORDS"
+proc conditions {template} {
+    set found [dict create]
+    foreach line [split $template "\n"] {
+        if {![string match ".. condition::*" [string trim $line]]} {
+            continue
+        }
+        if {![regexp {^\.\. condition:: (\w+): (\S.*)$} [string trim $line] -> row words]} {
+            fail "doc/datasheet.template.rst: '$line' is not '.. condition:: ROW: WORDS'"
+        }
+        if {[dict exists $found $row]} {
+            fail "doc/datasheet.template.rst: two conditions for the row $row"
+        }
+        dict set found $row $words
+    }
+    return $found
+}
+
 # one entry per row: about, minimum, typical, maximum, limit, unit, source
-proc table_rows {configs run} {
+proc table_rows {configs run conditions} {
     set entries {}
+    set named {}
     foreach config $configs {
         set name [file rootname [file tail $config]]
         set values [file join $run build signoff $name spec values.csv]
@@ -129,6 +153,10 @@ proc table_rows {configs run} {
         foreach row [rows_of $config] {
             set points [expr {[dict exists $figures [dict get $row name]] ? [dict get $figures [dict get $row name]] : {}}]
             set about [dict get $row about]
+            if {[dict exists $conditions [dict get $row name]]} {
+                append about " ([dict get $conditions [dict get $row name]])"
+                lappend named [dict get $row name]
+            }
             if {[dict get $row stretch]} {
                 append about " (stretch, gates nothing)"
             }
@@ -155,10 +183,15 @@ proc table_rows {configs run} {
             lappend entries [list $about $low $typ $high [limit_text $row] [dict get $row unit] $source]
         }
     }
+    foreach row [dict keys $conditions] {
+        if {$row ni $named} {
+            fail "doc/datasheet.template.rst: a condition for $row, which no configuration holds"
+        }
+    }
     return $entries
 }
 
-proc electrical {configs run} {
+proc electrical {configs run conditions} {
     set lines {}
     lappend lines "The table below gives the figures of every row of the sign-off run, with"
     lappend lines "the least and greatest value over its corners, temperatures, branches and"
@@ -169,7 +202,7 @@ proc electrical {configs run} {
     lappend lines "   :header-rows: 1"
     lappend lines ""
     set headings {Parameter Minimum Typical Maximum Limit Unit Run}
-    foreach entry [linsert [table_rows $configs $run] 0 $headings] {
+    foreach entry [linsert [table_rows $configs $run $conditions] 0 $headings] {
         lappend lines "   * - [lindex $entry 0]"
         foreach cell [lrange $entry 1 end] {
             lappend lines "     - $cell"
@@ -178,11 +211,11 @@ proc electrical {configs run} {
     return $lines
 }
 
-proc markdown {configs run} {
+proc markdown {configs run conditions} {
     set lines {}
     lappend lines "| Parameter | Minimum | Typical | Maximum | Limit | Unit | Run |"
     lappend lines "|---|---|---|---|---|---|---|"
-    foreach entry [table_rows $configs $run] {
+    foreach entry [table_rows $configs $run $conditions] {
         lappend lines "| [join $entry { | }] |"
     }
     return $lines
@@ -239,32 +272,70 @@ proc printed {path names} {
 proc startup_peaks {run} {
     set spec [file join $run build signoff phasetia spec]
     set lines {}
-    lappend lines "The table below gives the largest drive amplitude during start-up and the"
-    lappend lines "regulated one, in mV, from the sign-off run's startup bench (transistors,"
-    lappend lines "extracted rgc and vga, Q 200) and model bench (model at Q 200 and at full"
-    lappend lines "Q)."
+    lappend lines "The table below gives the largest drive amplitude during start-up against"
+    lappend lines "the regulated one, in mV, and the time to 90% of the regulated amplitude"
+    lappend lines "(t90). The transistors' figures come from the sign-off run's startup bench"
+    lappend lines "(extracted rgc and vga, Q 200, 0.1 µA initial motional current, t90 from the"
+    lappend lines "start of a 1 µs supply ramp with en tied to vdd through 1 kΩ), the model's"
+    lappend lines "from its model bench (Q 200 with the same initial current, t90 from en"
+    lappend lines "rising with the supply already up, and full Q from the resonator's thermal"
+    lappend lines "current)."
     lappend lines ""
     lappend lines ".. list-table::"
     lappend lines "   :header-rows: 1"
     lappend lines ""
-    foreach heading {Corner "Rm (kΩ)" "Transistors, Q 200" "Model, Q 200" "Model, full Q"} {
+    foreach heading {Corner "Rm (kΩ)" "Transistors, Q 200, peak / regulated"
+                     "Transistors, Q 200, t90 (µs)" "Model, Q 200, peak / regulated"
+                     "Model, Q 200, t90 (µs)" "Model, full Q, peak / regulated"} {
         lappend lines "   [expr {$heading eq {Corner} ? {*} : { }}] - $heading"
     }
     foreach corner {tt ss_cold ff_hot} {
         foreach rm {8800 35000} {
             set model [printed [file join $spec model ${corner}_rm_$rm command.log] \
-                {model_peak_mv model_vpk_mv fullq_peak_mv fullq_vpk_mv}]
+                {model_peak_mv model_vpk_mv model_t90_us fullq_peak_mv fullq_vpk_mv}]
             set startup [printed [file join $spec startup ${corner}_rm_$rm post.log] \
-                {vpeak_mv vfinal_mv}]
-            set transistors "[format %.0f [dict get $startup vpeak_mv]] /\
-                [format %.0f [dict get $startup vfinal_mv]]"
+                {vpeak_mv vfinal_mv t90_us}]
             lappend lines "   * - $corner"
             lappend lines "     - [format %g [expr {$rm / 1000.0}]]"
-            lappend lines "     - $transistors"
+            lappend lines "     - [format {%.0f / %.0f} [dict get $startup vpeak_mv] [dict get $startup vfinal_mv]]"
+            lappend lines "     - [format %.1f [dict get $startup t90_us]]"
             lappend lines "     - [format {%.0f / %.0f} [dict get $model model_peak_mv] [dict get $model model_vpk_mv]]"
+            lappend lines "     - [format %.1f [dict get $model model_t90_us]]"
             lappend lines "     - [format {%.1f / %.1f} [dict get $model fullq_peak_mv] [dict get $model fullq_vpk_mv]]"
         }
     }
+    return $lines
+}
+
+# The run the figures come from: the commit of the run folder's checkout and
+# the day its sign-off values were written
+proc run_named {run configs} {
+    if {[catch {exec git -C $run rev-parse --short=7 HEAD} commit]} {
+        fail "$run is not a git checkout, so the datasheet cannot name the commit of its run"
+    }
+    if {[catch {exec git -C $run status --porcelain --untracked-files=no} changes]} {
+        fail "git status in $run: $changes"
+    }
+    set newest 0
+    foreach config $configs {
+        set name [file rootname [file tail $config]]
+        set values [file join $run build signoff $name spec values.csv]
+        if {![file exists $values]} {
+            fail "$values: no such file"
+        }
+        set newest [expr {max($newest, [file mtime $values])}]
+    }
+    set day [clock format $newest -format %Y-%m-%d -gmt 1]
+    set what "commit $commit"
+    if {$changes ne ""} {
+        set count [llength [split [string trim $changes] "\n"]]
+        append what " with uncommitted changes to $count [expr {$count == 1 ? {file} : {files}}]"
+    }
+    set lines {}
+    lappend lines "Every figure of sections 5 and 6 comes from one sign-off run, ``signoff run``"
+    lappend lines "of each configuration in ``signoff/`` as ``make test`` makes it, on a"
+    lappend lines "checkout of $what, finished on $day, unless the words beside it"
+    lappend lines "name another run."
     return $lines
 }
 
@@ -313,20 +384,27 @@ if {[llength $configs] == 0} {
     fail "no configuration under signoff/"
 }
 
+set template [slurp doc/datasheet.template.rst]
+set conditions [conditions $template]
+
 if {$readme} {
-    puts [join [markdown $configs $run] "\n"]
+    puts [join [markdown $configs $run $conditions] "\n"]
     exit 0
 }
 
 set output {}
 lappend output ".. The tables of sections 5, 6 and 7 are written by scripts/datasheet.tcl"
 lappend output "   (make datasheet) from each configuration's spec/values.csv, the logs of"
-lappend output "   the startup and model benches and signoff/pending. Edit"
+lappend output "   the startup, supply and model benches and signoff/pending. Edit"
 lappend output "   doc/datasheet.template.rst, not this file."
 lappend output ""
-foreach line [split [slurp doc/datasheet.template.rst] "\n"] {
+foreach line [split $template "\n"] {
+    if {[string match ".. condition::*" [string trim $line]]} {
+        continue
+    }
     switch -- [string trim $line] {
-        ".. generated:: electrical" { lappend output {*}[electrical $configs $run] }
+        ".. generated:: run"        { lappend output {*}[run_named $run $configs] }
+        ".. generated:: electrical" { lappend output {*}[electrical $configs $run $conditions] }
         ".. generated:: pending"    { lappend output {*}[pending] }
         ".. generated:: startup"    { lappend output {*}[startup_peaks $run] }
         ".. generated:: supply"     { lappend output {*}[supply_ripple $run] }

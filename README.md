@@ -72,7 +72,7 @@ in the datasheet, `doc/datasheet.rst`.
 ## 3. Results
 
 The table below gives every row of the sign-off configurations, from the
-run `signoff run` of `.ci/run` on a fresh clone of main. In
+run `signoff run` of `.ci/run` on a fresh clone of main at ce990f8. In
 `signoff/phasetia.toml` the rgc and the vga are simulated from their
 extracted layouts (capacitance only) and the other blocks from their
 schematics with estimated wire loads, which the sign-off labels
@@ -86,55 +86,64 @@ PASS. The datasheet `doc/datasheet.rst` holds the same table.
 
 | Parameter | Minimum | Typical | Maximum | Limit | Unit | Run |
 |---|---|---|---|---|---|---|
-| Transimpedance at 17.93 MHz, 4 pF per input, maximum gain | 98.495 | 100.55 | 101.98 | ≥ 97 | dBOhm | ac, schematic |
-| Amplifier phase at 17.93 MHz over the regulated gain range | -12.78 | -6.4851 / -2.7817 | 2.0101 | ≥ -15, ≤ 15 | deg | ac, schematic |
-| Input-referred current noise at 17.93 MHz, maximum gain | 4.3956 | 4.9597 | 5.552 | ≤ 10 | pA/rtHz | noise, schematic |
-| Regulated differential peak amplitude at the drive electrodes | 278.65 | 294.16 / 296.38 | 313.75 | ≥ 240, ≤ 360 | mV | osc, schematic |
-| Regulated amplitude over mismatch, typical corner | 278.32 | none | 314.09 | ≥ 240, ≤ 360 | mV | osc, schematic |
+| Transimpedance at 17.93 MHz, 4 pF per input, maximum gain | 98.676 | 100.59 | 101.98 | ≥ 97 | dBOhm | ac, schematic |
+| Amplifier phase at 17.93 MHz over the regulated gain range | -12.685 | -6.5336 / -2.6997 | 2.109 | ≥ -15, ≤ 15 | deg | ac, schematic |
+| Input-referred current noise at 17.93 MHz, maximum gain | 4.3372 | 4.9169 | 5.5195 | ≤ 10 | pA/rtHz | noise, schematic |
+| Regulated differential peak amplitude at the drive electrodes | 277.59 | 293.41 / 296.04 | 321.36 | ≥ 240, ≤ 360 | mV | osc, schematic |
+| Regulated amplitude over mismatch, typical corner | 285.5 | none | 312.29 | ≥ 240, ≤ 360 | mV | osc, schematic |
 | Whole circuit oscillates at the resonator frequency, typical corner | 17.921 | 17.921 / 17.923 | 17.923 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
-| Whole circuit oscillates at the resonator frequency | 17.919 | 17.921 / 17.923 | 17.924 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
-| Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch | 2.2058 | 2.2058 | 2.5387 | ≤ 15 | us | startup, schematic |
-| Gain-control loop phase margin | 64.391 | 64.934 / 67.178 | 70.316 | ≥ 45 | deg | agcstep, schematic |
-| Phase margin of every common-mode and local feedback loop | 49.698 | 53.475 / 53.478 / 66.843 / 67.032 / 79.96 / 80.916 | 84.365 | ≥ 45 | deg | loops, schematic |
+| Whole circuit oscillates at the resonator frequency | 17.919 | 17.921 / 17.923 | 17.925 | ≥ 17.912, ≤ 17.948 | MHz | osc, schematic |
+| Supply ramp to 90% of regulated amplitude, 8.8 kOhm branch (from the start of a 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200) | 5.2167 | 5.7227 | 6.0601 | ≤ 15 | us | startup, schematic |
+| Gain-control loop phase margin | 61.176 | 64.764 / 65.178 | 68.558 | ≥ 45 | deg | agcstep, schematic |
+| Phase margin of every common-mode and local feedback loop | 49.963 | 52.604 / 52.614 / 67.074 / 67.081 / 77.192 / 80.916 | 82.45 | ≥ 45 | deg | loops, schematic |
 | Bias output current after fast and slow supply ramps | 6.919 | 9.9343 / 9.9345 | 14.171 | ≥ 2 | uA | biasstart, schematic |
-| Supply power while regulating | 2.5911 | 2.5911 / 2.6147 | 2.6147 | ≤ 3.6 | mW | osc, schematic |
-| Model regulated amplitude against the transistors | 1.5465 | 1.5465 / 1.6942 | 6.9849 | ≤ 10 | % | model, schematic |
-| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing) | -121.94 | -121.53 | -120.97 | ≤ -100 | dBc/Hz | model, schematic |
+| Supply power while regulating | 2.6192 | 2.6192 / 2.6553 | 2.6553 | ≤ 3.6 | mW | osc, schematic |
+| Model regulated amplitude against the transistors | 0.97685 | 0.97685 / 1.8959 | 9.3866 | ≤ 10 | % | model, schematic |
+| Phase noise at 1 kHz offset, 35 kOhm, model estimate from .noise (stretch, gates nothing) | -124.14 | -123.57 | -122.66 | ≤ -100 | dBc/Hz | model, schematic |
 | Self-checking logic bench and reset test failures | 0 | 0 | 0 | ≤ 0 |  | logicbench, configured |
 | Setup and hold slack of the logic at the slow and fast corners | 0.1038 | 0.1038 | 0.1038 | ≥ 0 | ns | flow, configured |
 | Routing and DRC violations of the logic | 0 | 0 | 0 | ≤ 0 |  | flow, configured |
-| Common-mode swing at the drive pins against the differential amplitude | 0.37495 | 0.37495 / 2.094 | 3.6418 | ≤ 10 | % | osc, schematic |
-| Duty cycle of clk into 100 fF | 49.391 | 49.675 / 49.766 | 49.879 | ≥ 45, ≤ 55 | % | osc, schematic |
+| Common-mode swing at the drive pins against the differential amplitude | 0.33776 | 0.33776 / 2.0191 | 3.6635 | ≤ 10 | % | osc, schematic |
+| Duty cycle of clk into 100 fF | 49.474 | 49.727 / 49.755 | 49.858 | ≥ 45, ≤ 55 | % | osc, schematic |
 | amp_ok high at the end of the closed-loop run | 1 | 1 | 1 | ≥ 0.9 | vdd | osc, schematic |
-| ready high at the end of the closed-loop run | 1 | 1 | 1 | ≥ 0.9 | vdd | osc, schematic |
-| Distortion of the rgc output at the regulated amplitude | 0.054728 | 0.054728 / 0.078805 | 0.13192 | ≤ 2 | % | osc, schematic |
-| Regulated amplitude after en is pulsed low and high again | 278.12 | 292.94 | 312.19 | ≥ 240, ≤ 360 | mV | enpulse, schematic |
+| ready high after start-up, as en falls (whole IP with the ready logic) | 1 | 1 | 1 | ≥ 0.9 | vdd | enpulse, schematic |
+| Distortion of the rgc output at the regulated amplitude | 0.031992 | 0.04095 / 0.070699 | 0.11995 | ≤ 2 | % | osc, schematic |
+| First rise of amp_ok after the drive first reaches the lowest amp_ok threshold | 0.17463 | 0.23453 / 1.6417 | 1.6417 | ≥ 0 | us | osc, schematic |
+| Largest drive amplitude on the way to regulation, against the regulated amplitude (1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200) | 1.059 | 1.059 / 1.3481 | 1.4506 | ≤ 1.5 |  | startup, schematic |
+| Supply ramp to a drive amplitude that stays within 10% of its final value (from the start of a 1 µs supply ramp, en tied to vdd through 1 kΩ, 0.1 µA initial motional current, Q 200) | 5.2167 | 9.2941 / 11.861 | 15.325 | ≤ 15 | us | startup, schematic |
+| Largest drive amplitude after en returns high, against the regulated amplitude (en low for 2 µs after ready has risen, with the resonator oscillating, 8.8 kΩ, Q 200; longer times low are not run) | 1.1982 | 1.4802 | 1.5338 | ≤ 1.5 |  | enpulse, schematic |
+| Regulated amplitude after en is pulsed low and high again | 300.35 | 314.22 | 327.16 | ≥ 240, ≤ 360 | mV | enpulse, schematic |
 | amp_ok high again after the en pulse | 1 | 1 | 1 | ≥ 0.9 | vdd | enpulse, schematic |
-| amp_ok low while en is low | 3.4544e-09 | 1.5996e-06 | 1.5996e-06 | ≤ 0.1 | vdd | enpulse, schematic |
-| clk held low while en is low | 6.254e-10 | 1.1736e-07 | 7.3132e-05 | ≤ 0.1 | vdd | enpulse, schematic |
-| ready low while en is low (the pulse comes before ready first rises; a fall from high is in the logic bench) | 1.7573e-09 | 2.5956e-09 | 1.9359e-07 | ≤ 0.1 | vdd | enpulse, schematic |
+| amp_ok low while en is low | 8.3922e-07 | 8.3922e-07 | 1.5455e-05 | ≤ 0.1 | vdd | enpulse, schematic |
+| clk held low while en is low | 9.5897e-09 | 1.1741e-07 | 7.3132e-05 | ≤ 0.1 | vdd | enpulse, schematic |
+| ready falls while en is low, from high after its first rise | 2.0241e-07 | 1.0485e-06 | 1.0485e-06 | ≤ 0.1 | vdd | enpulse, schematic |
 | Bias output current when bias_ok rises, against its final value | 70.973 | 72.212 / 99.653 | 99.653 | ≥ 60 | % | biasstart, schematic |
 | Highest en_int before bias_ok rises | 0.0065019 | 0.0066859 / 0.012616 | 0.2286 | ≤ 0.3 | V | biasstart, schematic |
-| Detector reading at 240, 300 and 360 mV against the true amplitude | -1.5323 | -0.95608 / -0.3123 / 0.72303 | 1.7533 | ≥ -8, ≤ 8 | % | detector, schematic |
-| Amplitude at which amp_ok rises, against the regulated amplitude | 83.287 | 83.983 | 84.558 | ≥ 80, ≤ 90 | % | detector, schematic |
-| Amplitude at which amp_ok falls, against the regulated amplitude | 74.461 | 76.348 | 77.961 | ≥ 70, ≤ 80 | % | detector, schematic |
-| Rise of the chain gain with amplitude at both regulated points | -0.015337 | -0.0029906 | 0.048381 | ≤ 0 | dB | vgalin, schematic |
-| Smallest real part of the ssf input impedance up to 300 MHz | 8.8588 | 13.983 | 19.301 | ≥ 0 | kOhm | ssfzin, schematic |
-| Pulling at full Q by the loop phase at the regulated gain, model | 0.020364 | 0.047232 / 0.073454 | 0.10624 | ≤ 0.25 | ppm | model, schematic |
-| Regulated amplitude at full Q from the resonator's thermal current, model | 295.49 | 299.79 / 299.8 | 299.8 | ≥ 240, ≤ 360 | mV | model, schematic |
-| Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget | 4.3311 | 4.574 / 5.3039 | 5.5281 | ≤ 7 | pA/rtHz | rgcnoise, layout |
-| Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget | 20.904 | 21.583 | 22.013 | ≥ 20 | dB | vgagain, layout |
+| Detector reading at 240, 300 and 360 mV against the true amplitude | -1.4655 | -0.893 / -0.22573 / 0.82661 | 1.8724 | ≥ -8, ≤ 8 | % | detector, schematic |
+| Amplitude at which amp_ok rises, against the regulated amplitude | 83.09 | 83.825 | 84.415 | ≥ 80, ≤ 90 | % | detector, schematic |
+| Amplitude at which amp_ok falls, against the regulated amplitude | 74.171 | 76.121 | 77.768 | ≥ 70, ≤ 80 | % | detector, schematic |
+| Rise of the chain gain with amplitude at both regulated points | -0.010884 | 0.0042792 | 0.07197 | ≤ 0 | dB | vgalin, schematic |
+| Smallest real part of the ssf input impedance up to 300 MHz | 8.6552 | 12.31 | 14.303 | ≥ 0 | kOhm | ssfzin, schematic |
+| Pulling at full Q by the loop phase at the regulated gain, model | 0.00939 | 0.040261 / 0.062939 | 0.098118 | ≤ 0.25 | ppm | model, schematic |
+| Regulated amplitude at full Q from the resonator's thermal current, model | 294.96 | 298.95 | 298.95 | ≥ 240, ≤ 360 | mV | model, schematic |
+| Model frequency at Q 200 against the transistors' over a window of 0.05 ns steps, one degree of loop phase | 0.06043 | 0.06043 / 4.3322 | 17.098 | ≤ 44 | ppm | model, schematic |
+| Largest difference of the model's built-in parameters from the model bench at tt | 0 | 0 | 0 | ≤ 2 | % | model, schematic |
+| Largest difference of extracted capacitance between the two nets of a differential pair of the rgc or vga, against the smaller | 1.504 | 1.504 | 1.504 | ≤ 2 | % | symmetry, configured |
+| Largest spectral line above 30 MHz that is no harmonic of the oscillation | -100.3 | -97.176 / -95.447 | -93.55 | ≤ -60 | dBc | osc, schematic |
+| Clock edge deviation per mV of supply ripple at 100 kHz and 1 MHz, closed loop at Q 200 | 0.94674 | 1.3937 | 3.556 | ≤ 2 | ps/mV | supply, schematic |
+| Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget | 4.2903 | 4.535 / 5.2552 | 5.4779 | ≤ 7 | pA/rtHz | rgcnoise, layout |
+| Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget | 20.893 | 21.573 | 22.003 | ≥ 20 | dB | vgagain, layout |
 
-The table above is from the run before the repairs of design notes 24 to
-35. Rows that are not met now stand in `signoff/pending` with their best
-figures: the gain expansion of the chain at ss_cold (+0.072 dB on the
-fundamental against 0, three attempts in design note 5 and three more in
-note 31, which wait for the vga layout), the start-up settling at ss_cold on
-35 kΩ (15.33 µs against 15), the restart peak at ff_hot (1.53 against 1.5),
-the clock's supply rejection at ss_cold (3.56 ps/mV against 2), the same
-expansion row at three crossings of `doc/crossings.rst` (not rerun), and the
-planted fault `agc_tap_resistor`. The bias current spans 6.62 to 14.94 µA
-over every process, passives, supply and temperature combination
+That circuit carries the repairs of design notes 24 to 35. Rows that are not met stand in `signoff/pending` with their
+figures from that run: the gain expansion of the chain at ss_cold and tt
+(+0.072 and +0.0043 dB on the fundamental against 0, three attempts in
+design note 5 and three more in note 31, which wait for the vga layout), the
+start-up settling at ss_cold on 35 kΩ (15.33 µs against 15), the restart
+peak at ff_hot after 2 µs with `en` low (1.53 against 1.5), the clock's
+supply rejection at ss_cold (3.56 ps/mV against 2), the same expansion row
+at three crossings of `doc/crossings.rst` (not rerun), and the planted
+fault `agc_tap_resistor`. The bias current spans 6.62 to 14.94 µA over
+every process, passives, supply and temperature combination
 (`doc/bias_spread.rst`).
 
 ## 4. Use
@@ -147,7 +156,7 @@ The commands below cover normal work.
 | `make sim` | runs the whole circuit at the typical corner with both resonator branches |
 | `make test` | runs the Tcl tests, the resonator bench and `signoff run` on each configuration in `signoff/` |
 | `make crossings` | runs the short benches at the crossings of the corners and writes `doc/crossings.rst` (outside CI) |
-| `make datasheet RUN=DIR` | writes the tables of `doc/datasheet.rst` from the sign-off run under `DIR/build/signoff` |
+| `make datasheet RUN=DIR` | writes `doc/datasheet.rst` from `doc/datasheet.template.rst` and the sign-off run under `DIR/build/signoff`; DIR is a git checkout, whose commit the datasheet names as its run |
 | `make defaults` | runs the model bench at tt on 35 kΩ and writes the model's built-in parameters, `model/phasetia_defaults.svh` |
 | `make biasspread` | runs the bias cell over every process, passives, supply and temperature combination and writes `doc/bias_spread.rst` (outside CI) |
 | `make plots RUN=DIR` | draws the datasheet's curves from that run and the model (needs gnuplot) |
@@ -173,19 +182,11 @@ Its last lines print its wall time on 8 cores against the aim of 30 minutes
 and the CPU time of every process it waited for against about 200
 core-minutes.
 
-The last full run, on a fresh clone of main at eeeb4b4 with HOME unset,
-exited with status 2 after about 60 minutes. The spec check of
-`signoff/phasetia.toml` took 2596 s and met 36 of its 44 items. Four rows
-missed and stand in `signoff/pending` (vga_expansion, startup_settling,
-restart_peak, supply_phase). The model bench failed at ss_cold on both
-branches, because its clock-threshold measurement read the settling of `clk`
-from the operating point. The faults took 947 s, and `agc_replica_width`
-could catch nothing while its row failed without it. The run stopped there,
-before `signoff/rgc.toml` and `signoff/vga.toml`, which were then run alone
-in the same clone and ended in SIGNOFF PASS. The measurement was mended
-in ebdd433, and the model bench then met every model row at tt, ss_cold and
-ff_hot on both branches (`signoff sim`, extracted rgc and vga; model
-agreement at most 9.4%, frequency gap at most 17.1 ppm).
-No full run of `.ci/run` was made on the mended main, so its wall and CPU
-time are not known. The enpulse bench, which carries the ready logic, takes
-about 10 minutes a run and is the longest bench.
+The last full run, on a fresh clone of main at ce990f8 with HOME unset,
+exited with status 0 after 3806 s (63 min 26 s) and 24875 s of CPU time
+(415 core-minutes), against the aims of 30 minutes and about 200
+core-minutes. `signoff/phasetia.toml` ended in SIGNOFF OPEN: its spec check
+took 2810 s and met 40 of 44 items, the four others being rows of
+`signoff/pending`, and its faults took 960 s and caught 3 of 4, the fourth
+being `agc_tap_resistor` of the same list. `signoff/rgc.toml` and
+`signoff/vga.toml` ended in SIGNOFF PASS.
