@@ -146,9 +146,9 @@ of each configuration in ``signoff/`` as ``make test`` makes it, on a
 checkout of commit ce990f8, finished on 2026-12-24, unless the words beside it
 name another run.
 
-That circuit carries the gain control's start-up and restart repairs of
-design notes 24 to 35: ``vctrl`` precharged below the regulated points, the
-clamp, the ramp, the settling timer and the attack. In
+That circuit carries the repairs of design notes 24 to 35, among them the
+gain control's start and restart: ``vctrl`` precharged below the regulated
+points, the clamp, the ramp, the settling timer and the attack. In
 ``signoff/phasetia.toml`` the rgc and the vga are
 simulated from their extracted layouts (capacitance only) and the ssf, agc,
 bias and clkbuf from their schematics with estimated wire loads, which the
@@ -157,8 +157,9 @@ with its own closed-loop transistor run at the same corner. The last rows
 come from ``signoff/rgc.toml`` and ``signoff/vga.toml``, on each drawn block
 alone.
 
-The start-up and restart rows hold under the conditions that follow their
-names in the table, which are those of the startup and enpulse benches.
+The figures of the start-up and restart rows were taken under the
+conditions that follow their names in the table, those of the startup and
+enpulse benches. Section 7 lists the rows that are not met.
 
 The table below gives the figures of every row of the sign-off run, with
 the least and greatest value over its corners, temperatures, branches and
@@ -607,15 +608,16 @@ The transistors precharge ``vctrl`` to 0.28 vdd while ``en_int`` is low,
 below every regulated point, and clamp it during start-up. After a settling
 timer ``vctrl`` rises to a clamp taken from a replica of the vga's control
 law, which falls as the amplitude grows, and an attack pulls it down while
-the detector reads more than about 116% of the target. The model carries
-none of these: its ``vctrl`` starts at ``v_park`` (0.51 V in the built-in
-tables, ``vctrl`` with ``en`` low in the agc run of the model bench at tt)
-and follows the integrator alone. At Q 200 the envelope grows faster than the
-integrator pulls ``vctrl`` down, so the model overstates the start-up peak,
-as the table below shows. It is compared with the transistors on regulated
-amplitude, frequency and start-up time, not on the start-up peak, and the
-table shows its t90 close to theirs at tt and ff_hot but well short of it
-at ss_cold. At full Q the
+the detector reads more than about 116% of the target. The model starts
+``vctrl`` at the level it has with ``en`` low, ``v_park`` (0.51 V in the
+built-in tables, from the agc run of the model bench at tt), but carries no
+timer, ramp, clamp or attack: its ``vctrl`` follows the integrator alone,
+which raises it while the detector reads no amplitude. At Q 200 the
+envelope grows faster than the integrator then pulls ``vctrl`` down, so the
+model overstates the start-up peak, as the table below shows. It is
+compared with the transistors on regulated amplitude, frequency and
+start-up time, not on the start-up peak, and the table shows its t90 close
+to theirs at tt and ff_hot but well short of it at ss_cold. At full Q the
 envelope grows over tens of milliseconds and the gain control follows it.
 
 The table below gives the largest drive amplitude during start-up against
