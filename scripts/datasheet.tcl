@@ -73,6 +73,12 @@ proc rows_of {path} {
 # Figures of a run: row -> list of {where value netlist}
 #------------------------------------------------------------------------------
 
+# The values.csv that signoff run writes for a configuration
+proc values_of {run config} {
+    set name [file rootname [file tail $config]]
+    return [file join $run build signoff $name spec values.csv]
+}
+
 proc figures_of {path} {
     set lines [split [string trim [slurp $path]] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -147,9 +153,7 @@ proc table_rows {configs run conditions} {
     set entries {}
     set named {}
     foreach config $configs {
-        set name [file rootname [file tail $config]]
-        set values [file join $run build signoff $name spec values.csv]
-        set figures [figures_of $values]
+        set figures [figures_of [values_of $run $config]]
         foreach row [rows_of $config] {
             set points [expr {[dict exists $figures [dict get $row name]] ? [dict get $figures [dict get $row name]] : {}}]
             set about [dict get $row about]
@@ -318,8 +322,7 @@ proc run_named {run configs} {
     }
     set newest 0
     foreach config $configs {
-        set name [file rootname [file tail $config]]
-        set values [file join $run build signoff $name spec values.csv]
+        set values [values_of $run $config]
         if {![file exists $values]} {
             fail "$values: no such file"
         }
