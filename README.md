@@ -134,8 +134,9 @@ PASS. The datasheet `doc/datasheet.rst` holds the same table.
 | Input-referred current noise of the rgc at 17.93 MHz, 4 pF per input, vga input as load, ibias over the bias cell's range, against the rgc share of the noise budget | 4.2903 | 4.535 / 5.2552 | 5.4779 | ≤ 7 | pA/rtHz | rgcnoise, layout |
 | Gain of the vga at 17.93 MHz at maximum control, rgc output as source, ssf input as load, ibias as the bias cell gives it, against the worst-case maximum of the gain budget | 20.893 | 21.573 | 22.003 | ≥ 20 | dB | vgagain, layout |
 
-That circuit carries the repairs of design notes 24 to 35. Rows that are not met stand in `signoff/pending` with their
-figures from that run: the gain expansion of the chain at ss_cold and tt
+That circuit carries the repairs of design notes 24 to 35. Rows that are
+not met stand in `signoff/pending` with their figures from that run: the
+gain expansion of the chain at ss_cold and tt
 (+0.072 and +0.0043 dB on the fundamental against 0, three attempts in
 design note 5 and three more in note 31, which wait for the vga layout), the
 start-up settling at ss_cold on 35 kΩ (15.33 µs against 15), the restart
@@ -182,11 +183,13 @@ Its last lines print its wall time on 8 cores against the aim of 30 minutes
 and the CPU time of every process it waited for against about 200
 core-minutes.
 
-The last full run, on a fresh clone of main at ce990f8 with HOME unset,
-exited with status 0 after 3806 s (63 min 26 s) and 24875 s of CPU time
-(415 core-minutes), against the aims of 30 minutes and about 200
-core-minutes. `signoff/phasetia.toml` ended in SIGNOFF OPEN: its spec check
-took 2810 s and met 40 of 44 items, the four others being rows of
-`signoff/pending`, and its faults took 960 s and caught 3 of 4, the fourth
-being `agc_tap_resistor` of the same list. `signoff/rgc.toml` and
-`signoff/vga.toml` ended in SIGNOFF PASS.
+The last full run, on a fresh clone of main at 9650052 with HOME unset,
+exited with status 0 after 4170 s (69 min 30 s) and 27498 s of CPU time
+(458 core-minutes), against the aims of 30 minutes and about 200
+core-minutes, neither of which it meets. `signoff/phasetia.toml` ended in
+SIGNOFF OPEN: its spec check took 3136 s and met 40 of 44 items, the four
+others being rows of `signoff/pending`, and its faults took 996 s and
+caught 3 of 4, the fourth being `agc_tap_resistor` of the same list.
+`signoff/rgc.toml` and `signoff/vga.toml` ended in SIGNOFF PASS. Its
+values.csv equals, line for line, that of the run at ce990f8 from which
+the results table and the datasheet are written.
